@@ -1,0 +1,25 @@
+Despik pulse response at 1 fC and 4 fC
+
+.include ../spice/channel.spice
+.include front_rig.inc
+
+* 4 fC at t_search, then 1 fC at t_small; steps fall, as electrons do
+.param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=0
+.param vq_per_fc=0.0175 t_search=2u t_small=8u
+.param step_4fc={4 * vq_per_fc}
+.csparam t_search = {t_search}
+.csparam step_4fc = {step_4fc}
+vstep step_drive 0 pwl(0 0 {t_search} 0 {t_search + 1n} {-step_4fc}
++ {t_small} {-step_4fc} {t_small + 1n} {-5 * vq_per_fc})
+vreset rst_drive 0 pwl(0 0 1u 0 {1u + 1n} {vdd})
+rreset rst_drive rst_n 1k
+
+.include tp_search.inc
+
+.control
+tran 0.2n 8.6u 1.5u
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt v(step) i(vcharge) v(xfront.sh) v(xfront.csa_out)
+.endc
+.end

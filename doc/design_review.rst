@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by readers who had only the specification and
+the plan. Each row below is a fault that was shown by a worked case, with its fix and the test or run
+that covers it. A covering run marked *pending* is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A sign-only search stops on the last code whose HIT disagrees, so up to one LSB plus DNL
+       (0.30 fC at the low-gain corner) is left.
+     - serious
+     - A half-step cell in the trim DAC is on during the search only, so the search rounds; DNL at
+       most 0.25 LSB; three majority samples spaced 3 cycles apart.
+     - ``chan.err_fc`` over 10 seeds at every corner; the logic testbench checks the final code
+       against known offsets, with HALF on during the search and off after it.
+   * - The 20 MOhm res_xhigh_po feedback string carries about 1.9 Cf to substrate and acts as an RC
+       line: 2.6 to 4 % undershoot and a 4 to 5 % gain pedestal with a lumped R2a.
+     - serious
+     - R2a is four parallel copies of the feedback string (same unit, same segment count), so both
+       currents lag alike; Rf has at least 8 segments.
+     - ``pulse.under_pct`` and ``pulse.gain_mv_fc`` at every corner; ``noise.enc_e`` with every
+       segment's noise.
+   * - At power-up the input charges through Rf x Ctot (about 30 us) and a search started 16 cycles
+       after reset runs against a saturated preamplifier and ends at code 0 or 31.
+     - serious
+     - While RST_N is low the preamplifier closes a switch from IN to OUT and one across the
+       reference filter resistor; the search waits 16 cycles after RST_N rises.
+     - The chan bench starts from power-up; the planted fault that removes the reset switch must
+       fail ``function_typical``.
+   * - With a 50 ns CR-RC constant the active parts add about 12 ns and the peak lands near 61.5 ns;
+       at the slow corner the needed code falls outside the range.
+     - serious
+     - tau0 is 40 ns; tp[2:0] scales R3a and R7 together by 0.70 to 1.35 in 8 steps; every bench
+       that holds the shaper first finds the code nearest 50 ns at 4 fC.
+     - ``pulse.tpeak1_ns`` and ``pulse.tpeak4_ns`` at every corner, each run printing its chosen
+       ``tp_code``.
+   * - Above 3 MHz R3a hides C2, so the shaper op-amp sees a feedback factor of 0.5 to 1, not 0.28;
+       compensated for 0.28 it has under 45 degrees and rings.
+     - serious
+     - The op-amp is unity-gain stable, second pole at least 2.2 x GBW, GBW 60 to 100 MHz.
+     - ``stab.shaper_pm_deg`` at both tp extremes (*pending*: the stability bench is not built).
+   * - ngspice models res_xhigh_po's body as a behavioural resistor that is silent in .noise, so the
+       ENC figure drops about 80 electrons.
+     - serious
+     - The noise bench adds every res_xhigh_po segment's 4kT/R as a noise-only twin; the reference
+       filter capacitor is at least 5 pF.
+     - ``noise.enc_e``; the one-resistor test compares the twin with a plain resistor and with 4kTR.
+   * - Standard-Vt PMOS pairs (|Vt| 1.05 V, 1.14 V cold) leave no tail headroom with inputs near
+       0.7 V at 1.71 V.
+     - serious
+     - Every input pair is pfet_01v8_lvt with its well tied to its source; VREF is 0.65 to 0.70 V.
+     - The ss_cold operating point of each block (tail Vsd at least 0.1 V); the crossings run
+       (*pending*).
+   * - The untrimmed offset reaches 20 mV but the plan ramped VTH by only 15 mV, so the 50 % point
+       is undefined and ``err_pre_fc`` is empty.
+     - moderate
+     - The ramp is 45 mV with EN = 0 before calibration and 15 mV after; the figure is read at 50 %
+       HIT duty, and a ramp on which HIT never toggles gives no figure.
+     - ``chan.err_pre_fc`` for all 10 seeds at every corner; the measurement test with a HIT that
+       never toggles.
+   * - Budget arithmetic: 3.7 mV at 20 mV/fC is 0.185 fC, not 0.15; the MIM corner is +15.8/-14.4 %;
+       R2a's noise was missing.
+     - minor
+     - Corrected in the plan.
+     - The figures themselves.
+   * - A pulse just above threshold sits within the noise for about 30 ns, and a channel with no
+       hysteresis can give two HIT edges for one photon; pulses of 2.5 and 0.4 fC never show it.
+     - serious
+     - The chan bench adds two pulses at 1.05 fC and counts every HIT edge beyond the first as
+       ``chan.near_extra``. Hysteresis on HIT's release, off during the search and the ramps, is
+       not built.
+     - ``chan.near_extra`` in the project's own row ``double_edges`` (*pending* while it misses).
+   * - A 1 us supply ramp starts a constant-gm loop through gate coupling even when the start-up
+       branch is too weak; a real supply ramps in 0.1 to 10 ms.
+     - serious
+     - The start-up bench must also ramp the supply over 1 ms and start from a forced zero-current
+       state at full supply, failing unless every current settles in all three.
+     - ``startup.settle_us`` (*pending*: the start-up bench is not built; the bias cell was run
+       through all three starts while it was designed).
+   * - "cal_en = 0 holds the code" does not survive RST_N, which must give the trim a defined value,
+       and an aborted search could leave a trial code with HALF on.
+     - moderate
+     - RST_N sets mid-code, HALF = 0 and cal_done = 0; a search starts 16 cycles after RST_N rises
+       or after cal_en rises while idle; cal_en falling during a search returns mid-code with
+       HALF = 0 and cal_done = 0.
+     - The logic testbench runs each of these sequences.

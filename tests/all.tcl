@@ -1,0 +1,22 @@
+# Test runner
+
+package require tcltest
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose pe
+if {[llength $argv] > 0} {
+    configure -file $argv
+}
+
+# Keep the totals of the last summary, which runAllTests makes over every file
+set passed 0
+set failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+
+runAllTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
