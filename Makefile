@@ -2,18 +2,31 @@
 
 CELLS := bias csa shaper disc trimdac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/despik_cal.vvp
 NOISE_SOURCES := build/benches/xhigh_noise.inc
+THRESHOLD_NOISE := build/benches/vth_noise.inc
 CONFIG := signoff/despik.toml
 
-.PHONY: all netlists rtl test sim signoff clean
+# Threshold noise of the chan bench: the SH noise of the noise bench at tt
+VTH_NOISE_RMS := 0.8e-3
+VTH_NOISE_SEED := 4711
+VTH_NOISE_STOP := 25e-6
 
-all: netlists rtl $(NOISE_SOURCES)
+.PHONY: all schematics netlists rtl test sim signoff clean
 
-netlists: $(NETLISTS)
+all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE)
+
+# Type out each leaf's schematic from its netlist source
+schematics: $(SCHEMATICS)
+
+cells/%.sch: cells/%.spice tools/schematic.tcl
+	tclsh tools/schematic.tcl $< $@
 
 # Netlist each leaf with the kit's xschemrc; xschem needs a .xschem folder in HOME
+netlists: $(NETLISTS)
+
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	@echo "netlist $<"
@@ -28,6 +41,9 @@ $(COSIM): rtl/despik_cal.sv
 
 $(NOISE_SOURCES): tools/xhigh_noise.tcl tools/netlist.tcl spice/channel.spice $(NETLISTS)
 	tclsh tools/xhigh_noise.tcl $@ xfront spice/channel.spice $(NETLISTS)
+
+$(THRESHOLD_NOISE): tools/vth_noise.tcl Makefile
+	tclsh tools/vth_noise.tcl $@ $(VTH_NOISE_RMS) $(VTH_NOISE_STOP) $(VTH_NOISE_SEED)
 
 # Unit tests of the measurements, the added noise source and the logic
 test: all

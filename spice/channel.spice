@@ -41,3 +41,36 @@ cw_ib_sh ib_sh VSS 10f
 cw_ib_disc ib_disc VSS 10f
 cw_ib_dac ib_dac VSS 10f
 .ends despik_front
+
+* Whole channel: front end and calibration logic
+* The logic runs in Icarus through d_cosim; standard cells buffer every pin
+* between it and the analog blocks, so the bridges see cell-driven edges.
+.subckt despik_channel VDD VSS IN VREF VTH CLK RST_N CAL_EN TRIM_EN TP0 TP1 TP2
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL_DONE HIT
+xfront VDD VSS IN VREF VTH rst_n_buf TP0 TP1 TP2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half
++ TRIM_EN HIT despik_front
+
+* input cells of the logic
+xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__buf_2
+xrstbuf RST_N VSS VSS VDD VDD rst_n_buf sky130_fd_sc_hd__buf_1
+xenbuf CAL_EN VSS VSS VDD VDD cal_en_buf sky130_fd_sc_hd__buf_1
+xhitin HIT VSS VSS VDD VDD hit_buf sky130_fd_sc_hd__buf_1
+
+* calibration logic
+ain [clk_buf rst_n_buf cal_en_buf hit_buf] [clk_d rst_n_d cal_en_d hit_d] despik_to_logic
+acal [clk_d rst_n_d cal_en_d hit_d] [trim4_d trim3_d trim2_d trim1_d trim0_d half_d done_d] despik_cal
+aout [trim4_d trim3_d trim2_d trim1_d trim0_d half_d done_d] [TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 half CAL_DONE]
++ despik_from_logic
+.model despik_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+.model despik_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/despik_cal.vvp"]
+.model despik_from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+
+* estimated wire loads of the logic pins
+cw_trim0 TRIM0 VSS 10f
+cw_trim1 TRIM1 VSS 10f
+cw_trim2 TRIM2 VSS 10f
+cw_trim3 TRIM3 VSS 10f
+cw_trim4 TRIM4 VSS 10f
+cw_half half VSS 10f
+cw_done CAL_DONE VSS 10f
+.ends despik_channel

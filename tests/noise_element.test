@@ -10,7 +10,7 @@ proc run_noise_deck {root} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set folder [file join [temporaryDirectory] noise_element]
+    set folder [file join $root build tests noise_element]
     file delete -force $folder
     file mkdir $folder
     file copy [file join $root tests cases noise_element.sp] [file join $root benches xhigh_noise_source.spice] $folder

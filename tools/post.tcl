@@ -70,6 +70,112 @@ proc post_dpulse {} {
     measure::report hits [measure::edges $t $hit $level rise 3.95e-6 4.8e-6]
 }
 
+# The phases of the chan deck, from the line it prints
+proc timeline {} {
+    set path [table_path run.log]
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [regexp -all -inline -line {^timeline: (.*)$} $text]
+    if {[llength $lines] != 2} {
+        error "the log holds no single timeline line"
+    }
+    set result [lindex $lines 1]
+    foreach key {first spacing pre post ramp cal count period} {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "the timeline has no number for $key"
+        }
+    }
+    return $result
+}
+
+# Residual offset at the disc input: trip level on a threshold ramp minus VREF
+proc residual_offset {t threshold vref hit high from to} {
+    set trip [measure::trip_level $t $threshold $hit $high $from $to]
+    return [expr {$trip - [measure::mean $t $vref $from $to]}]
+}
+
+# Hits of each counting pulse: rising edges from its step to 400 ns after it
+proc pulse_hits {t hit level start count spacing} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set from [expr {$start + $i * $spacing}]
+        lappend result [measure::edges $t $hit $level rise $from [expr {$from + 400e-9}]]
+    }
+    return $result
+}
+
+# Bench chan: calibration length, threshold error before and after trim,
+# miscounted pulses and extra HIT edges
+proc post_chan {} {
+    puts "post chan: reading chan.txt and the timeline"
+    set phases [timeline]
+    dict with phases {}
+    set level [expr {0.5 * [supply]}]
+    lassign [load chan.txt {time v(step) i(vcharge) v(xchan.xfront.sh) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)}] \
+        t step current sh threshold vref hit enable done
+
+    # gain of the chosen code's search pulse
+    set code [printed_figure tp_code]
+    set pulse [expr {$first + $code * $spacing}]
+    set start [measure::step_time $t $step [expr {$pulse - 100e-9}] [expr {$pulse + 100e-9}]]
+    set charge [measure::charge_fc $t $current $start]
+    set baseline [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
+    # the next search pulse follows 500 ns later, so look for the peak within 300 ns
+    lassign [measure::extremum $t $sh min $start [expr {$start + 300e-9}]] peak_time peak
+    if {!($charge < 0) || !($peak < $baseline)} {
+        error "the search pulse of code $code goes the wrong way"
+    }
+    set gain [expr {($baseline - $peak) / abs($charge)}]
+    measure::report gain_mv_fc [expr {$gain * 1e3}]
+    measure::report tpeak4_ns [expr {($peak_time - $start) * 1e9}]
+
+    # calibration length in clock cycles from the enable to cal_done
+    set enabled [measure::crossing $t $enable $level rise [expr {$cal - 100e-9}]]
+    set finish [measure::crossing $t $done $level rise $enabled]
+    measure::report cal_cycles [expr {($finish - $enabled) / $period}]
+
+    # offset before and after trim
+    set before [residual_offset $t $threshold $vref $hit [supply] [expr {$pre + 20e-9}] [expr {$pre + $ramp - 20e-9}]]
+    set after [residual_offset $t $threshold $vref $hit [supply] [expr {$post + 20e-9}] [expr {$post + $ramp - 20e-9}]]
+    measure::report offset_pre_mv [expr {$before * 1e3}]
+    measure::report offset_mv [expr {$after * 1e3}]
+    measure::report err_pre_fc [expr {$before / $gain}]
+    measure::report err_fc [expr {$after / $gain}]
+
+    # count: 3 pulses of 2.5 fC, 3 of 0.4 fC, 2 of 1.05 fC, 500 ns apart
+    set large [pulse_hits $t $hit $level $count 3 500e-9]
+    set small [pulse_hits $t $hit $level [expr {$count + 1.5e-6}] 3 500e-9]
+    set near [pulse_hits $t $hit $level [expr {$count + 3.0e-6}] 2 500e-9]
+    set missed 0
+    set false 0
+    set extra 0
+    foreach hits $large {
+        if {$hits == 0} { incr missed }
+        if {$hits > 1} { incr extra [expr {$hits - 1}] }
+    }
+    foreach hits $small {
+        incr false $hits
+    }
+    set near_extra 0
+    foreach hits $near {
+        if {$hits > 1} { incr near_extra [expr {$hits - 1}] }
+    }
+
+    # edges between the pulse windows are false hits too
+    set all [measure::edges $t $hit $level rise [expr {$count - 100e-9}] [lindex $t end]]
+    set counted [expr {[tcl::mathop::+ {*}$large] + [tcl::mathop::+ {*}$small] + [tcl::mathop::+ {*}$near]}]
+    incr false [expr {$all - $counted}]
+    measure::report missed $missed
+    measure::report false_hits $false
+    measure::report miscount [expr {$missed + $false + $extra}]
+    measure::report near_extra $near_extra
+    measure::report near_hits [tcl::mathop::+ {*}$near]
+}
+
 # A figure that the deck printed into its log
 proc printed_figure {name} {
     set path [table_path run.log]
@@ -86,11 +192,14 @@ proc printed_figure {name} {
     return [lindex $values 1]
 }
 
-if {[llength $argv] != 1 || [info procs post_[lindex $argv 0]] eq {}} {
-    puts stderr "usage: post.tcl pulse|noise|dpulse"
-    exit 2
-}
-if {[catch {post_[lindex $argv 0]} message]} {
-    puts stderr "post [lindex $argv 0]: $message"
-    exit 1
+# Run as a post script; sourced by the tests, it only defines the procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1 || [info procs post_[lindex $argv 0]] eq {}} {
+        puts stderr "usage: post.tcl pulse|noise|dpulse|chan"
+        exit 2
+    }
+    if {[catch {post_[lindex $argv 0]} message]} {
+        puts stderr "post [lindex $argv 0]: $message"
+        exit 1
+    }
 }

@@ -1,0 +1,120 @@
+Despik whole channel from power-up: peaking search, calibration, counting
+
+.include ../spice/channel.spice
+.include ../build/benches/vth_noise.inc
+
+* timeline
+.param vref=0.675 vq_per_fc=0.0175 period=20n
+.param t_release=3u t_first=3.5u spacing=0.5u
+.param t_decide={t_first + 7 * spacing + 0.3u}
+.param t_pre=7.6u ramp=2.5u pre_span=0.045 post_span=0.015
+.param t_trim={t_pre + ramp + 0.1u} t_cal={t_pre + ramp + 0.2u}
+.param t_post={t_cal + 1.9u} t_count={t_post + ramp + 0.4u}
+.param t_stop={t_count + 4u}
+.csparam t_first = {t_first}
+.csparam spacing = {spacing}
+.csparam t_decide = {t_decide}
+.csparam t_count = {t_count}
+.csparam t_stop = {t_stop}
+.csparam step_4fc = {4 * vq_per_fc}
+.csparam vdd_level = {vdd}
+.csparam t_pre = {t_pre}
+.csparam t_post = {t_post}
+.csparam ramp = {ramp}
+.csparam t_cal = {t_cal}
+.csparam period = {period}
+
+* supply and reference ramp from 0 V
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vref_source vref_drive 0 pwl(0 0 1u {vref})
+rvref vref_drive vref 1k
+
+* Threshold: reference, offset ramps before and after calibration, then the
+* counting threshold. A DC source in series carries the counting threshold,
+* set from the gain measured in this run, and the seeded noise sits on top.
+vth_source vth_ramp 0 pwl(0 0 1u {vref} {t_pre} {vref} {t_pre + 1n} {vref + pre_span}
++ {t_pre + ramp} {vref - pre_span} {t_pre + ramp + 10n} {vref}
++ {t_post} {vref} {t_post + 1n} {vref + post_span}
++ {t_post + ramp} {vref - post_span} {t_post + ramp + 10n} {vref})
+vth_set vth_set_out vth_ramp dc 0
+rvth vth_noisy vth 1k
+
+* 50 MHz clock with 1 ns edges through 50 Ohm
+vclock clk_drive 0 pulse(0 {vdd} 0 1n 1n 9n {period})
+rclock clk_drive clk 50
+
+* reset released once the bias has settled; trim and calibration enabled
+* after the untrimmed offset ramp
+vreset rst_drive 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+rreset rst_drive rst_n 1k
+vtrim_en trim_en_drive 0 pwl(0 0 {t_trim} 0 {t_trim + 1n} {vdd})
+rtrim_en trim_en_drive trim_en 1k
+vcal_en cal_en_drive 0 pwl(0 0 {t_cal} 0 {t_cal + 1n} {vdd})
+rcal_en cal_en_drive cal_en 1k
+
+* peaking code, set by the search below
+vtp0 tp0_drive 0 dc 0
+vtp1 tp1_drive 0 dc 0
+vtp2 tp2_drive 0 dc 0
+rtp0 tp0_drive tp0 1k
+rtp1 tp1_drive tp1 1k
+rtp2 tp2_drive tp2 1k
+
+* Test charge: a 4 fC pulse for each peaking code, then 2.5 fC (must hit),
+* 0.4 fC (must not) and 1.05 fC (just above threshold) pulses. Steps fall,
+* as electrons do.
+.param s1={4 * vq_per_fc} s2={2.5 * vq_per_fc} s3={0.4 * vq_per_fc} s4={1.05 * vq_per_fc}
+vstep step_drive 0 pwl(0 0
++ {t_first} 0 {t_first + 1n} {-s1}
++ {t_first + spacing} {-s1} {t_first + spacing + 1n} {-2 * s1}
++ {t_first + 2 * spacing} {-2 * s1} {t_first + 2 * spacing + 1n} {-3 * s1}
++ {t_first + 3 * spacing} {-3 * s1} {t_first + 3 * spacing + 1n} {-4 * s1}
++ {t_first + 4 * spacing} {-4 * s1} {t_first + 4 * spacing + 1n} {-5 * s1}
++ {t_first + 5 * spacing} {-5 * s1} {t_first + 5 * spacing + 1n} {-6 * s1}
++ {t_first + 6 * spacing} {-6 * s1} {t_first + 6 * spacing + 1n} {-7 * s1}
++ {t_first + 7 * spacing} {-7 * s1} {t_first + 7 * spacing + 1n} {-8 * s1}
++ {t_count} {-8 * s1} {t_count + 1n} {-8 * s1 - s2}
++ {t_count + 0.5u} {-8 * s1 - s2} {t_count + 0.5u + 1n} {-8 * s1 - 2 * s2}
++ {t_count + 1.0u} {-8 * s1 - 2 * s2} {t_count + 1.0u + 1n} {-8 * s1 - 3 * s2}
++ {t_count + 1.5u} {-8 * s1 - 3 * s2} {t_count + 1.5u + 1n} {-8 * s1 - 3 * s2 - s3}
++ {t_count + 2.0u} {-8 * s1 - 3 * s2 - s3} {t_count + 2.0u + 1n} {-8 * s1 - 3 * s2 - 2 * s3}
++ {t_count + 2.5u} {-8 * s1 - 3 * s2 - 2 * s3} {t_count + 2.5u + 1n} {-8 * s1 - 3 * s2 - 3 * s3}
++ {t_count + 3.0u} {-8 * s1 - 3 * s2 - 3 * s3} {t_count + 3.0u + 1n} {-8 * s1 - 3 * s2 - 3 * s3 - s4}
++ {t_count + 3.5u} {-8 * s1 - 3 * s2 - 3 * s3 - s4} {t_count + 3.5u + 1n} {-8 * s1 - 3 * s2 - 3 * s3 - 2 * s4})
+rstep step_drive step 50
+vcharge step inj 0
+xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1
+cdetector in 0 1p
+
+* the channel; its trim pins and cal_done are loaded by their wires only
+xchan vdd 0 in vref vth clk rst_n cal_en trim_en tp0 tp1 tp2
++ trim0 trim1 trim2 trim3 trim4 cal_done hit despik_channel
+
+.control
+save v(step) i(vcharge) v(xchan.xfront.sh) v(vth) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xchan.half)
+
+* stop once more to set the counting threshold
+let count_at = const.t_count - 100n
+stop when time = $&count_at
+.endc
+
+.include tp_search_live.inc
+
+.control
+* set the counting threshold to 1 fC of the gain found above
+let threshold = const.gain_best * 1
+let threshold_mv = threshold * 1e3
+alter vth_set dc = -$&threshold
+echo "threshold_mv = $&threshold_mv"
+resume
+
+* tell the post script where each phase lies
+echo "timeline: first $&const.t_first spacing $&const.spacing pre $&const.t_pre post $&const.t_post ramp $&const.ramp cal $&const.t_cal count $&const.t_count period $&const.period"
+
+set wr_singlescale
+set wr_vecnames
+wrdata chan.txt v(step) i(vcharge) v(xchan.xfront.sh) v(vth) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xchan.half)
+.endc
+.end
