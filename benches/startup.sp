@@ -1,5 +1,6 @@
 * Bias start-up
 
+* set the ramps, the settling origins and the averaging window
 .param ramp_fast=1u ramp_slow=1m
 .csparam origin_a = {0.99 * ramp_fast}
 .csparam origin_b = {0.99 * ramp_slow}

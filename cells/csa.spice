@@ -49,14 +49,14 @@ XCF OUT IN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * feedback resistor, 20 MOhm as eight 2.5 MOhm units
 * The shaper copies this exact string for R2a, so never change the unit here alone.
-XRF1 IN rf1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF7 rf6 rf7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
-XRF8 rf7 OUT VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XRF1 IN rf1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+XRF8 rf7 OUT VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
 
 * reference filter, 1.2 MOhm and 10 pF
 XRV1 VREF rv1 VSS sky130_fd_pr__res_high_po_0p35 L=270 mult=1

@@ -221,6 +221,33 @@ module despik_cal_tb;
     follow_search("after mid-search reset");
     check(code_ok(trim, offset), $sformatf("after mid-search reset: code %0d", trim));
 
+    // Pulse RST_N for one cycle after a finished calibration
+    $display("reset: rst_n pulse after calibration");
+    offset = 25e-3;
+    apply_reset(1'b1);
+    follow_search("before reset pulse");
+    held = trim;
+    check(held != 5'b10000 && cal_done, $sformatf("calibrated away from mid-code: code %0d", held));
+    @(negedge clk);
+    rst_n = 1'b0;
+    #1.0;
+    check(trim == 5'b10000 && !half && !cal_done, "reset pulse after calibration clears at once");
+    @(negedge clk);
+    rst_n = 1'b1;
+    follow_search("after reset pulse");
+    check(code_ok(trim, offset), $sformatf("after reset pulse: code %0d", trim));
+
+    // Pulse RST_N with cal_en low, so the code must stay at mid-code
+    cal_en = 1'b0;
+    repeat (10) @(negedge clk);
+    rst_n = 1'b0;
+    #1.0;
+    check(trim == 5'b10000 && !half && !cal_done, "reset pulse with cal_en low clears at once");
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (150) @(negedge clk);
+    check(trim == 5'b10000 && !half && !cal_done, "reset pulse with cal_en low: mid-code, no search");
+
     check(x_cycles == 0, $sformatf("no X or Z output (%0d bad cycles)", x_cycles));
 
     $display("%0d passed, %0d failed", passed, failed);
