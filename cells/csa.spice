@@ -19,8 +19,8 @@ XM2 fb vfilt tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=16
 
 * folding sinks, 95 uA each
 * long for low noise, Vov about 0.25 V to stay saturated at the fold node
-XM9 fa vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=38 nf=2
-XM10 fb vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=38 nf=2
+XM9 fa vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=36 nf=2
+XM10 fb vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=36 nf=2
 * sink bias diode
 XMNB vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
 
@@ -32,16 +32,16 @@ XMNC vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=0.5 nf=1
 
 * PMOS mirror load
 * lvt and long for output resistance, with headroom under the follower gate at ss_cold
-XM5 hz db VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=40 nf=4
-XM6 db db VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=40 nf=4
+XM5 hz db VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=80 nf=8
+XM6 db db VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=80 nf=8
 
-* compensation at the high-impedance node, sets GBW near 1 GHz
-XCC hz VSS sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
+* compensation at the high-impedance node, 220 fF for phase margin with the shaper load at ff_hot
+XCC hz VSS sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1
 
 * output follower, 30 uA
 * The shaper input is resistive above a few MHz (R3a and the R2a line), so the
 * folded-cascode node cannot drive it directly without losing most of its gain.
-XMF VDD hz OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XMF VDD hz OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=60 nf=6
 XMFS OUT vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1
 
 * feedback capacitor, 50 fF

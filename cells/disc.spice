@@ -12,11 +12,14 @@ XMS3 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 XMS4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 
 * preamp input pair, wells on the common source
-* two halves a side for a common-centroid pair, WL = 16 um2 a side for about 2 mV sigma
-XM1A TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1
-XM1B TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1
-XM2A TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1
-XM2B TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1
+* three parts a side for a common-centroid pair
+* 48 um2 a side for 2.8 mV sigma, as the lvt PMOS threshold spread is 13.9 mV um
+XM1A TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
+XM1B TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
+XM1C TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
+XM2A TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
+XM2B TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
+XM2C TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
 
 * preamp diode loads, trim currents sunk at TRIMP and TRIMN
 * long loads keep their gm at a third of the pair's and their offset small
@@ -25,18 +28,19 @@ XM4 TRIMN TRIMN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 
 * stage 2, load currents mirrored 2x into one output node
 * same L as the loads so the 2x ratio holds
-XM5 p3 TRIMP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-XM6 x TRIMN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+XM5 p3 TRIMP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1
+XM6 x TRIMN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1
 * lvt mirror leaves the stage 2 NMOS in saturation at 1.71 V
-XM7 p3 p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
-XM8 x p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
+* long and at high overdrive so its mismatch adds about 1.6 mV at the input
+XM7 p3 p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1
+XM8 x p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1
 
 * clamp x a threshold below p3 to shorten its swing on the falling input
 XM13 VDD p3 x VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
 
 * stage 3, common source against a 20 uA sink
 * half of XM7 at half its current, so x trips at the level of p3 and the mirror sees equal Vds
-XM9 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1
+XM9 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.4 nf=1
 XM12 y nbias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
 * output inverter

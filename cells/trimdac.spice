@@ -7,7 +7,7 @@
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
 XMM nbias IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
 
-* unit diode, 27 half units in parallel set 0.185 uA a half unit
+* unit diode, 28 half units in parallel set 0.18 uA a half unit
 XMD0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMD1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMD2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
@@ -35,6 +35,7 @@ XMD23 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMD24 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMD25 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMD26 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMD27 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 
 * invert the enable
 XMENIN en_b EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -60,9 +61,10 @@ XMHB0NA b0_n EN b0_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0NB b0_n_mid D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0PA b0_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0PB b0_n D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-* long narrow units, about 4 % sigma a unit at 0.185 uA a half
+* long narrow units, about 4 % sigma a unit at 0.18 uA a half
 XMUA0_0 sa0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB0_0 sb0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+* minimum switches, at most 3 uA each, to keep TRIMP and TRIMN light
 XMSA0P TRIMP a0_p sa0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA0N TRIMN a0_n sa0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSB0P TRIMP b0_p sb0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -125,12 +127,10 @@ XMUB2_0 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB2_1 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB2_2 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB2_3 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-* switches widen with the group to keep their drop small
-XMSA2P TRIMP a2_p sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-XMSA2N TRIMN a2_n sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-* switches widen with the group to keep their drop small
-XMSB2P TRIMP b2_p sb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-XMSB2N TRIMN b2_n sb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
+XMSA2P TRIMP a2_p sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSA2N TRIMN a2_n sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB2P TRIMP b2_p sb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB2N TRIMN b2_n sb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 
 * bit 3, 8 units as two halves of 8
 * half a steers with the bit and goes to TRIMP when disabled, half b steers with the bit and goes to TRIMN
@@ -168,12 +168,10 @@ XMUB3_4 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB3_5 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB3_6 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB3_7 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-* switches widen with the group to keep their drop small
-XMSA3P TRIMP a3_p sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-XMSA3N TRIMN a3_n sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-* switches widen with the group to keep their drop small
-XMSB3P TRIMP b3_p sb3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
-XMSB3N TRIMN b3_n sb3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1
+XMSA3P TRIMP a3_p sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSA3N TRIMN a3_n sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB3P TRIMP b3_p sb3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB3N TRIMN b3_n sb3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 
 * bit 4, 16 units as two halves of 16
 * half a steers with the bit and goes to TRIMP when disabled, half b steers with the bit and goes to TRIMN
@@ -227,12 +225,10 @@ XMUB4_12 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB4_13 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB4_14 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
 XMUB4_15 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-* switches widen with the group to keep their drop small
-XMSA4P TRIMP a4_p sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1
-XMSA4N TRIMN a4_n sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1
-* switches widen with the group to keep their drop small
-XMSB4P TRIMP b4_p sb4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1
-XMSB4N TRIMN b4_n sb4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1
+XMSA4P TRIMP a4_p sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSA4N TRIMN a4_n sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB4P TRIMP b4_p sb4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMSB4N TRIMN b4_n sb4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 
 * half-step cell, one unit as two halves
 * HALF moves half a to TRIMN, half b stays on TRIMN through an always-on switch for equal drops
