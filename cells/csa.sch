@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} 440 870 0 1 {name=l53 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 400 840 0 0 {name=l54 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 440 810 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 840 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 840 0 0 {name=CC model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 840 0 0 {name=CC model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 810 0 1 {name=l57 sig_type=std_logic lab=hz}
 C {devices/lab_pin.sym} 840 870 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {compensation at the high-impedance node, sets GBW near 1 GHz} 780 730 0 0 0.25 0.25 {}
+T {compensation at the high-impedance node, 220 fF for phase margin with the shaper load at ff_hot} 780 730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 840 0 0 {name=MF L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 810 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 840 0 0 {name=l60 sig_type=std_logic lab=hz}

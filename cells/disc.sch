@@ -82,26 +82,26 @@ C {devices/lab_pin.sym} 2120 490 0 1 {name=l45 sig_type=std_logic lab=TRIMN}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l46 sig_type=std_logic lab=TRIMN}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 520 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l49 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l50 sig_type=std_logic lab=TRIMP}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {stage 2, load currents mirrored 2x into one output node
 same L as the loads so the 2x ratio holds} -60 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 810 0 1 {name=l53 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 400 840 0 0 {name=l54 sig_type=std_logic lab=TRIMN}
 C {devices/lab_pin.sym} 440 870 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 840 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 840 0 0 {name=M7 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 840 0 0 {name=M7 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 870 0 1 {name=l57 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 820 840 0 0 {name=l58 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 860 810 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 840 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {lvt mirror leaves the stage 2 NMOS in saturation at 1.71 V
 long and at high overdrive so its mismatch adds about 1.6 mV at the input} 780 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 840 0 0 {name=M8 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 840 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 870 0 1 {name=l61 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1240 840 0 0 {name=l62 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 1280 810 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1660 840 0 0 {name=l66 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 1700 870 0 1 {name=l67 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1700 840 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {clamp x a threshold below p3 to shorten its swing on the falling input} 1620 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 840 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 840 0 0 {name=M9 L=0.5 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 870 0 1 {name=l69 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 2080 840 0 0 {name=l70 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l71 sig_type=std_logic lab=VDD}
