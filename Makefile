@@ -14,7 +14,7 @@ VTH_NOISE_RMS := 0.8e-3
 VTH_NOISE_SEED := 4711
 VTH_NOISE_STOP := 25e-6
 
-.PHONY: all schematics netlists rtl test sim signoff clean
+.PHONY: all schematics netlists rtl logic test sim signoff clean
 
 all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE)
 
@@ -45,8 +45,18 @@ $(NOISE_SOURCES): tools/xhigh_noise.tcl tools/netlist.tcl spice/channel.spice $(
 $(THRESHOLD_NOISE): tools/vth_noise.tcl Makefile
 	tclsh tools/vth_noise.tcl $@ $(VTH_NOISE_RMS) $(VTH_NOISE_STOP) $(VTH_NOISE_SEED)
 
+# Calibration logic testbench; prints its failures and unknown-output cycles
+LOGIC_BENCH := build/rtl/despik_cal_tb.vvp
+
+$(LOGIC_BENCH): rtl/despik_cal.sv verif/despik_cal_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+logic: $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BENCH)
+
 # Unit tests of the measurements, the added noise source and the logic
-test: all
+test: all $(LOGIC_BENCH)
 	tclsh tests/all.tcl
 
 # The whole channel at the typical corner, and its picture

@@ -103,7 +103,7 @@ stop when time = $&count_at
 
 .control
 * set the counting threshold to 1 fC of the gain found above
-let threshold = const.gain_best * 1
+let threshold = $gain_best * 1
 let threshold_mv = threshold * 1e3
 alter vth_set dc = -$&threshold
 echo "threshold_mv = $&threshold_mv"

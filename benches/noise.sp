@@ -23,6 +23,8 @@ tran 0.2n 3u 1.5u
 set wr_singlescale
 set wr_vecnames
 wrdata noise_pulse.txt v(step) i(vcharge) v(xfront.sh)
+* a fresh operating point first; after the transients .noise alone fails to converge
+op
 noise v(xfront.sh) vstep dec 20 1k 10g
 setplot noise2
 let noise_sh_uv = onoise_total * 1e6

@@ -6,7 +6,7 @@
 * and xfront.sh.
 .control
 set tp_best = 0
-let tp_error_best = 1
+set error_best = 1000
 let search_stop = t_search + 200n
 let search_level = -0.5 * step_4fc
 foreach code 0 1 2 3 4 5 6 7
@@ -15,11 +15,11 @@ foreach code 0 1 2 3 4 5 6 7
   tran 0.2n $&const.search_stop
   meas tran search_step when v(step) = $&const.search_level fall = 1
   meas tran search_peak min_at v(xfront.sh) from = $&const.t_search to = $&const.search_stop
-  let tp_error = abs(search_peak - search_step - 50n)
   let peaking_ns = (search_peak - search_step) * 1e9
+  let error_ns = abs(peaking_ns - 50)
   echo "tp search: code $code, peaking $&peaking_ns ns"
-  if tp_error < const.tp_error_best
-    let const.tp_error_best = tp_error
+  if error_ns < $error_best
+    set error_best = "$&error_ns"
     set tp_best = $code
   end
   destroy

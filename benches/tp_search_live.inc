@@ -13,7 +13,11 @@ foreach code 1 2 3 4 5 6 7
   stop when time = $&stop_at
 end
 stop when time = $&const.t_decide
-tran 0.2n $&const.t_stop
+
+* Start with every node at 0 V, as at power-up. With VDD at 0 V the feedback
+* network floats, and an operating point lands on a false solution far outside
+* the res_xhigh_po model's range.
+tran 0.2n $&const.t_stop uic
 
 * set the codes one by one
 foreach code 1 2 3 4 5 6 7
@@ -27,12 +31,13 @@ foreach code 1 2 3 4 5 6 7
 end
 
 * keep the code whose 4 fC peaking time lies nearest 50 ns
+* The window ends before the next code is set, whose switching disturbs SH.
 set tp_best = 0
-let const.tp_error_best = 1
-let const.gain_best = 0
+set error_best = 1000
+set gain_best = 0
 foreach code 0 1 2 3 4 5 6 7
   let pulse_at = const.t_first + $code * const.spacing
-  let pulse_end = pulse_at + 300n
+  let pulse_end = pulse_at + 200n
   let pulse_before = pulse_at - 100n
   let level = -const.step_4fc * ($code + 0.5)
   meas tran search_step when v(step) = $&level fall = 1
@@ -42,10 +47,11 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran search_charge integ i(vcharge) from = $&pulse_before to = $&pulse_end
   let peaking_ns = (search_peak - search_step) * 1e9
   let gain = (search_base - search_depth) / abs(search_charge) * 1e-15
+  let error_ns = abs(peaking_ns - 50)
   echo "tp search: code $code, peaking $&peaking_ns ns, gain $&gain V/fC"
-  if abs(peaking_ns - 50) < const.tp_error_best * 1e9
-    let const.tp_error_best = abs(peaking_ns - 50) * 1e-9
-    let const.gain_best = gain
+  if error_ns < $error_best
+    set error_best = "$&error_ns"
+    set gain_best = "$&gain"
     set tp_best = $code
   end
 end

@@ -197,24 +197,24 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 2120 0 0 {name=RD8 L=437 model=res_x
 C {devices/lab_pin.sym} 2100 2090 0 1 {name=l131 sig_type=std_logic lab=rd7}
 C {devices/lab_pin.sym} 2100 2150 0 1 {name=l132 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2080 2120 0 0 {name=l133 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2440 0 0 {name=C2 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2440 0 0 {name=C2 model=cap_mim_m3_1 W=9.76 L=9.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2410 0 1 {name=l134 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 2470 0 1 {name=l135 sig_type=std_logic lab=c2b}
 T {pole-zero capacitor C2, C2 (R2a + R3a) = Rf Cf} -60 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2440 0 0 {name=R3 L=72.15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2440 0 0 {name=R3 L=96.32 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2410 0 1 {name=l136 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 420 2470 0 1 {name=l137 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 400 2440 0 0 {name=l138 sig_type=std_logic lab=VSS}
-T {R3a, 81 kOhm base and 10.7, 21.5, 42.9 kOhm trim segments} 360 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 2440 0 0 {name=R3S0 L=9.11 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R3a, 108 kOhm base and 14.3, 28.7, 57.3 kOhm trim segments} 360 2330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 2440 0 0 {name=R3S0 L=12.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2410 0 1 {name=l139 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 840 2470 0 1 {name=l140 sig_type=std_logic lab=r3b}
 C {devices/lab_pin.sym} 820 2440 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2440 0 0 {name=R3S1 L=18.75 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2440 0 0 {name=R3S1 L=25.03 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 2410 0 1 {name=l142 sig_type=std_logic lab=r3b}
 C {devices/lab_pin.sym} 1260 2470 0 1 {name=l143 sig_type=std_logic lab=r3c}
 C {devices/lab_pin.sym} 1240 2440 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 2440 0 0 {name=R3S2 L=38.03 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 2440 0 0 {name=R3S2 L=50.77 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 2410 0 1 {name=l145 sig_type=std_logic lab=r3c}
 C {devices/lab_pin.sym} 1680 2470 0 1 {name=l146 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1660 2440 0 0 {name=l147 sig_type=std_logic lab=VSS}
@@ -222,20 +222,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2440 0 0 {name=C7 model=cap_mim_m3_1 W=5.
 C {devices/lab_pin.sym} 2100 2410 0 1 {name=l148 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2100 2470 0 1 {name=l149 sig_type=std_logic lab=OUT}
 T {feedback capacitor C7} 2040 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2760 0 0 {name=R7 L=207.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2760 0 0 {name=R7 L=276.61 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2730 0 1 {name=l150 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 0 2790 0 1 {name=l151 sig_type=std_logic lab=r7a}
 C {devices/lab_pin.sym} -20 2760 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {R7, 231 kOhm base and 30.7, 61.5, 123 kOhm trim segments} -60 2650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2760 0 0 {name=R7S0 L=27.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R7, 308 kOhm base and 41, 82, 164 kOhm trim segments} -60 2650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2760 0 0 {name=R7S0 L=36.18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2730 0 1 {name=l153 sig_type=std_logic lab=r7a}
 C {devices/lab_pin.sym} 420 2790 0 1 {name=l154 sig_type=std_logic lab=r7b}
 C {devices/lab_pin.sym} 400 2760 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 2760 0 0 {name=R7S1 L=54.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 2760 0 0 {name=R7S1 L=73.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 2730 0 1 {name=l156 sig_type=std_logic lab=r7b}
 C {devices/lab_pin.sym} 840 2790 0 1 {name=l157 sig_type=std_logic lab=r7c}
 C {devices/lab_pin.sym} 820 2760 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2760 0 0 {name=R7S2 L=109.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2760 0 0 {name=R7S2 L=146.72 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 2730 0 1 {name=l159 sig_type=std_logic lab=r7c}
 C {devices/lab_pin.sym} 1260 2790 0 1 {name=l160 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1240 2760 0 0 {name=l161 sig_type=std_logic lab=VSS}

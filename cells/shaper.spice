@@ -58,22 +58,22 @@ XRD7 rd6 rd7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
 XRD8 rd7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
 
 * pole-zero capacitor C2, C2 (R2a + R3a) = Rf Cf
-XC2 IN c2b sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1
+XC2 IN c2b sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1
 
-* R3a, 81 kOhm base and 10.7, 21.5, 42.9 kOhm trim segments
-XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=72.15 mult=1
-XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=9.11 mult=1
-XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=18.75 mult=1
-XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=38.03 mult=1
+* R3a, 108 kOhm base and 14.3, 28.7, 57.3 kOhm trim segments
+XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=96.32 mult=1
+XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=12.16 mult=1
+XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=25.03 mult=1
+XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=50.77 mult=1
 
 * feedback capacitor C7
 XC7 vn OUT sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
 
-* R7, 231 kOhm base and 30.7, 61.5, 123 kOhm trim segments
-XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=207.2 mult=1
-XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=27.1 mult=1
-XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=54.73 mult=1
-XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=109.9 mult=1
+* R7, 308 kOhm base and 41, 82, 164 kOhm trim segments
+XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=276.61 mult=1
+XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=36.18 mult=1
+XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=73.06 mult=1
+XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=146.72 mult=1
 
 * trim code complements
 XMIP0 tpn0 TP0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
