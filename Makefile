@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/despik_cal.vvp
 NOISE_SOURCES := build/benches/xhigh_noise.inc
 THRESHOLD_NOISE := build/benches/vth_noise.inc
+PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
 # Threshold noise of the chan bench: the SH noise of the noise bench at tt
@@ -14,9 +15,9 @@ VTH_NOISE_RMS := 0.8e-3
 VTH_NOISE_SEED := 4711
 VTH_NOISE_STOP := 25e-6
 
-.PHONY: all schematics netlists rtl logic test sim signoff clean
+.PHONY: all schematics netlists rtl logic flow test sim signoff clean
 
-all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE)
+all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE) $(PROBED_LOOPS)
 
 # Type out each leaf's schematic from its netlist source
 schematics: $(SCHEMATICS)
@@ -42,6 +43,10 @@ $(COSIM): rtl/despik_cal.sv
 $(NOISE_SOURCES): tools/xhigh_noise.tcl tools/netlist.tcl spice/channel.spice $(NETLISTS)
 	tclsh tools/xhigh_noise.tcl $@ xfront spice/channel.spice $(NETLISTS)
 
+# Copies of the preamplifier, the shaper and the front end with Tian's probe in each loop
+$(PROBED_LOOPS): tools/probe_loops.tcl spice/channel.spice build/cells/csa.spice build/cells/shaper.spice
+	tclsh tools/probe_loops.tcl $@ spice/channel.spice build/cells/csa.spice build/cells/shaper.spice
+
 $(THRESHOLD_NOISE): tools/vth_noise.tcl Makefile
 	tclsh tools/vth_noise.tcl $@ $(VTH_NOISE_RMS) $(VTH_NOISE_STOP) $(VTH_NOISE_SEED)
 
@@ -54,6 +59,10 @@ $(LOGIC_BENCH): rtl/despik_cal.sv verif/despik_cal_tb.sv
 
 logic: $(LOGIC_BENCH)
 	vvp -n $(LOGIC_BENCH)
+
+# Calibration logic through the stock OpenROAD flow; prints violations and slacks
+flow:
+	tclsh tools/flow.tcl
 
 # Unit tests of the measurements, the added noise source and the logic
 test: all $(LOGIC_BENCH)

@@ -18,16 +18,18 @@ vreset rst_n 0 {vdd}
 .include tp_search.inc
 
 .control
-save v(step) i(vcharge) v(xfront.sh)
-tran 0.2n 3u 1.5u
-set wr_singlescale
-set wr_vecnames
-wrdata noise_pulse.txt v(step) i(vcharge) v(xfront.sh)
-* a fresh operating point first; after the transients .noise alone fails to converge
+* noise first, since the save list below would leave .noise nothing to keep
 op
 noise v(xfront.sh) vstep dec 20 1k 10g
 setplot noise2
 let noise_sh_uv = onoise_total * 1e6
 echo "noise_sh_uv = $&noise_sh_uv"
+
+* gain from one 4 fC pulse
+save v(step) i(vcharge) v(xfront.sh)
+tran 0.2n 3u 1.5u
+set wr_singlescale
+set wr_vecnames
+wrdata noise_pulse.txt v(step) i(vcharge) v(xfront.sh)
 .endc
 .end

@@ -45,7 +45,7 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
        compensated for 0.28 it has under 45 degrees and rings.
      - serious
      - The op-amp is unity-gain stable, second pole at least 2.2 x GBW, GBW 60 to 100 MHz.
-     - ``stab.shaper_pm_deg`` at both tp extremes (*pending*: the stability bench is not built).
+     - ``stab.shaper_pm_deg``, the worse of tp codes 0 and 7, at every corner.
    * - ngspice models res_xhigh_po's body as a behavioural resistor that is silent in .noise, so the
        ENC figure drops about 80 electrons.
      - serious
@@ -82,8 +82,8 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
      - serious
      - The start-up bench must also ramp the supply over 1 ms and start from a forced zero-current
        state at full supply, failing unless every current settles in all three.
-     - ``startup.settle_us`` (*pending*: the start-up bench is not built; the bias cell was run
-       through all three starts while it was designed).
+     - ``startup.settle_us``, the worst of a 1 us ramp, a 1 ms ramp and a start at full supply
+       with the core held dead, at every corner.
    * - "cal_en = 0 holds the code" does not survive RST_N, which must give the trim a defined value,
        and an aborted search could leave a trial code with HALF on.
      - moderate

@@ -1,0 +1,157 @@
+# Results table of the README
+
+# Usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME
+# Reads spec/values.csv and spec/table.md of a sign-off run folder and the
+# pending list, and rewrites the README between its two results markers.
+
+set begin_marker "<!-- results: typed by tools/results_table.tcl from a sign-off run; do not edit -->"
+set end_marker "<!-- end of results -->"
+set corners {tt ss_cold ff_hot}
+
+proc read_lines {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [split [string trimright $text "\n"] "\n"]
+}
+
+# limits and status of each row, from the sign-off's table
+proc read_table {path} {
+    set rows [dict create]
+    foreach line [lrange [read_lines $path] 2 end] {
+        set cells [lmap cell [lrange [split $line "|"] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            error "unparsed line in $path: $line"
+        }
+        lassign $cells about limit worst unit where least greatest status
+        dict set rows $about [dict create limit $limit unit $unit status $status]
+    }
+    return $rows
+}
+
+# every figure of each row and corner, from values.csv
+proc read_values {path} {
+    set values [dict create]
+    set lines [read_lines $path]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the expected header"
+    }
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ","]
+        if {[llength $cells] != 5} {
+            error "unparsed line in $path: $line"
+        }
+        lassign $cells row where value unit netlist
+        set corner ""
+        foreach name $::corners {
+            if {[regexp "^${name}(\$|\[^a-z0-9\])" $where]} {
+                if {[string length $name] > [string length $corner]} {
+                    set corner $name
+                }
+            }
+        }
+        if {$corner eq ""} {
+            error "unknown corner in $path: $where"
+        }
+        dict lappend values $row [list $corner $value $netlist]
+    }
+    return $values
+}
+
+proc pending_rows {path} {
+    set keys {}
+    foreach line [read_lines $path] {
+        if {[regexp {^despik:spec:(\w+)\s} $line - row]} {
+            lappend keys $row
+        }
+    }
+    return $keys
+}
+
+proc figure {entries corner} {
+    set found {}
+    foreach entry $entries {
+        lassign $entry where value
+        if {$where eq $corner && [string is double -strict $value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        return "not run"
+    }
+    set sorted [lsort -real $found]
+    set least [format %.4g [lindex $sorted 0]]
+    set greatest [format %.4g [lindex $sorted end]]
+    if {[llength $found] == 1} {
+        return $least
+    }
+    return "$least to $greatest ([llength $found] seeds)"
+}
+
+# row names and their about texts, in the order of the configuration
+proc read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set name ""
+        foreach line [read_lines $path] {
+            if {[regexp {^\[\[spec\]\]} $line]} {
+                set name ""
+            } elseif {[regexp {^name\s*=\s*"([^"]+)"} $line - value]} {
+                set name $value
+            } elseif {$name ne "" && [regexp {^about\s*=\s*"([^"]+)"} $line - value]} {
+                lappend rows $name $value
+                set name ""
+            }
+        }
+    }
+    return $rows
+}
+
+proc main {folder readme pending run} {
+    global begin_marker end_marker corners
+    set table [read_table [file join $folder spec table.md]]
+    set values [read_values [file join $folder spec values.csv]]
+    set open [pending_rows $pending]
+
+    set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
+                   "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
+    foreach {name about} [read_rows {signoff/despik.limits.toml signoff/despik.toml}] {
+        if {![dict exists $table $about]} {
+            error "the sign-off table has no row \"$about\""
+        }
+        set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+        set netlists [lsort -unique [lmap entry $entries {lindex $entry 2}]]
+        if {[llength $netlists] == 0} {
+            set netlists {none}
+        }
+        set limit "[dict get $table $about limit] [dict get $table $about unit]"
+        set cells [lmap corner $corners {figure $entries $corner}]
+        set status [dict get $table $about status]
+        if {$name in $open} {
+            set status "pending: $status"
+        }
+        lappend lines "| $name | $limit | [join $cells { | }] | [join $netlists {, }] | $status |"
+    }
+    lappend lines "" "Every figure above is from \"$run\"." $end_marker
+
+    set text [join [read_lines $readme] "\n"]
+    set first [string first $begin_marker $text]
+    set last [string first $end_marker $text]
+    if {$first < 0 || $last < $first} {
+        error "$readme has no results markers"
+    }
+    set text "[string range $text 0 [expr {$first - 1}]][join $lines "\n"][string range $text [expr {$last + [string length $end_marker]}] end]"
+    set handle [open $readme w]
+    puts $handle $text
+    close $handle
+    puts "results_table: [expr {[llength $lines] - 7}] rows written to $readme"
+}
+
+if {$argc != 4} {
+    puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME"
+    exit 2
+}
+main {*}$argv

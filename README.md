@@ -49,7 +49,7 @@ as each testbench here does.
 ## Set-up
 
 ```
-make            # schematics, netlists, the logic's simulation and the generated noise sources
+make            # schematics, netlists, the logic's simulation, the generated noise sources and probed loops
 make test       # unit tests of the measurements and the logic; ends with 'N passed, N failed'
 ```
 
