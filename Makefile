@@ -11,7 +11,8 @@ PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
 # Threshold noise of the chan bench: the SH noise of the noise bench at tt
-VTH_NOISE_RMS := 0.8e-3
+# (noise_sh_uv = 1001 in signoff sim signoff/despik.toml noise --corner tt)
+VTH_NOISE_RMS := 1.0e-3
 VTH_NOISE_SEED := 4711
 VTH_NOISE_STOP := 25e-6
 

@@ -5,7 +5,8 @@ Despik double pulse, two 4 fC pulses 300 ns apart
 
 * threshold at 1 fC of the nominal gain, trim at mid-code
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=1
-.param vq_per_fc=0.0175 t_search=2u t_pair=4u
+* 18.9 mV of step per fC, as the injection MIM is 53 fF at tt (pulse testbench, 3.71 fC at 70 mV)
+.param vq_per_fc=0.0189 t_search=2u t_pair=4u
 .param step_4fc={4 * vq_per_fc}
 .csparam t_search = {t_search}
 .csparam step_4fc = {step_4fc}

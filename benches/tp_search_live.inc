@@ -17,7 +17,7 @@ stop when time = $&const.t_decide
 * Start with every node at 0 V, as at power-up. With VDD at 0 V the feedback
 * network floats, and an operating point lands on a false solution far outside
 * the res_xhigh_po model's range.
-tran 0.2n $&const.t_stop uic
+tran 0.5n $&const.t_stop uic
 
 * set the codes one by one
 foreach code 1 2 3 4 5 6 7

@@ -36,12 +36,30 @@ large as the input pair's (0.99 mS against 1.14 mS). The fix filters both gate l
 power-up, and raises the sinks' overdrive to about 0.5 V, with the cascode bias raised to keep the
 fold nodes in saturation.
 
-Noise analysis after a transient
---------------------------------
+Starved sinks after the bias filters
+------------------------------------
 
-In the noise testbench ``.noise`` failed to find its operating point after the peaking search's
-transients ("Too many iterations without convergence"). An ``op`` before ``.noise`` converges and
-leaves the same operating point.
+With the bias line filters in place, the whole-channel testbench powered up with a dead
+preamplifier (gain near zero in every peaking code). The reset shorted each filter resistor through
+one NMOS switch, but the sink gate line sits near 1.1 V, where that switch barely conducts, so at
+the release of reset the sink gates were still 0.1 V low and settling with the filter's 12 us
+constant. Each short is now a transmission gate driven from RST and its complement, and the lines
+are settled when reset is released.
+
+Noise analysis with nothing to save
+-----------------------------------
+
+In the noise testbench ``.noise`` stopped with "no data saved for Noise analysis" after the peaking
+search. The save list that the gain transient needs also applied to ``.noise``. The noise analysis
+now runs before that save list is set.
+
+Loops inside the cells
+----------------------
+
+Cf, Rf, R7 and C7 lie inside the preamplifier and shaper cells, so a probe at a cell's output pin
+would sit in series with the load and not in the loop. The stability testbench opens each loop in a
+copy of the cell that ``tools/probe_loops.tcl`` types from the built netlist, between the output
+devices and OUT.
 
 Bias start-up on a slow ramp
 ----------------------------
@@ -49,3 +67,20 @@ Bias start-up on a slow ramp
 A start-up circuit that latched off once current flowed could power up already latched on a slow
 supply ramp and never inject. The start-up branch now senses the core directly: it injects while
 the mirror gate sits near the supply and stops once the core conducts, with no latch.
+
+Reset released before the bias lines settled
+--------------------------------------------
+
+In the whole-channel run the gain read from the peaking search rose from 13.5 to 19.2 mV/fC over the
+eight search pulses, against 19.3 mV/fC in the pulse testbench. The filtered sink gate line charges
+from the bias through its 5 pF and reached its final value only about 4 us after the supply ramp
+began, while reset was released at 3 us. The 10 mV left on it then settled through the 2.5 MOhm
+filter resistor with a 12 us constant, and the preamplifier ran short of cascode current. The
+testbenches now hold reset until 5 us, inside the 10 us that the pin description asks for.
+
+Simulation time of the whole channel
+------------------------------------
+
+A whole sign-off runs the channel testbench about 33 times. With the transient's print step at
+0.2 ns one run took 10 minutes at one thread; at 0.5 ns it took 7 minutes and gave the same offsets,
+calibration length and counts at tt (offset 0.418 against 0.420 mV, 78 cycles in both).

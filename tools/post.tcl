@@ -118,34 +118,6 @@ proc post_chan {} {
     lassign [load chan.txt {time v(step) i(vcharge) v(xchan.xfront.sh) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)}] \
         t step current sh threshold vref hit enable done
 
-    # gain of the chosen code's search pulse
-    set code [printed_figure tp_code]
-    set pulse [expr {$first + $code * $spacing}]
-    set start [measure::step_time $t $step [expr {$pulse - 100e-9}] [expr {$pulse + 100e-9}]]
-    set charge [measure::charge_fc $t $current $start]
-    set baseline [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    # the next search pulse follows 500 ns later, so look for the peak within 300 ns
-    lassign [measure::extremum $t $sh min $start [expr {$start + 300e-9}]] peak_time peak
-    if {!($charge < 0) || !($peak < $baseline)} {
-        error "the search pulse of code $code goes the wrong way"
-    }
-    set gain [expr {($baseline - $peak) / abs($charge)}]
-    measure::report gain_mv_fc [expr {$gain * 1e3}]
-    measure::report tpeak4_ns [expr {($peak_time - $start) * 1e9}]
-
-    # calibration length in clock cycles from the enable to cal_done
-    set enabled [measure::crossing $t $enable $level rise [expr {$cal - 100e-9}]]
-    set finish [measure::crossing $t $done $level rise $enabled]
-    measure::report cal_cycles [expr {($finish - $enabled) / $period}]
-
-    # offset before and after trim
-    set before [residual_offset $t $threshold $vref $hit [supply] [expr {$pre + 20e-9}] [expr {$pre + $ramp - 20e-9}]]
-    set after [residual_offset $t $threshold $vref $hit [supply] [expr {$post + 20e-9}] [expr {$post + $ramp - 20e-9}]]
-    measure::report offset_pre_mv [expr {$before * 1e3}]
-    measure::report offset_mv [expr {$after * 1e3}]
-    measure::report err_pre_fc [expr {$before / $gain}]
-    measure::report err_fc [expr {$after / $gain}]
-
     # count: 3 pulses of 2.5 fC, 3 of 0.4 fC, 2 of 1.05 fC, 500 ns apart
     set large [pulse_hits $t $hit $level $count 3 500e-9]
     set small [pulse_hits $t $hit $level [expr {$count + 1.5e-6}] 3 500e-9]
@@ -174,6 +146,43 @@ proc post_chan {} {
     measure::report miscount [expr {$missed + $false + $extra}]
     measure::report near_extra $near_extra
     measure::report near_hits [tcl::mathop::+ {*}$near]
+
+    # calibration length in clock cycles from the enable to cal_done
+    if {[catch {
+        set enabled [measure::crossing $t $enable $level rise [expr {$cal - 100e-9}]]
+        set finish [measure::crossing $t $done $level rise $enabled]
+        measure::report cal_cycles [expr {($finish - $enabled) / $period}]
+    } message]} {
+        puts "post chan: no calibration length: $message"
+    }
+
+    # Gain and offsets. A channel that does not amplify gives no
+    # gain, so these figures are left out and their rows fail as not measured.
+    if {[catch {
+        set code [printed_figure tp_code]
+        set pulse [expr {$first + $code * $spacing}]
+        set start [measure::step_time $t $step [expr {$pulse - 100e-9}] [expr {$pulse + 100e-9}]]
+        set charge [measure::charge_fc $t $current $start]
+        set baseline [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
+        # the next code is set 250 ns after the pulse and disturbs SH, so look within 200 ns
+        lassign [measure::extremum $t $sh min $start [expr {$start + 200e-9}]] peak_time peak
+        if {!($charge < 0) || !($peak < $baseline)} {
+            error "the search pulse of code $code goes the wrong way"
+        }
+        set gain [expr {($baseline - $peak) / abs($charge)}]
+        measure::report gain_mv_fc [expr {$gain * 1e3}]
+        measure::report tpeak4_ns [expr {($peak_time - $start) * 1e9}]
+
+        # offset before and after trim
+        set before [residual_offset $t $threshold $vref $hit [supply] [expr {$pre + 20e-9}] [expr {$pre + $ramp - 20e-9}]]
+        set after [residual_offset $t $threshold $vref $hit [supply] [expr {$post + 20e-9}] [expr {$post + $ramp - 20e-9}]]
+        measure::report offset_pre_mv [expr {$before * 1e3}]
+        measure::report offset_mv [expr {$after * 1e3}]
+        measure::report err_pre_fc [expr {$before / $gain}]
+        measure::report err_fc [expr {$after / $gain}]
+    } message]} {
+        puts "post chan: no gain or offset figures: $message"
+    }
 }
 
 # A figure that the deck printed into its log

@@ -20,10 +20,13 @@ discriminator's offset through a 5-bit current-steering DAC.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: typed by tools/results_table.tcl from a sign-off run; do not edit -->
+<!-- end of results -->
 
-Every figure above is from the schematic (xschem leaves with estimated wire loads); nothing is extracted
-yet. A row marked pending stands in `signoff/pending` with its reason.
+Every figure above is from the schematic (xschem leaves with estimated wire loads), or from the logic's
+own simulation and flow; nothing is extracted yet. A row marked pending stands in `signoff/pending` with
+its reason, and so does every part that is not built yet: the drawn and extracted core, the real-number
+model, the crossings run and the hysteresis on HIT's release.
 
 ## Pins
 
@@ -65,6 +68,7 @@ every check.
 | Icarus Verilog | the calibration logic and its testbench |
 | Tcl 8.6 with tcltest | measurements, generators and their tests |
 | gnuplot | the channel plot of `make sim` |
+| Yosys and OpenROAD-flow-scripts | the calibration logic through the stock sky130hd flow (`make flow`) |
 | signoff | the project's sign-off: runs every testbench at every corner and holds each figure to its limit |
 
 The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
