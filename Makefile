@@ -16,7 +16,7 @@ VTH_NOISE_RMS := 1.0e-3
 VTH_NOISE_SEED := 4711
 VTH_NOISE_STOP := 25e-6
 
-.PHONY: all schematics netlists rtl logic flow test sim signoff clean
+.PHONY: all schematics netlists rtl logic flow test sim signoff results clean
 
 all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE) $(PROBED_LOOPS)
 
@@ -76,6 +76,11 @@ sim: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# README results table and the pulse picture from the last whole sign-off run
+results:
+	tclsh tools/results_table.tcl build/signoff/despik README.md signoff/pending "signoff run $(CONFIG)"
+	tclsh tools/plot_pulse.tcl build/signoff/despik/spec/pulse doc/pulse.png
 
 clean:
 	rm -rf build

@@ -84,3 +84,13 @@ Simulation time of the whole channel
 A whole sign-off runs the channel testbench about 33 times. With the transient's print step at
 0.2 ns one run took 10 minutes at one thread; at 0.5 ns it took 7 minutes and gave the same offsets,
 calibration length and counts at tt (offset 0.418 against 0.420 mV, 78 cycles in both).
+
+Preamplifier oscillation while reset is closed
+----------------------------------------------
+
+The whole-channel waveform shows SH moving by about 30 mV at some 40 to 60 MHz while RST_N is low.
+The preamplifier's reset switch closes a resistive path from OUT to IN, whose capacitance makes that
+path an integrator inside the loop, and the loop, compensated for a feedback factor of Cf/Ctot, then
+has no phase margin. A 50 kOhm resistor in series with the switch did not stop it, and 2.5 MOhm
+stopped the reset from settling the preamplifier in time, so the bare switch stays for now. The
+oscillation ends when reset opens, and every testbench waits for that. It is listed as open.

@@ -56,8 +56,9 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
        0.7 V at 1.71 V.
      - serious
      - Every input pair is pfet_01v8_lvt with its well tied to its source; VREF is 0.65 to 0.70 V.
-     - The ss_cold operating point of each block (tail Vsd at least 0.1 V); the crossings run
-       (*pending*).
+     - The project's rows ``csa_tail_headroom``, ``shaper_tail_headroom`` and
+       ``disc_tail_headroom`` (tail Vsd at least 0.1 V at every corner, 0.31 V or more at ss_cold
+       and 1.71 V); the crossings run (*pending*).
    * - The untrimmed offset reaches 20 mV but the plan ramped VTH by only 15 mV, so the 50 % point
        is undefined and ``err_pre_fc`` is empty.
      - moderate

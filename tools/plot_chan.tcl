@@ -53,7 +53,7 @@ proc plot {table_path picture} {
     # draw three panels on one time axis
     set script [file join [file dirname $picture] chan_plot.gp]
     set handle [open $script w]
-    puts $handle "set terminal pngcairo size 1000,760 font 'sans,10'
+    puts $handle "set terminal pngcairo size 1000,760 font 'sans,10' noenhanced
 set output '$picture'
 set multiplot layout 3,1
 set lmargin 10

@@ -1,0 +1,36 @@
+Despik operating point: tail and fold headroom
+
+.include ../spice/channel.spice
+.include front_rig.inc
+
+* counting state: reset open, trim at mid-code and enabled, VTH below VREF
+.param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=1
+vstep step_drive 0 0
+vreset rst_n 0 {vdd}
+
+.control
+op
+
+* tail current sources, source to drain
+let csa_tail_vsd = v(vdd) - v(xfront.xcsa.tail)
+let shaper_tail_vsd = v(vdd) - v(xfront.xshaper.tail)
+let disc_tail_vsd = v(vdd) - v(xfront.xdisc.tail)
+echo "csa_tail_vsd = $&csa_tail_vsd"
+echo "shaper_tail_vsd = $&shaper_tail_vsd"
+echo "disc_tail_vsd = $&disc_tail_vsd"
+
+* input pairs, source to drain
+let csa_pair_vsd = v(xfront.xcsa.tail) - v(xfront.xcsa.fa)
+let shaper_pair_vsd = v(xfront.xshaper.tail) - v(xfront.xshaper.x1)
+echo "csa_pair_vsd = $&csa_pair_vsd"
+echo "shaper_pair_vsd = $&shaper_pair_vsd"
+
+* preamplifier fold node and output levels
+let csa_fold_v = v(xfront.xcsa.fa)
+let csa_out_v = v(xfront.csa_out)
+let sh_v = v(xfront.sh)
+echo "csa_fold_v = $&csa_fold_v"
+echo "csa_out_v = $&csa_out_v"
+echo "sh_v = $&sh_v"
+.endc
+.end
