@@ -26,7 +26,9 @@ discriminator's offset through a 5-bit current-steering DAC.
 Every figure above is from the schematic (xschem leaves with estimated wire loads), or from the logic's
 own simulation and flow; nothing is extracted yet. A row marked pending stands in `signoff/pending` with
 its reason, and so does every part that is not built yet: the drawn and extracted core, the real-number
-model, the crossings run and the hysteresis on HIT's release.
+model, the crossings run, the hysteresis on HIT's release and a fix for the preamplifier's oscillation
+while reset is closed. The datasheet (doc/datasheet.rst) shows the main curves, and doc/ also holds the
+design review table, the design notes and the record of attempts on missed rows.
 
 ## Pins
 
@@ -45,7 +47,8 @@ model, the crossings run and the hysteresis on HIT's release.
 | CAL_DONE | output | search finished, code held |
 | HIT | output | 1 while SH < VTH |
 
-Hold RST_N low until the bias has settled (10 us covers every corner). During a search VTH must equal
+Hold RST_N low for 5 us from the start of the supply ramp, so that the bias and the preamplifier's
+filtered bias lines settle; every testbench here releases it then. During a search VTH must equal
 VREF and no charge may arrive. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
 as each testbench here does.
 
@@ -84,5 +87,6 @@ every failing item stands in `signoff/pending`.
 | benches/ | ngspice testbenches |
 | tools/ | measurements and generators (Tcl) |
 | tests/ | tcltest cases, test decks and planted faults |
+| flow/ | OpenROAD-flow-scripts configuration and constraints of the calibration logic |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
