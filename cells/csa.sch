@@ -244,64 +244,74 @@ C {devices/lab_pin.sym} 840 2470 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2440 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2410 0 1 {name=l153 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1240 2440 0 0 {name=l154 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1280 2470 0 1 {name=l155 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 2470 0 1 {name=l155 sig_type=std_logic lab=rr}
 C {devices/lab_pin.sym} 1280 2440 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {reset switches
 minimum size at IN to keep its capacitance and charge injection small} 1200 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2440 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 2410 0 1 {name=l157 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1660 2440 0 0 {name=l158 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1700 2470 0 1 {name=l159 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 1700 2440 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 2440 0 0 {name=Cw_tail value=5f m=1}
-C {devices/lab_pin.sym} 2100 2410 0 1 {name=l161 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2100 2470 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {wire loads} 2040 2330 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 2760 0 0 {name=Cw_fa value=3f m=1}
-C {devices/lab_pin.sym} 0 2730 0 1 {name=l163 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 0 2790 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 2760 0 0 {name=Cw_fb value=3f m=1}
-C {devices/lab_pin.sym} 420 2730 0 1 {name=l165 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 420 2790 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 2760 0 0 {name=Cw_db value=2f m=1}
-C {devices/lab_pin.sym} 840 2730 0 1 {name=l167 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 840 2790 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 2760 0 0 {name=Cw_hz value=3f m=1}
-C {devices/lab_pin.sym} 1260 2730 0 1 {name=l169 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 1260 2790 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 2760 0 0 {name=Cw_vbn value=2f m=1}
-C {devices/lab_pin.sym} 1680 2730 0 1 {name=l171 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1680 2790 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 2760 0 0 {name=Cw_vcn value=2f m=1}
-C {devices/lab_pin.sym} 2100 2730 0 1 {name=l173 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 2100 2790 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 3080 0 0 {name=Cw_pg value=3f m=1}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l175 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 0 3110 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 3080 0 0 {name=Cw_vbf value=3f m=1}
-C {devices/lab_pin.sym} 420 3050 0 1 {name=l177 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 420 3110 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 3080 0 0 {name=Cw_rstb value=2f m=1}
-C {devices/lab_pin.sym} 840 3050 0 1 {name=l179 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 840 3110 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 3080 0 0 {name=Cw_s9 value=1f m=1}
-C {devices/lab_pin.sym} 1260 3050 0 1 {name=l181 sig_type=std_logic lab=s9}
-C {devices/lab_pin.sym} 1260 3110 0 1 {name=l182 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 3080 0 0 {name=Cw_s10 value=1f m=1}
-C {devices/lab_pin.sym} 1680 3050 0 1 {name=l183 sig_type=std_logic lab=s10}
-C {devices/lab_pin.sym} 1680 3110 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 3080 0 0 {name=Cw_snb value=1f m=1}
-C {devices/lab_pin.sym} 2100 3050 0 1 {name=l185 sig_type=std_logic lab=snb}
-C {devices/lab_pin.sym} 2100 3110 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 3400 0 0 {name=Cw_sfs value=1f m=1}
-C {devices/lab_pin.sym} 0 3370 0 1 {name=l187 sig_type=std_logic lab=sfs}
-C {devices/lab_pin.sym} 0 3430 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 3400 0 0 {name=Cw_vfilt value=5f m=1}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l189 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 420 3430 0 1 {name=l190 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 3400 0 0 {name=Cw_in value=5f m=1}
-C {devices/lab_pin.sym} 840 3370 0 1 {name=l191 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 840 3430 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 3400 0 0 {name=Cw_out value=5f m=1}
-C {devices/lab_pin.sym} 1260 3370 0 1 {name=l193 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1260 3430 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 2440 0 0 {name=RR L=87 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 2410 0 1 {name=l157 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 1680 2470 0 1 {name=l158 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1660 2440 0 0 {name=l159 sig_type=std_logic lab=VSS}
+T {0.5 MOhm in series: the reset path's zero, 1/(2 pi R Cf) near 6 MHz, sits below the
+loop's crossover, so in reset the loop sees Cf/Ctot there and does not oscillate;
+the large-signal reset still settles in about 1 us} 1620 2330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2440 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2410 0 1 {name=l160 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2080 2440 0 0 {name=l161 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2120 2470 0 1 {name=l162 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 2120 2440 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 2760 0 0 {name=Cw_tail value=5f m=1}
+C {devices/lab_pin.sym} 0 2730 0 1 {name=l164 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 0 2790 0 1 {name=l165 sig_type=std_logic lab=VSS}
+T {wire loads} -60 2650 0 0 0.25 0.25 {}
+C {devices/capa.sym} 420 2760 0 0 {name=Cw_fa value=3f m=1}
+C {devices/lab_pin.sym} 420 2730 0 1 {name=l166 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 420 2790 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 840 2760 0 0 {name=Cw_fb value=3f m=1}
+C {devices/lab_pin.sym} 840 2730 0 1 {name=l168 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 840 2790 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1260 2760 0 0 {name=Cw_db value=2f m=1}
+C {devices/lab_pin.sym} 1260 2730 0 1 {name=l170 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1260 2790 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 2760 0 0 {name=Cw_hz value=3f m=1}
+C {devices/lab_pin.sym} 1680 2730 0 1 {name=l172 sig_type=std_logic lab=hz}
+C {devices/lab_pin.sym} 1680 2790 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2100 2760 0 0 {name=Cw_vbn value=2f m=1}
+C {devices/lab_pin.sym} 2100 2730 0 1 {name=l174 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2100 2790 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 3080 0 0 {name=Cw_vcn value=2f m=1}
+C {devices/lab_pin.sym} 0 3050 0 1 {name=l176 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 0 3110 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 420 3080 0 0 {name=Cw_pg value=3f m=1}
+C {devices/lab_pin.sym} 420 3050 0 1 {name=l178 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 420 3110 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 840 3080 0 0 {name=Cw_vbf value=3f m=1}
+C {devices/lab_pin.sym} 840 3050 0 1 {name=l180 sig_type=std_logic lab=vbf}
+C {devices/lab_pin.sym} 840 3110 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1260 3080 0 0 {name=Cw_rstb value=2f m=1}
+C {devices/lab_pin.sym} 1260 3050 0 1 {name=l182 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 1260 3110 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 3080 0 0 {name=Cw_s9 value=1f m=1}
+C {devices/lab_pin.sym} 1680 3050 0 1 {name=l184 sig_type=std_logic lab=s9}
+C {devices/lab_pin.sym} 1680 3110 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2100 3080 0 0 {name=Cw_s10 value=1f m=1}
+C {devices/lab_pin.sym} 2100 3050 0 1 {name=l186 sig_type=std_logic lab=s10}
+C {devices/lab_pin.sym} 2100 3110 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 3400 0 0 {name=Cw_snb value=1f m=1}
+C {devices/lab_pin.sym} 0 3370 0 1 {name=l188 sig_type=std_logic lab=snb}
+C {devices/lab_pin.sym} 0 3430 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 420 3400 0 0 {name=Cw_sfs value=1f m=1}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l190 sig_type=std_logic lab=sfs}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 840 3400 0 0 {name=Cw_vfilt value=5f m=1}
+C {devices/lab_pin.sym} 840 3370 0 1 {name=l192 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 840 3430 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1260 3400 0 0 {name=Cw_in value=5f m=1}
+C {devices/lab_pin.sym} 1260 3370 0 1 {name=l194 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1260 3430 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 3400 0 0 {name=Cw_out value=5f m=1}
+C {devices/lab_pin.sym} 1680 3370 0 1 {name=l196 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1680 3430 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2100 3400 0 0 {name=Cw_rr value=1f m=1}
+C {devices/lab_pin.sym} 2100 3370 0 1 {name=l198 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 2100 3430 0 1 {name=l199 sig_type=std_logic lab=VSS}

@@ -46,9 +46,7 @@ Whole channel
 
 The channel at tt from power-up (``make sim``): the peaking search with one 4 fC pulse per tp code,
 the untrimmed offset ramp, the calibration (trim code, lower panel, with the half-step cell shown
-as half a code), the trimmed ramp and the counting of 2.5, 0.4 and 1.05 fC pulses. SH moves while
-reset is closed because the preamplifier oscillates in that state, which is listed as open in the
-design notes.
+as half a code), the trimmed ramp and the counting of 2.5, 0.4 and 1.05 fC pulses.
 
 Noise
 -----

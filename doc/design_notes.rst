@@ -88,9 +88,20 @@ calibration length and counts at tt (offset 0.418 against 0.420 mV, 78 cycles in
 Preamplifier oscillation while reset is closed
 ----------------------------------------------
 
-The whole-channel waveform shows SH moving by about 30 mV at some 40 to 60 MHz while RST_N is low.
-The preamplifier's reset switch closes a resistive path from OUT to IN, whose capacitance makes that
-path an integrator inside the loop, and the loop, compensated for a feedback factor of Cf/Ctot, then
-has no phase margin. A 50 kOhm resistor in series with the switch did not stop it, and 2.5 MOhm
-stopped the reset from settling the preamplifier in time, so the bare switch stays for now. The
-oscillation ends when reset opens, and every testbench waits for that. It is listed as open.
+The whole-channel waveform showed SH moving by about 30 mV at some 40 to 60 MHz while RST_N was low.
+The reset switch (about 8 kOhm) and the 1.9 pF at IN make a pole inside the loop, and in reset the
+loop's feedback factor is 1 rather than Cf/Ctot, so it crosses near 100 MHz with two poles and no phase
+margin. A copy of the pulse testbench at tt that holds reset to 6 us and sends 4 fC at 4 us showed a
+47 MHz limit cycle of 277 mV peak to peak at OUT, and SH fell to 0.25 V when reset opened. In the
+mismatch samples of the channel at tt (signoff run, before the fix) that kick at release left the
+preamplifier and its filtered bias lines recovering for microseconds: the peaking search measured gains
+of 3 to 15 mV/fC instead of 19, and the counting threshold set from them was wrong (tt_sample_6:
+err_fc 0.331 fC, miscount 3).
+
+Fix: a 0.5 MOhm res_xhigh_po unit in series with the reset switch. The reset path then has a zero at
+1/(2 pi R Cf), near 6 MHz, below the loop's crossover, so at the crossover the loop sees Cf/Ctot as it
+does while counting. The same copy of the pulse testbench at tt, for each series resistance: none, the
+47 MHz limit cycle; 250 kOhm, three cycles of ringing, still after 200 ns; 0.5 MOhm, one overshoot,
+still after 150 ns, and from the rail the reset settles in 0.9 us; 1 MOhm, no overshoot but a 1.7 us
+reset. Earlier, 50 kOhm did not stop the oscillation and 2.5 MOhm did not settle the preamplifier before
+the release. The reset testbench now holds this (rows reset_ripple and release_jump).

@@ -1,17 +1,21 @@
 # Whole-channel picture
 
 # SH and VTH, HIT and the trim code through the peaking search, calibration
-# and counting, from the chan table of the latest sign-off run.
+# and counting, from the chan table of the latest nominal tt run.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+# the nominal typical run only, not a mismatch sample or another corner
 proc newest_table {folder} {
     set found {}
     foreach path [exec find $folder -name chan.txt] {
+        if {[file tail [file dirname $path]] ne "tt"} {
+            continue
+        }
         lappend found [list [file mtime $path] $path]
     }
     if {[llength $found] == 0} {
-        error "no chan.txt under $folder"
+        error "no chan.txt of the nominal tt run under $folder"
     }
     return [lindex [lsort -integer -index 0 $found] end 1]
 }

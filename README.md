@@ -26,8 +26,7 @@ discriminator's offset through a 5-bit current-steering DAC.
 Every figure above is from the schematic (xschem leaves with estimated wire loads), or from the logic's
 own simulation and flow; nothing is extracted yet. A row marked pending stands in `signoff/pending` with
 its reason, and so does every part that is not built yet: the drawn and extracted core, the real-number
-model, the crossings run, the hysteresis on HIT's release and a fix for the preamplifier's oscillation
-while reset is closed. The datasheet (doc/datasheet.rst) shows the main curves, and doc/ also holds the
+model, the crossings run and the hysteresis on HIT's release. The datasheet (doc/datasheet.rst) shows the main curves, and doc/ also holds the
 design review table, the design notes and the record of attempts on missed rows.
 
 ## Pins
