@@ -6,9 +6,9 @@ Despik whole channel from power-up: peaking search, calibration, counting
 * timeline
 * 18.9 mV of step per fC, as the injection MIM is 53 fF at tt (pulse testbench, 3.71 fC at 70 mV)
 .param vref=0.675 vq_per_fc=0.0189 period=20n
-.param t_release=5u t_first=5.5u spacing=0.5u
+.param t_release=8u t_first=8.5u spacing=0.5u
 .param t_decide={t_first + 7 * spacing + 0.3u}
-.param t_pre=9.6u ramp=2.5u pre_span=0.045 post_span=0.015
+.param t_pre=12.6u ramp=2.5u pre_span=0.045 post_span=0.015
 .param t_trim={t_pre + ramp + 0.1u} t_cal={t_pre + ramp + 0.2u}
 .param t_post={t_cal + 1.9u} t_count={t_post + ramp + 0.4u}
 .param t_stop={t_count + 4u}

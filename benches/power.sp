@@ -5,7 +5,7 @@ Despik channel power, idle after calibration
 * timeline
 * 18.9 mV of step per fC, as the injection MIM is 53 fF at tt (pulse testbench, 3.71 fC at 70 mV)
 .param vref=0.675 vq_per_fc=0.0189 period=20n
-.param t_release=5u t_first=5.5u spacing=0.5u
+.param t_release=8u t_first=8.5u spacing=0.5u
 .param t_decide={t_first + 7 * spacing + 0.3u}
 .param t_cal={t_decide + 0.2u} t_idle={t_cal + 2.2u} t_stop={t_idle + 1u}
 .csparam t_first = {t_first}

@@ -10,8 +10,9 @@ row of the specification at each corner, from the sign-off run that it names.
 Operation
 ---------
 
-You hold RST_N low while the supply comes up and for at least 5 us after it, so that the bias and
-its filtered gate lines settle. While RST_N is low the preamplifier's input is shorted to its output.
+You hold RST_N low for at least 8 us from the start of a 1 us supply ramp, so that the bias, its
+filtered gate lines and the preamplifier's input settle. While RST_N is low the preamplifier's input
+is shorted to its output.
 When RST_N rises with CAL_EN high, the calibration waits 16 clock cycles and then runs a
 successive-approximation search of the 5-bit trim code with VTH held at VREF and no charge arriving.
 CAL_DONE rises within 90 cycles of the 50 MHz clock (78 cycles at tt in the whole-channel testbench).

@@ -105,3 +105,33 @@ does while counting. The same copy of the pulse testbench at tt, for each series
 still after 150 ns, and from the rail the reset settles in 0.9 us; 1 MOhm, no overshoot but a 1.7 us
 reset. Earlier, 50 kOhm did not stop the oscillation and 2.5 MOhm did not settle the preamplifier before
 the release. The reset testbench now holds this (rows reset_ripple and release_jump).
+
+Reset released before the preamplifier's input had settled at ss_cold
+----------------------------------------------------------------------
+
+In the sign-off run of the channel with the 0.5 MOhm reset resistor, three of the ten ss_cold mismatch
+samples (1, 6 and 10) saw no pulse in the peaking search: the error before trim read -7.4 to -8.4 fC
+and sample 1 miscounted 5 pulses. A copy of the ss_cold sample 1 run with the preamplifier's inner
+nets saved, and ngspice set up as the sign-off sets it, showed the cause. At ss_cold the bias core
+settles about 2 us after the ramp starts, and the filtered sink gate line then charges its 5 pF from
+10 uA, so the preamplifier only starts to amplify about 4.4 us after the ramp starts. Until then its
+output sits near 0.2 V and pulls IN down with it through the reset path. IN then has to climb about
+0.5 V through the 0.5 MOhm, and it was still 0.2 V short when RST_N rose at 5 us. With IN that far
+off, the preamplifier stays saturated, because it can only recover through Rf times the 3 pF at IN.
+
+Copies of the same run with reset held to 12 us showed IN settled at 5.9 us (sample 1), 5.6 us
+(sample 6) and 5.8 us (sample 10). A pair of lvt PMOS diodes across the reset resistor was also tried
+on sample 1. It brought IN to within about 50 mV of its final value by 5 us, which still left the
+preamplifier saturated, so it was not kept.
+
+Fix: RST_N is held low for 8 us from the start of the supply ramp, inside the 10 us that the pin
+description allows for the bias, and every testbench releases it then. Copies of the three failing
+ss_cold runs with the new timeline found the peaking code, trimmed and counted with no miss: error
+after trim -0.045, -0.066 and -0.058 fC, error before trim 0.034, 0.047 and -0.251 fC.
+
+The same runs show a limit of the preamplifier's output range at ss_cold. The eight 4 fC search
+pulses arrive 0.5 us apart, and Rf Cf is about 1.5 us there (an operating point of one Rf unit at
+res_high gives 3.7 MOhm), so the output piles up about 0.25 V
+above VREF. The follower's gate then nears the PMOS load's limit, and the gain read by the search
+falls from 15.6 mV/fC at the first code to 8.8 mV/fC at the last. The code chosen at ss_cold was 0, 1
+or 2 in these runs, where the search read at most 6 % below the pulse testbench's 15.99 mV/fC.

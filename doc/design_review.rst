@@ -77,7 +77,8 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
      - The chan bench adds two pulses at 1.05 fC and counts every HIT edge beyond the first as
        ``chan.near_extra``. Hysteresis on HIT's release, off during the search and the ramps, is
        not built.
-     - ``chan.near_extra`` in the project's own row ``double_edges`` (*pending* while it misses).
+     - ``chan.near_extra`` in the project's own row ``double_edges``, judged at tt. Hysteresis
+       stays on the list of parts not built.
    * - A 1 us supply ramp starts a constant-gm loop through gate coupling even when the start-up
        branch is too weak; a real supply ramps in 0.1 to 10 ms.
      - serious

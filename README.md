@@ -46,8 +46,8 @@ design review table, the design notes and the record of attempts on missed rows.
 | CAL_DONE | output | search finished, code held |
 | HIT | output | 1 while SH < VTH |
 
-Hold RST_N low for 5 us from the start of the supply ramp, so that the bias and the preamplifier's
-filtered bias lines settle; every testbench here releases it then. During a search VTH must equal
+Hold RST_N low for 8 us from the start of a 1 us supply ramp, so that the bias, the preamplifier's
+filtered bias lines and its input settle. Every testbench here releases it then. During a search VTH must equal
 VREF and no charge may arrive. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
 as each testbench here does.
 
