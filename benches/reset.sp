@@ -10,7 +10,7 @@ Despik preamplifier held in reset
 
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=0
 * 18.9 mV of step per fC, as the injection MIM is 53 fF at tt
-.param vq_per_fc=0.0189 t_kick=4u t_release=6u
+.param vq_per_fc=0.0189 t_kick=6u t_release=8u
 .csparam t_kick = {t_kick}
 .csparam t_release = {t_release}
 vstep step_drive 0 pwl(0 0 {t_kick} 0 {t_kick + 1n} {-4 * vq_per_fc})
@@ -19,7 +19,7 @@ rreset rst_drive rst_n 1k
 
 .control
 save v(xfront.csa_out) v(xfront.sh) v(in)
-tran 0.5n 7u uic
+tran 0.5n 9u uic
 let still_from = const.t_kick + 1u
 let still_to = const.t_release - 50n
 let open_to = const.t_release + 1u

@@ -135,3 +135,8 @@ res_high gives 3.7 MOhm), so the output piles up about 0.25 V
 above VREF. The follower's gate then nears the PMOS load's limit, and the gain read by the search
 falls from 15.6 mV/fC at the first code to 8.8 mV/fC at the last. The code chosen at ss_cold was 0, 1
 or 2 in these runs, where the search read at most 6 % below the pulse testbench's 15.99 mV/fC.
+
+The reset testbench had the same fault. It sent its charge at 4 us and released reset at 6 us, so at
+ss_cold its ripple window still held the preamplifier's start-up: 807 uV in the sign-off run, against
+16.5 uV at tt. It now sends the charge at 6 us and releases reset at 8 us, and ss_cold reads 43.6 uV
+(``signoff sim signoff/despik.toml reset --corner ss_cold``).
