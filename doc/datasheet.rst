@@ -52,7 +52,8 @@ as half a code), the trimmed ramp and the counting of 2.5, 0.4 and 1.05 fC pulse
 Noise
 -----
 
-ENC is 324 electrons at tt (``noise.enc_e``), over the 300 electron limit. Every res_xhigh_po
+ENC is 324.6 electrons at tt, 310.0 at ss_cold and 533.3 at ff_hot (``noise.enc_e`` in the sign-off
+run), over the 300 electron limit at every corner. Every res_xhigh_po
 segment's thermal noise is added to the ``.noise`` analysis by a noise-only twin, because the kit's
 model of that resistor is silent in ``.noise``. The largest contributors are the preamplifier's
 input pair and the shaper op-amp. The attempts on this row are recorded in the design document on
