@@ -31,13 +31,17 @@ vref_source vref_drive 0 pwl(0 0 1u {vref})
 rvref vref_drive vref 1k
 
 * Threshold: reference, offset ramps before and after calibration, then the
-* counting threshold. A DC source in series carries the counting threshold,
-* set from the gain measured in this run, and the seeded noise sits on top.
+* counting threshold, set from the gain measured in this run. Its step comes
+* through 10 kOhm and 1 pF, a 10 ns edge as from a threshold DAC, because an
+* ideal step kicks the discriminator. The seeded noise sits on top.
 vth_source vth_ramp 0 pwl(0 0 1u {vref} {t_pre} {vref} {t_pre + 1n} {vref + pre_span}
 + {t_pre + ramp} {vref - pre_span} {t_pre + ramp + 10n} {vref}
 + {t_post} {vref} {t_post + 1n} {vref + post_span}
 + {t_post + ramp} {vref - post_span} {t_post + ramp + 10n} {vref})
-vth_set vth_set_out vth_ramp dc 0
+vth_set vth_step_drive 0 dc 0
+rvth_step vth_step_drive vth_step 10k
+cvth_step vth_step 0 1p
+evth_shift vth_set_out vth_ramp vth_step 0 1
 rvth vth_noisy vth 1k
 
 * 50 MHz clock with 1 ns edges through 50 Ohm
@@ -95,8 +99,8 @@ xchan vdd 0 in vref vth clk rst_n cal_en trim_en tp0 tp1 tp2
 save v(step) i(vcharge) v(xchan.xfront.sh) v(vth) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xchan.half)
 
-* stop once more to set the counting threshold
-let count_at = const.t_count - 100n
+* stop once more to set the counting threshold, 200 ns before counting starts
+let count_at = const.t_count - 300n
 stop when time = $&count_at
 .endc
 

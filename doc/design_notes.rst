@@ -140,3 +140,14 @@ The reset testbench had the same fault. It sent its charge at 4 us and released 
 ss_cold its ripple window still held the preamplifier's start-up: 807 uV in the sign-off run, against
 16.5 uV at tt. It now sends the charge at 6 us and releases reset at 8 us, and ss_cold reads 43.6 uV
 (``signoff sim signoff/despik.toml reset --corner ss_cold``).
+
+False hit when the counting threshold was set
+---------------------------------------------
+
+In the sign-off run after the reset change, tt sample 8 and ss_cold sample 2 each counted one false
+hit: a HIT pulse of about 0.3 ns at the instant the testbench moved VTH from VREF down to the counting
+threshold. The testbench set the threshold by altering a DC source, an ideal step of 14 to 19 mV,
+while the calibrated discriminator sat at its trip point, and the counting window opened at that same
+instant. The threshold step now comes through 10 kOhm and 1 pF, a 10 ns edge as from a threshold DAC,
+200 ns before the counting window opens. A copy of the tt sample 8 run with this change counted every
+pulse with no false hit, and HIT fell cleanly as the threshold moved.
