@@ -45,7 +45,8 @@ Whole channel
 
 .. image:: chan_tt.png
 
-The channel at tt from power-up (``make sim``): the peaking search with one 4 fC pulse per tp code,
+The channel at tt from power-up (the nominal tt run of the channel testbench in the sign-off run, which
+``make sim`` repeats): the peaking search with one 4 fC pulse per tp code,
 the untrimmed offset ramp, the calibration (trim code, lower panel, with the half-step cell shown
 as half a code), the trimmed ramp and the counting of 2.5, 0.4 and 1.05 fC pulses.
 

@@ -151,3 +151,16 @@ while the calibrated discriminator sat at its trip point, and the counting windo
 instant. The threshold step now comes through 10 kOhm and 1 pF, a 10 ns edge as from a threshold DAC,
 200 ns before the counting window opens. A copy of the tt sample 8 run with this change counted every
 pulse with no false hit, and HIT fell cleanly as the threshold moved.
+
+Threshold error at ff_hot, sample 4
+-----------------------------------
+
+In the sign-off run with the reset and threshold changes, every sample and corner trimmed to within
+-0.158 to 0.119 fC except ff_hot sample 4, at -0.253 fC against the 0.25 fC limit. Its search cleared
+the first bit at code 16 and ended at code 15 (trim code read from the run's waveform), with a residual
+of -3.80 mV after trim against -2.96 mV before it, at 15.0 mV/fC. The threshold carries 1 mV rms of
+seeded noise during the search, so a decision close to its trip point can go either way even with a
+majority of three samples, and a plain successive approximation cannot take back its first bit. The
+same sample gave 0.103 fC in the run before the reset change, when the noise fell differently on the
+decisions. The row stays open. A final comparison at the neighbouring code, or a smaller LSB at
+ff_hot, would bound the residual near half an LSB; neither is built.
