@@ -125,7 +125,8 @@ on sample 1. It brought IN to within about 50 mV of its final value by 5 us, whi
 preamplifier saturated, so it was not kept.
 
 Fix: RST_N is held low for 8 us from the start of the supply ramp, inside the 10 us that the pin
-description allows for the bias, and every testbench releases it then. Copies of the three failing
+description allows for the bias, and the testbenches that power the channel up
+(chan, power and reset) release it then. Copies of the three failing
 ss_cold runs with the new timeline found the peaking code, trimmed and counted with no miss: error
 after trim -0.045, -0.066 and -0.058 fC, error before trim 0.034, 0.047 and -0.251 fC.
 

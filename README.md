@@ -81,7 +81,8 @@ design review table, the design notes and the record of attempts on missed rows.
 | HIT | output | 1 while SH < VTH |
 
 Hold RST_N low for 8 us from the start of a 1 us supply ramp, so that the bias, the preamplifier's
-filtered bias lines and its input settle. Every testbench here releases it then. During a search VTH must equal
+filtered bias lines and its input settle. The testbenches that start from an unpowered channel (chan, power
+and reset) release it then; the others start from an operating point. During a search VTH must equal
 VREF and no charge may arrive. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
 as each testbench here does.
 
