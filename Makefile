@@ -6,19 +6,12 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/despik_cal.vvp
 NOISE_SOURCES := build/benches/xhigh_noise.inc
-THRESHOLD_NOISE := build/benches/vth_noise.inc
 PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
-# Threshold noise of the chan bench: the SH noise of the noise bench at tt
-# (noise_sh_uv = 1001 in signoff sim signoff/despik.toml noise --corner tt)
-VTH_NOISE_RMS := 1.0e-3
-VTH_NOISE_SEED := 4711
-VTH_NOISE_STOP := 25e-6
+.PHONY: all schematics netlists rtl logic flow test sim signoff results crossings clean
 
-.PHONY: all schematics netlists rtl logic flow test sim signoff results clean
-
-all: netlists rtl $(NOISE_SOURCES) $(THRESHOLD_NOISE) $(PROBED_LOOPS)
+all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS)
 
 # Type out each leaf's schematic from its netlist source
 schematics: $(SCHEMATICS)
@@ -48,9 +41,6 @@ $(NOISE_SOURCES): tools/xhigh_noise.tcl tools/netlist.tcl spice/channel.spice $(
 $(PROBED_LOOPS): tools/probe_loops.tcl spice/channel.spice build/cells/csa.spice build/cells/shaper.spice
 	tclsh tools/probe_loops.tcl $@ spice/channel.spice build/cells/csa.spice build/cells/shaper.spice
 
-$(THRESHOLD_NOISE): tools/vth_noise.tcl Makefile
-	tclsh tools/vth_noise.tcl $@ $(VTH_NOISE_RMS) $(VTH_NOISE_STOP) $(VTH_NOISE_SEED)
-
 # Calibration logic testbench; prints its failures and unknown-output cycles
 LOGIC_BENCH := build/rtl/despik_cal_tb.vvp
 
@@ -69,9 +59,9 @@ flow:
 test: all $(LOGIC_BENCH)
 	tclsh tests/all.tcl
 
-# The whole channel at the typical corner, and its picture
+# The nominal channel at the typical corner, and its picture
 sim: all
-	signoff sim $(CONFIG) chan --corner tt
+	signoff sim $(CONFIG) chan --corner tt --samples 0
 	tclsh tools/plot_chan.tcl build/signoff doc/chan_tt.png
 
 signoff: all
@@ -84,3 +74,7 @@ results:
 
 clean:
 	rm -rf build
+
+# Each block's shortest testbench at the crossings, recorded in doc/crossings.rst
+crossings: all
+	tclsh tools/crossings.tcl

@@ -25,6 +25,20 @@ let shaper_pair_vsd = v(xfront.xshaper.tail) - v(xfront.xshaper.x1)
 echo "csa_pair_vsd = $&csa_pair_vsd"
 echo "shaper_pair_vsd = $&shaper_pair_vsd"
 
+* saturation margin of each input pair device, |Vds| - |Vdsat|, the worse side
+let csa_m1 = abs(@m.xfront.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let csa_m2 = abs(@m.xfront.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let csa_pair_margin_mv = 1e3 * min(csa_m1, csa_m2)
+let shaper_m1 = abs(@m.xfront.xshaper.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xshaper.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let shaper_m2 = abs(@m.xfront.xshaper.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xshaper.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let shaper_pair_margin_mv = 1e3 * min(shaper_m1, shaper_m2)
+let disc_m1 = abs(@m.xfront.xdisc.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xdisc.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let disc_m2 = abs(@m.xfront.xdisc.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xdisc.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let disc_pair_margin_mv = 1e3 * min(disc_m1, disc_m2)
+echo "csa_pair_margin_mv = $&csa_pair_margin_mv"
+echo "shaper_pair_margin_mv = $&shaper_pair_margin_mv"
+echo "disc_pair_margin_mv = $&disc_pair_margin_mv"
+
 * preamplifier fold node and output levels
 let csa_fold_v = v(xfront.xcsa.fa)
 let csa_out_v = v(xfront.csa_out)

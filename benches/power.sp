@@ -23,8 +23,9 @@ rvref vref_drive vref 1k
 vth_source vth_drive 0 pwl(0 0 1u {vref})
 rvth vth_drive vth 1k
 
-* 50 MHz clock with 1 ns edges through 50 Ohm
-vclock clk_drive 0 pulse(0 {vdd} 0 1n 1n 9n {period})
+* 50 MHz clock with 1 ns edges through 50 Ohm, from just before RST_N rises;
+* its edges sit 7 ns off every bench edge
+vclock clk_drive 0 pulse(0 {vdd} {t_release - 193n} 1n 1n 9n {period})
 rclock clk_drive clk 50
 
 * reset, then calibration after the peaking search

@@ -12,7 +12,7 @@ let search_level = -0.5 * step_4fc
 foreach code 0 1 2 3 4 5 6 7
   alterparam tp = $code
   reset
-  tran 0.2n $&const.search_stop
+  tran 0.5n $&const.search_stop
   meas tran search_step when v(step) = $&const.search_level fall = 1
   meas tran search_peak min_at v(xfront.sh) from = $&const.t_search to = $&const.search_stop
   let peaking_ns = (search_peak - search_step) * 1e9

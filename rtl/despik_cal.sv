@@ -13,16 +13,22 @@ module despik_cal (
 
   localparam logic [4:0] MID_CODE = 5'b10000;
   localparam int WAIT_CYCLES = 16;
-  localparam int BIT_CYCLES = 12;
-  localparam int FIRST_SAMPLE = 5;
-  localparam int SECOND_SAMPLE = 8;
+  // Votes 3 cycles apart, the first 6 cycles after the trial code with the
+  // synchroniser inside them: five on the MSB and the LSB, three on the rest
+  localparam int FIRST_VOTE = 5;
+  localparam int VOTE_SPACING = 3;
+  localparam int WIDE_CYCLES = 18;
+  localparam int NARROW_CYCLES = 12;
 
   typedef enum logic [1:0] {IDLE, WAIT, SEARCH, DONE} state_t;
 
   state_t     state;
-  logic [3:0] count;
+  logic [4:0] count;
   logic [4:0] trial;
-  logic [1:0] votes;
+  logic [2:0] votes;
+  logic       wide;
+  logic       vote_now;
+  logic       last_vote;
   logic       reset_meta, reset_sync;
   logic       hit_meta, hit_sync;
   logic       enable_meta, enable_sync, enable_last;
@@ -54,8 +60,12 @@ module despik_cal (
       enable_last <= enable_sync;
     end
 
-  // Majority of the two stored samples and the current one
-  assign keep = (votes[0] & votes[1]) | (hit_sync & (votes[0] | votes[1]));
+  // Majority of the stored votes and the current one
+  assign wide      = trial[4] | trial[0];
+  assign last_vote = count == 5'(wide ? WIDE_CYCLES - 1 : NARROW_CYCLES - 1);
+  assign vote_now  = count == 5'(FIRST_VOTE) || count == 5'(FIRST_VOTE + VOTE_SPACING)
+                  || count == 5'(FIRST_VOTE + 2 * VOTE_SPACING) || count == 5'(FIRST_VOTE + 3 * VOTE_SPACING);
+  assign keep      = (3'(votes) + 3'(hit_sync)) >= (wide ? 3'd3 : 3'd2);
 
   // Sequence the search
   always_ff @(posedge clk or negedge reset_sync)
@@ -78,7 +88,7 @@ module despik_cal (
 
         // Wait for the preamplifier reset to settle
         WAIT:
-          if (count == 4'(WAIT_CYCLES - 1)) begin
+          if (count == 5'(WAIT_CYCLES - 1)) begin
             count <= '0;
             if (enable_sync) begin
               state <= SEARCH;
@@ -90,7 +100,7 @@ module despik_cal (
               trim  <= MID_CODE;
             end
           end else begin
-            count <= count + 4'd1;
+            count <= count + 5'd1;
           end
 
         SEARCH:
@@ -100,7 +110,7 @@ module despik_cal (
             count <= '0;
             trim  <= MID_CODE;
             half  <= 1'b0;
-          end else if (count == 4'(BIT_CYCLES - 1)) begin
+          end else if (last_vote) begin
             count <= '0;
             votes <= '0;
             trial <= trial >> 1;
@@ -111,11 +121,9 @@ module despik_cal (
               cal_done <= 1'b1;
             end
           end else begin
-            count <= count + 4'd1;
-            if (count == 4'(FIRST_SAMPLE))
-              votes[0] <= hit_sync;
-            if (count == 4'(SECOND_SAMPLE))
-              votes[1] <= hit_sync;
+            count <= count + 5'd1;
+            if (vote_now)
+              votes <= votes + 3'(hit_sync);
           end
 
         default:

@@ -88,6 +88,39 @@ test pulse-undershoot {a 2.5 % tail after the pulse reads 2.5 %} -body {
     near [dict get [measure::shaped_pulse $t $tail 1e-6 down] undershoot_pct] 2.5 0.02
 } -result 1
 
+test pulse-undershoot-sign {the same undershoot reads as a negative tail} -body {
+    lassign [crrc 1e-6 50e-9 0.080 0.675] t v
+    set tail {}
+    foreach time $t value $v {
+        set late [expr {($time - 1.6e-6) / 300e-9}]
+        lappend tail [expr {$late > 0 ? $value + 0.002 * $late * exp(1.0 - $late) : $value}]
+    }
+    near [dict get [measure::shaped_pulse $t $tail 1e-6 down] tail_pct] -2.5 0.02
+} -result 1
+
+test pulse-pedestal {a same-sign pedestal reads as no undershoot but a positive tail} -body {
+    lassign [crrc 1e-6 50e-9 0.080 0.675] t v
+    set pedestal {}
+    foreach time $t value $v {
+        set late [expr {$time - 1e-6}]
+        lappend pedestal [expr {$late > 0 ? $value - 0.004 * (1.0 - exp(-$late / 20e-9)) * exp(-$late / 1e-6) : $value}]
+    }
+    set shape [measure::shaped_pulse $t $pedestal 1e-6 down]
+    # largest at 0.35 us after the step: the pedestal and the pulse's own rest, 7 e^-6 of it
+    set expected [expr {(0.004 * exp(-0.35) + 0.080 * 7.0 * exp(-6.0)) / [dict get $shape depth] * 100.0}]
+    list [near [dict get $shape undershoot_pct] 0.0 1e-6] [near [dict get $shape tail_pct] $expected 0.2]
+} -result {1 1}
+
+test pulse-window-edge {a pulse still rising at the window's end is refused} -body {
+    lassign [crrc 1e-6 2e-6 0.080 0.675 down 12e-6 1e-9] t v
+    measure::shaped_pulse $t $v 1e-6 down
+} -returnCodes error -match glob -result {*window's edge*}
+
+test pulse-plain-step {a step that never returns is refused} -body {
+    lassign [ramp_step 1e-6 1e-9 0.675 0.595] t v
+    measure::shaped_pulse $t $v 1e-6 down
+} -returnCodes error -match glob -result {*does not return*}
+
 test charge-exact {a 2 ns exponential current of -4 fC integrates to -4 fC} -body {
     set t {}
     set i {}
@@ -99,6 +132,21 @@ test charge-exact {a 2 ns exponential current of -4 fC integrates to -4 fC} -bod
     }
     near [measure::charge_fc $t $i 1e-7] -4.0 0.01
 } -result 1
+
+test charge-ringing {a current that rings from point to point still sums to its charge} -body {
+    # a -4.4 fC spike at 1 us, then +-0.1 uA alternating on 5 ns steps: the step onto the
+    # first ringing point adds 0.25 fC and every later pair of half steps cancels
+    set t {0.0 0.9999e-6 1e-6 1.001e-6 1.0011e-6}
+    set i {0.0 0.0 -4e-6 -4e-6 0.0}
+    set sign 1.0
+    for {set n 1} {$n <= 40} {incr n} {
+        lappend t [expr {1.0011e-6 + $n * 5e-9}]
+        lappend i [expr {$sign * 1e-7}]
+        set sign [expr {-$sign}]
+    }
+    list [near [measure::charge_fc $t $i 1.0005e-6] -4.15 0.005] \
+         [near [measure::charge_fc $t $i 1.0015e-6] -4.15 0.005]
+} -result {1 1}
 
 test trip-rising {rising threshold ramp: HIT high above a 2.5 mV trip} -body {
     set t {}
@@ -183,6 +231,14 @@ test table-short-row {a row with a field missing fails} -setup {
     removeFile short.txt
 } -returnCodes error -match glob -result {*line 3*fields*}
 
+test table-nan {a NaN in a table fails with its line} -setup {
+    set path [makeFile "time v(sh)\n0 0.675\n1e-9 nan\n2e-9 0.675\n" nan.txt]
+} -body {
+    measure::read_table $path
+} -cleanup {
+    removeFile nan.txt
+} -returnCodes error -match glob -result {*line 3*not a number*}
+
 test table-read {columns come back by name} -setup {
     set path [makeFile "time v(sh)\n0 0.675\n1e-9 0.670\n2e-9 0.665\n" good.txt]
 } -body {
@@ -202,5 +258,9 @@ test table-no-column {an absent column is named in the error} -setup {
 test report-garbled {a figure without a number is refused} -body {
     measure::report tpeak4_ns nan?
 } -returnCodes error -match glob -result {*no number*}
+
+test report-nan {NaN and infinity are not figures} -body {
+    list [catch {measure::report gain_mv_fc nan}] [catch {measure::report gain_mv_fc -inf}] [catch {measure::report gain_mv_fc 19.2}]
+} -result {1 1 0}
 
 cleanupTests

@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set post_script [file join $root tools post.tcl]
 source $post_script
 
-set timeline {first 1e-6 spacing 0.5e-6 pre 6e-6 ramp 2e-6 cal 8.5e-6 post 10.5e-6 count 13e-6 period 20e-9}
+set timeline {first 1e-6 spacing 0.5e-6 pre 5e-6 ramp 2e-6 cal 9.2e-6 gain 11.2e-6 post 11.8e-6 count 16.2e-6 period 20e-9}
 
 # CR-RC of 50 ns peaking time and unit peak
 proc unit_pulse {t start} {
@@ -16,18 +16,19 @@ proc unit_pulse {t start} {
 
 # Write chan.txt and run.log for a channel of 20 mV/fC whose disc input offset
 # is 'before' until cal_done and 'after' from then on; 'charges' lists the
-# eight counting pulses in fC, and 'glitch' drops HIT for 2 ns at the peak of
-# the first 1.05 fC pulse
-proc write_record {folder before after charges {glitch 1} {with_timeline 1}} {
+# eight counting pulses in fC, 'glitch' drops HIT for 2 ns at the peak of
+# the first 1.05 fC pulse, and HIT follows its input 'delay' late
+proc write_record {folder before after charges {glitch 1} {with_timeline 1} {delay 0.0}} {
     global timeline
     dict with timeline {}
     set vref 0.675
-    set gain 0.020
+    set mv_per_fc 0.020
     set high 1.8
     set searches {}
     for {set k 0} {$k < 8} {incr k} {
         lappend searches [expr {$first + $k * $spacing}] 4.0
     }
+    lappend searches $gain 4.0
     set counting {}
     set k 0
     foreach charge $charges {
@@ -39,8 +40,8 @@ proc write_record {folder before after charges {glitch 1} {with_timeline 1}} {
 
     set out [open [file join $folder chan.txt] w]
     puts $out "time v(step) i(vcharge) v(xchan.xfront.sh) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)"
-    set hit_level 0.0
-    for {set n 0} {$n <= 19000} {incr n} {
+    set history {}
+    for {set n 0} {$n <= 20600} {incr n} {
         set t [expr {$n * 1e-9}]
 
         # injected steps, 1 ns edges, and the charge that each carries
@@ -53,23 +54,28 @@ proc write_record {folder before after charges {glitch 1} {with_timeline 1}} {
             if {$t > $start + 0.5e-9 && $t <= $start + 1.5e-9} {
                 set current [expr {$current - $charge * 1e-15 / 1e-9}]
             }
-            set sh [expr {$sh - $gain * $charge * [unit_pulse $t $start]}]
+            set sh [expr {$sh - $mv_per_fc * $charge * [unit_pulse $t $start]}]
         }
 
-        # threshold: reference, ramps, then 1 fC below the reference
+        # threshold: reference, a falling and a rising ramp twice, then 1 fC below the reference
         set threshold $vref
-        if {$t >= $pre && $t <= $pre + $ramp} {
-            set threshold [expr {$vref + 0.045 - 0.090 * ($t - $pre) / $ramp}]
-        } elseif {$t >= $post && $t <= $post + $ramp} {
-            set threshold [expr {$vref + 0.015 - 0.030 * ($t - $post) / $ramp}]
-        } elseif {$t >= $count - 100e-9} {
-            set threshold [expr {$vref - $gain}]
+        foreach {from span} [list $pre 0.045 $post 0.015] {
+            if {$t >= $from && $t <= $from + $ramp} {
+                set threshold [expr {$vref + $span - 2 * $span * ($t - $from) / $ramp}]
+            } elseif {$t > $from + $ramp && $t <= $from + 2 * $ramp} {
+                set threshold [expr {$vref - $span + 2 * $span * ($t - $from - $ramp) / $ramp}]
+            }
+        }
+        if {$t >= $count - 100e-9} {
+            set threshold [expr {$vref - $mv_per_fc}]
         }
 
         set enable [expr {$t >= $cal ? $high : 0.0}]
         set done [expr {$t >= $done_at ? $high : 0.0}]
         set offset [expr {$t >= $done_at ? $after : $before}]
-        set hit [expr {$sh < $threshold - $offset ? $high : 0.0}]
+        lappend history [expr {$sh < $threshold - $offset ? $high : 0.0}]
+        set late [expr {$n - int(round($delay / 1e-9))}]
+        set hit [expr {$late >= 0 ? [lindex $history $late] : 0.0}]
         if {$glitch && abs($t - $glitch_at) < 1e-9} {
             set hit 0.0
         }
@@ -140,6 +146,23 @@ test chan-double-edge {a pulse just above threshold that breaks up counts one ex
     list [near [dict get $f err_pre_fc] -0.6 0.02] [near [dict get $f err_fc] 0.025 0.01] \
          [dict get $f near_extra] [dict get $f miscount]
 } -result {1 1 1 0}
+
+test chan-delayed-hit {a late HIT moves the falling and rising trips apart, not their mean} -body {
+    set folder [scratch]
+    write_record $folder 0.012 -0.002 {2.5 2.5 2.5 0.4 0.4 0.4 1.05 1.05} 0 1 20e-9
+    set f [chan_figures $folder]
+    file delete -force $folder
+    list [near [dict get $f offset_falling_mv] -2.3 0.05] [near [dict get $f offset_rising_mv] -1.7 0.05] \
+         [near [dict get $f offset_mv] -2.0 0.02] [near [dict get $f err_fc] -0.1 0.002]
+} -result {1 1 1 1}
+
+test chan-pre-ramp-fails {an untrimmed offset beyond the ramp drops err_pre_fc, not err_fc} -body {
+    set folder [scratch]
+    write_record $folder 0.060 0.001 {2.5 2.5 2.5 0.4 0.4 0.4 1.05 1.05} 0
+    set f [chan_figures $folder]
+    file delete -force $folder
+    list [dict exists $f err_pre_fc] [near [dict get $f err_fc] 0.05 0.005]
+} -result {0 1}
 
 test chan-no-timeline {a log without the timeline fails with a message} -body {
     set folder [scratch]

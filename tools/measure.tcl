@@ -29,13 +29,21 @@ proc measure::read_table {path} {
             error "$path line $number: [llength $fields] fields, header has [llength $names]"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![finite $field]} {
                 error "$path line $number: '$field' is not a number"
             }
             dict lappend columns $name $field
         }
     }
     return $columns
+}
+
+# A number that is neither NaN nor infinite
+proc measure::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < 1e300}]
 }
 
 proc measure::column {table name} {
@@ -194,9 +202,25 @@ proc measure::extremum {times values kind from to} {
     return [list $time $best]
 }
 
-# Injected charge in fC from the injection capacitor's current (A) around the step
+# Injected charge in fC from the injection capacitor's current (A) around the step.
+# The window's ends move to the nearest time points, because trapezoidal
+# integration makes the current ring from point to point and only whole steps
+# sum to the charge exactly.
 proc measure::charge_fc {times current step_time} {
-    return [expr {[integral $times $current [expr {$step_time - 5e-9}] [expr {$step_time + 60e-9}]] * 1e15}]
+    set from [nearest_time $times [expr {$step_time - 5e-9}]]
+    set to [nearest_time $times [expr {$step_time + 60e-9}]]
+    return [expr {[integral $times $current $from $to] * 1e15}]
+}
+
+# Time point nearest to t
+proc measure::nearest_time {times t} {
+    set best [lindex $times 0]
+    foreach time $times {
+        if {abs($time - $t) < abs($best - $t)} {
+            set best $time
+        }
+    }
+    return $best
 }
 
 # Time of a step's 50 % point, from its levels at the window's two ends
@@ -211,25 +235,63 @@ proc measure::step_time {times step from to} {
 }
 
 # Shape of a shaped pulse whose peak goes the way 'direction' says (down or up):
-# baseline, peak time after the step, depth, and undershoot within 5 us as % of depth
-proc measure::shaped_pulse {times values step_time direction} {
+# baseline, peak time after the step, depth, undershoot and the signed tail as % of depth.
+# The undershoot is the largest excursion past the baseline within 'span' after the peak.
+# The tail is the excursion of largest size from 0.3 us after the peak to the window's end,
+# positive in the pulse's own direction, so that a pedestal shows.
+proc measure::shaped_pulse {times values step_time direction {span 5e-6}} {
     if {$direction ni {down up}} {
         error "direction must be down or up, not '$direction'"
     }
     set baseline [mean $times $values [expr {$step_time - 200e-9}] [expr {$step_time - 10e-9}]]
     set sign [expr {$direction eq "up" ? 1.0 : -1.0}]
-    set window_end [expr {min($step_time + 5.3e-6, [lindex $times end])}]
-    lassign [extremum $times $values [expr {$direction eq "up" ? "max" : "min"}] $step_time [expr {$step_time + 1e-6}]] peak_time peak
-    lassign [extremum $times $values [expr {$direction eq "up" ? "min" : "max"}] $step_time [expr {$step_time + 1e-6}]] other_time other
+    set peak_window [expr {$step_time + 1e-6}]
+    lassign [extremum $times $values [expr {$direction eq "up" ? "max" : "min"}] $step_time $peak_window] peak_time peak
+    lassign [extremum $times $values [expr {$direction eq "up" ? "min" : "max"}] $step_time $peak_window] other_time other
     set depth [expr {$sign * ($peak - $baseline)}]
     set wrong [expr {-$sign * ($other - $baseline)}]
     if {$depth <= 0 || $wrong > $depth} {
         error "the pulse goes the wrong way: expected $direction from [format %.4g $baseline]"
     }
-    lassign [extremum $times $values [expr {$direction eq "up" ? "min" : "max"}] $peak_time [expr {min($peak_time + 5e-6, $window_end)}]] - tail
-    set under [expr {max(0.0, -$sign * ($tail - $baseline)) / $depth * 100.0}]
+
+    # A peak on the window's last sample is a step or a pulse still rising
+    if {$peak_time >= [last_sample_before $times $peak_window]} {
+        error "the peak lies on its window's edge at [format %.4g $peak_time] s"
+    }
+
+    # Undershoot and signed tail up to the window's end
+    set window_end [expr {min($peak_time + $span, [lindex $times end])}]
+    if {!($window_end > $peak_time + 0.4e-6)} {
+        error "the waveform ends too soon after the peak for its tail"
+    }
+    lassign [extremum $times $values [expr {$direction eq "up" ? "min" : "max"}] $peak_time $window_end] - far
+    set under [expr {max(0.0, -$sign * ($far - $baseline)) / $depth * 100.0}]
+    lassign [extremum $times $values max [expr {$peak_time + 0.3e-6}] $window_end] - high
+    lassign [extremum $times $values min [expr {$peak_time + 0.3e-6}] $window_end] - low
+    set above [expr {$sign * ($high - $baseline)}]
+    set below [expr {$sign * ($low - $baseline)}]
+    set tail [expr {abs($above) >= abs($below) ? $above : $below}]
+
+    # A tail that has not come back by the window's end fails
+    set settle [mean $times $values [expr {$window_end - 0.1e-6}] $window_end]
+    if {abs($settle - $baseline) > 0.2 * $depth} {
+        error "the tail does not return to the baseline within [format %.3g [expr {$window_end - $peak_time}]] s"
+    }
     return [dict create baseline $baseline peak_time $peak_time depth $depth \
-                peaking [expr {$peak_time - $step_time}] undershoot_pct $under]
+                peaking [expr {$peak_time - $step_time}] undershoot_pct $under \
+                tail_pct [expr {$tail / $depth * 100.0}]]
+}
+
+# Time of the last sample at or before t
+proc measure::last_sample_before {times t} {
+    set result [lindex $times 0]
+    foreach time $times {
+        if {$time > $t} {
+            break
+        }
+        set result $time
+    }
+    return $result
 }
 
 # Threshold level at which HIT is high half the time while the threshold ramps linearly
@@ -295,7 +357,7 @@ proc measure::enc_electrons {noise_v gain_mv_fc} {
 
 # Print a figure as the sign-off tool reads it
 proc measure::report {name value} {
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         error "figure $name has no number: '$value'"
     }
     puts [format "%s = %.6g" $name $value]

@@ -23,33 +23,40 @@ proc load {name columns} {
     return $result
 }
 
-# Pulse shape of one injected step: charge, peaking, gain, undershoot
-proc pulse_figures {times step current sh from to} {
+# Pulse shape of one injected step: charge, peaking, gain, undershoot and tail
+proc pulse_figures {times step current sh from to {span 5e-6}} {
     set start [measure::step_time $times $step $from $to]
     set charge [measure::charge_fc $times $current $start]
     if {$charge >= 0} {
         error "the injected charge is not negative ([format %.3g $charge] fC)"
     }
-    set shape [measure::shaped_pulse $times $sh $start down]
+    set shape [measure::shaped_pulse $times $sh $start down $span]
     dict set shape charge_fc $charge
     dict set shape gain_mv_fc [expr {[dict get $shape depth] * 1e3 / abs($charge)}]
     return $shape
 }
 
-# Bench pulse: 4 fC step near 2 us, 1 fC step near 8 us
+# Bench pulse: 4 fC step near 0.5 us, 1 fC near 6 us, 20 fC near 7.5 us
 proc post_pulse {} {
     puts "post pulse: reading pulse.txt"
     lassign [load pulse.txt {time v(step) i(vcharge) v(xfront.sh)}] t step current sh
-    set large [pulse_figures $t $step $current $sh 1.9e-6 2.1e-6]
-    set small [pulse_figures $t $step $current $sh 7.9e-6 8.1e-6]
-    measure::report q4_fc [dict get $large charge_fc]
+    set middle [pulse_figures $t $step $current $sh 0.45e-6 0.55e-6]
+    set small [pulse_figures $t $step $current $sh 5.95e-6 6.05e-6 1.3e-6]
+    set large [pulse_figures $t $step $current $sh 7.45e-6 7.55e-6 1.3e-6]
+    measure::report q4_fc [dict get $middle charge_fc]
     measure::report q1_fc [dict get $small charge_fc]
-    measure::report tpeak4_ns [expr {[dict get $large peaking] * 1e9}]
+    measure::report q20_fc [dict get $large charge_fc]
+    measure::report tpeak4_ns [expr {[dict get $middle peaking] * 1e9}]
     measure::report tpeak1_ns [expr {[dict get $small peaking] * 1e9}]
-    measure::report gain_mv_fc [dict get $large gain_mv_fc]
+    measure::report tpeak20_ns [expr {[dict get $large peaking] * 1e9}]
+    measure::report gain_mv_fc [dict get $middle gain_mv_fc]
     measure::report gain1_mv_fc [dict get $small gain_mv_fc]
-    measure::report under_pct [dict get $large undershoot_pct]
-    measure::report baseline_mv [expr {[dict get $large baseline] * 1e3}]
+    measure::report gain20_mv_fc [dict get $large gain_mv_fc]
+    measure::report gain20_ratio [expr {[dict get $large gain_mv_fc] / [dict get $middle gain_mv_fc]}]
+    measure::report under_pct [dict get $middle undershoot_pct]
+    measure::report tail_pct [dict get $middle tail_pct]
+    measure::report tail_size_pct [expr {abs([dict get $middle tail_pct])}]
+    measure::report baseline_mv [expr {[dict get $middle baseline] * 1e3}]
 }
 
 # Bench noise: output noise over the peak per electron of the same run's 4 fC pulse
@@ -84,7 +91,7 @@ proc timeline {} {
         error "the log holds no single timeline line"
     }
     set result [lindex $lines 1]
-    foreach key {first spacing pre post ramp cal count period} {
+    foreach key {first spacing pre post ramp cal gain count period} {
         if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
             error "the timeline has no number for $key"
         }
@@ -92,10 +99,17 @@ proc timeline {} {
     return $result
 }
 
-# Residual offset at the disc input: trip level on a threshold ramp minus VREF
-proc residual_offset {t threshold vref hit high from to} {
-    set trip [measure::trip_level $t $threshold $hit $high $from $to]
-    return [expr {$trip - [measure::mean $t $vref $from $to]}]
+# Residual offset at the disc input: the mean trip level of a falling and a
+# rising threshold ramp, each 'ramp' long from 'start', minus VREF
+proc residual_offset {t threshold vref hit high start ramp} {
+    set trips {}
+    foreach from [list $start [expr {$start + $ramp}]] {
+        set window_from [expr {$from + 20e-9}]
+        set window_to [expr {$from + $ramp - 20e-9}]
+        lappend trips [expr {[measure::trip_level $t $threshold $hit $high $window_from $window_to]
+                             - [measure::mean $t $vref $window_from $window_to]}]
+    }
+    return [list [expr {0.5 * ([lindex $trips 0] + [lindex $trips 1])}] {*}$trips]
 }
 
 # Hits of each counting pulse: rising edges from its step to 400 ns after it
@@ -156,32 +170,40 @@ proc post_chan {} {
         puts "post chan: no calibration length: $message"
     }
 
-    # Gain and offsets. A channel that does not amplify gives no
-    # gain, so these figures are left out and their rows fail as not measured.
+    # Gain from the pulse after calibration, on a settled baseline. A channel
+    # that does not amplify gives no gain, so the threshold errors are left
+    # out and their rows fail as not measured.
+    set pulse_at $gain
+    set gain {}
     if {[catch {
-        set code [printed_figure tp_code]
-        set pulse [expr {$first + $code * $spacing}]
-        set start [measure::step_time $t $step [expr {$pulse - 100e-9}] [expr {$pulse + 100e-9}]]
+        set start [measure::step_time $t $step [expr {$pulse_at - 100e-9}] [expr {$pulse_at + 100e-9}]]
         set charge [measure::charge_fc $t $current $start]
-        set baseline [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-        # the next code is set 250 ns after the pulse and disturbs SH, so look within 200 ns
-        lassign [measure::extremum $t $sh min $start [expr {$start + 200e-9}]] peak_time peak
+        set baseline [measure::mean $t $sh [expr {$start - 300e-9}] [expr {$start - 10e-9}]]
+        lassign [measure::extremum $t $sh min $start [expr {$start + 300e-9}]] peak_time peak
         if {!($charge < 0) || !($peak < $baseline)} {
-            error "the search pulse of code $code goes the wrong way"
+            error "the gain pulse goes the wrong way"
         }
         set gain [expr {($baseline - $peak) / abs($charge)}]
         measure::report gain_mv_fc [expr {$gain * 1e3}]
         measure::report tpeak4_ns [expr {($peak_time - $start) * 1e9}]
-
-        # offset before and after trim
-        set before [residual_offset $t $threshold $vref $hit [supply] [expr {$pre + 20e-9}] [expr {$pre + $ramp - 20e-9}]]
-        set after [residual_offset $t $threshold $vref $hit [supply] [expr {$post + 20e-9}] [expr {$post + $ramp - 20e-9}]]
-        measure::report offset_pre_mv [expr {$before * 1e3}]
-        measure::report offset_mv [expr {$after * 1e3}]
-        measure::report err_pre_fc [expr {$before / $gain}]
-        measure::report err_fc [expr {$after / $gain}]
     } message]} {
-        puts "post chan: no gain or offset figures: $message"
+        puts "post chan: no gain: $message"
+        set gain {}
+    }
+
+    # offset after trim, then before it, each on its own
+    foreach {name from} [list offset $post offset_pre $pre] {
+        if {[catch {
+            lassign [residual_offset $t $threshold $vref $hit [supply] $from $ramp] offset falling rising
+            measure::report ${name}_mv [expr {$offset * 1e3}]
+            measure::report ${name}_falling_mv [expr {$falling * 1e3}]
+            measure::report ${name}_rising_mv [expr {$rising * 1e3}]
+            if {$gain ne {}} {
+                measure::report [string map {offset err} $name]_fc [expr {$offset / $gain}]
+            }
+        } message]} {
+            puts "post chan: no $name figure: $message"
+        }
     }
 }
 
