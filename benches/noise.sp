@@ -21,10 +21,29 @@ vreset rst_n 0 {vdd}
 .control
 * noise first, since the save list below would leave .noise nothing to keep
 op
-noise v(xfront.sh) vstep dec 20 1k 10g
+
+* preamplifier supply current and input pair headroom
+let csa_supply = @m.xfront.xcsa.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xfront.xcsa.xmpt.msky130_fd_pr__pfet_01v8[id]
+let csa_supply = csa_supply + @m.xfront.xcsa.xmpr.msky130_fd_pr__pfet_01v8[id] + @m.xfront.xcsa.xmpf.msky130_fd_pr__pfet_01v8[id]
+let csa_supply = csa_supply + @m.xfront.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfront.xcsa.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+let csa_supply_ua = (abs(csa_supply) + @m.xfront.xcsa.xmf.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let margin_in = v(xfront.xcsa.tail) - v(xfront.xcsa.fa) - abs(@m.xfront.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_ref = v(xfront.xcsa.tail) - v(xfront.xcsa.fb) - abs(@m.xfront.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let csa_pair_margin_v = margin_in
+if margin_ref < margin_in
+  let csa_pair_margin_v = margin_ref
+end
+echo "csa_supply_ua = $&csa_supply_ua"
+echo "csa_pair_margin_v = $&csa_pair_margin_v"
+
+* Integrate the output noise with one summary per device, so that the post
+* script can split it by block
+noise v(xfront.sh) vstep dec 20 1k 10g 1
 setplot noise2
 let noise_sh_uv = onoise_total * 1e6
 echo "noise_sh_uv = $&noise_sh_uv"
+set filetype = ascii
+write noise_parts.raw all
 
 * gain from one 4 fC pulse
 save v(step) i(vcharge) v(xfront.sh)

@@ -52,14 +52,108 @@ proc post_pulse {} {
     measure::report baseline_mv [expr {[dict get $large baseline] * 1e3}]
 }
 
-# Bench noise: output noise over the peak per electron of the same run's 4 fC pulse
+# Integrated output noise of each device from an ASCII raw file of .noise's
+# summary plot: a dict from device path to rms volts, and the total
+proc noise_parts {path} {
+    if {![file readable $path]} {
+        error "no noise summary at $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set first [lsearch -exact $lines "Variables:"]
+    set last [lsearch -exact $lines "Values:"]
+    if {$first < 0 || $last < $first} {
+        error "$path is not an ASCII raw file"
+    }
+    set values [lrange [regexp -all -inline {\S+} [join [lrange $lines [expr {$last + 1}] end] " "]] 1 end]
+    set names {}
+    foreach line [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] {
+        lappend names [lindex $line 1]
+    }
+    if {[llength $names] != [llength $values]} {
+        error "$path holds [llength $names] names and [llength $values] values"
+    }
+
+    # keep each device's total, not its parts (thermal, flicker, gate, body)
+    set parts [dict create]
+    set total {}
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            error "$path holds $value for $name"
+        }
+        if {$name eq "v(onoise_total)"} {
+            set total $value
+        } elseif {[regexp {^v\(onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\)$} $name - device]} {
+            dict set parts $device $value
+        } elseif {[regexp {^v\(onoise_total_(r.+)\)$} $name - device]
+                  && ![regexp {_(thermal|1overf)$} $device]} {
+            dict set parts $device $value
+        }
+    }
+    if {$total eq {} || [dict size $parts] == 0} {
+        error "$path holds no integrated output noise"
+    }
+    return [list $total $parts]
+}
+
+# Block of a device path in despik_front. The shaper's resistors other than
+# its Miller zero (R2a with its added twins, R3a, R7) count as passives.
+proc noise_block {device} {
+    set path [regsub {^r\.} $device {}]
+    set resistor [expr {$path ne $device}]
+    switch -regexp -- $path {
+        {^xnoise_xfront_xcsa_xrf|^xfront\.xcsa\.xrf} {return rf}
+        {^xfront\.xcsa\.xrv|^rvref$}                {return vref}
+        {^xnoise_xfront_xcsa_|^xfront\.xcsa\.}       {return csa}
+        {^xnoise_xfront_xshaper_}                    {return passives}
+        {^xfront\.xshaper\.xrz}                      {return shaper}
+        {^xfront\.xshaper\.} {
+            return [expr {$resistor ? "passives" : "shaper"}]
+        }
+        {^xfront\.xbias\.}                           {return bias}
+        {^xfront\.x(disc|dac|drv|hitbuf)|^xhitload|^r(vth|d[0-4]|half|en)$} {return disc}
+        default                                      {return rig}
+    }
+}
+
+# ENC of each block alone, scaled from the total so that they add in quadrature to it
+proc noise_breakdown {total parts enc} {
+    set blocks [dict create]
+    foreach block {csa shaper passives rf bias vref disc rig} {
+        dict set blocks $block 0.0
+    }
+    set sum 0.0
+    dict for {device value} $parts {
+        dict set blocks [noise_block $device] [expr {[dict get $blocks [noise_block $device]] + $value ** 2}]
+        set sum [expr {$sum + $value ** 2}]
+    }
+    if {abs(sqrt($sum) / $total - 1.0) > 0.01} {
+        error "the devices' noise adds to [format %.4g [expr {sqrt($sum)}]] V, not the total $total V"
+    }
+    set result [dict create]
+    dict for {block square} $blocks {
+        dict set result $block [expr {$enc * sqrt($square) / $total}]
+    }
+    return $result
+}
+
+# Bench noise: output noise over the peak per electron of the same run's 4 fC pulse, and its split by block
 proc post_noise {} {
-    puts "post noise: reading noise_pulse.txt and the printed output noise"
+    puts "post noise: reading noise_pulse.txt, noise_parts.raw and the printed output noise"
     lassign [load noise_pulse.txt {time v(step) i(vcharge) v(xfront.sh)}] t step current sh
     set large [pulse_figures $t $step $current $sh 1.9e-6 2.1e-6]
     set noise_uv [printed_figure noise_sh_uv]
+    set enc [measure::enc_electrons [expr {$noise_uv * 1e-6}] [dict get $large gain_mv_fc]]
     measure::report noise_gain_mv_fc [dict get $large gain_mv_fc]
-    measure::report enc_e [measure::enc_electrons [expr {$noise_uv * 1e-6}] [dict get $large gain_mv_fc]]
+    measure::report enc_e $enc
+    lassign [noise_parts [table_path noise_parts.raw]] total parts
+    if {abs($total * 1e6 / $noise_uv - 1.0) > 0.001} {
+        error "the noise summary holds $total V against the printed $noise_uv uV"
+    }
+    dict for {block figure} [noise_breakdown $total $parts $enc] {
+        measure::report enc_${block}_e $figure
+    }
 }
 
 # Bench dpulse: HIT's rising edges around the pair at 4 us and 4.3 us

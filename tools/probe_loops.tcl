@@ -35,11 +35,15 @@ proc probed_copy {path cell name drivers} {
         if {$device in $drivers} {
             set last [lsearch -regexp $words {^sky130_fd_pr__}]
             set found [lsearch -exact -all [lrange $words 1 [expr {$last - 1}]] OUT]
-            if {$last < 0 || [llength $found] != 1} {
-                error "$device in $path does not have exactly one terminal on OUT"
+            if {$last < 0 || [llength $found] == 0} {
+                error "$device in $path has no terminal on OUT"
             }
-            set at [expr {[lindex $found 0] + 1}]
-            set words [lreplace $words $at $at drive]
+
+            # a follower's body is tied to its source, so both move
+            foreach index $found {
+                set at [expr {$index + 1}]
+                set words [lreplace $words $at $at drive]
+            }
             set line [join $words " "]
             lappend moved $device
         }

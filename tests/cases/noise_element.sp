@@ -1,7 +1,7 @@
 res_xhigh_po segment noise with its added twin against a plain resistor
 .include corner.spice
 .include xhigh_noise_source.spice
-.param seglength=200
+.param seglength=339
 
 * kit segment, probed at a; the plain resistor at b
 vbias top 0 dc 0
