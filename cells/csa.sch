@@ -29,7 +29,7 @@ The bias core's noise, mirrored up 20x into the tail, would reach the output
 through the load mirror's finite common-mode rejection. Each gate line goes
 through one Rf unit (2.5 MOhm) into 5 pF, a 13 kHz pole, and the reset shorts
 the resistor so that the lines settle at power-up.
-The sink line sits near 0.9 V, where an NMOS switch alone barely conducts,
+The sink line sits near 1 V, where an NMOS switch alone barely conducts,
 so each short is a transmission gate.} 360 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=CBP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 1 {name=l8 sig_type=std_logic lab=pg}
@@ -98,8 +98,8 @@ C {devices/lab_pin.sym} 860 840 0 1 {name=l54 sig_type=std_logic lab=VDD}
 T {Replica of one fifth of a half circuit
 Two fingers of the input device run at the pair's current density with their
 gate at the filtered reference, so their source follows the tail. The cascode
-gate sits one resistor drop above it, which holds each input device's
-source-drain voltage at the cascode's Vgs less 0.18 V at every corner.} 780 730 0 0 0.25 0.25 {}
+gate sits one resistor drop (0.2 V) above it, which holds each input device's
+source-drain voltage at the cascode's Vgs less that drop at every corner.} 780 730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 840 0 0 {name=RCN L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 810 0 1 {name=l55 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1260 870 0 1 {name=l56 sig_type=std_logic lab=rep}
@@ -196,14 +196,14 @@ C {devices/lab_pin.sym} 1700 1770 0 1 {name=l119 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1660 1800 0 0 {name=l120 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1700 1830 0 1 {name=l121 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1700 1800 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1800 0 0 {name=M5 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1800 0 0 {name=M5 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1830 0 1 {name=l123 sig_type=std_logic lab=hz}
 C {devices/lab_pin.sym} 2080 1800 0 0 {name=l124 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 2120 1770 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 1800 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {PMOS mirror load
-The small gate keeps the mirror pole above 100 MHz, and the low current its noise small.} 2040 1690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2120 0 0 {name=M6 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+The small gate keeps the mirror pole near 150 MHz, and the low current its noise small.} 2040 1690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2120 0 0 {name=M6 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2150 0 1 {name=l127 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} -20 2120 0 0 {name=l128 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 20 2090 0 1 {name=l129 sig_type=std_logic lab=VDD}
@@ -212,7 +212,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2120 0 0 {name=CC model=cap_mim_m3_1 W=10.
 C {devices/lab_pin.sym} 420 2090 0 1 {name=l131 sig_type=std_logic lab=hz}
 C {devices/lab_pin.sym} 420 2150 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {compensation at the high-impedance node, for phase margin with the shaper load at ff_hot} 360 2010 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2120 0 0 {name=MF L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2120 0 0 {name=MF L=1 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 2090 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 2120 0 0 {name=l134 sig_type=std_logic lab=hz}
 C {devices/lab_pin.sym} 860 2150 0 1 {name=l135 sig_type=std_logic lab=OUT}
@@ -221,7 +221,8 @@ T {Output follower, 21.5 uA
 The shaper input is resistive above a few MHz (R3a and the R2a line), so the
 folded-cascode node cannot drive it directly without losing most of its gain.
 The follower sits in its own p-well with its body at OUT, which needs a deep
-n-well in layout: without body effect its gate stays low enough for 20 fC at ss_cold.} 780 2010 0 0 0.25 0.25 {}
+n-well in layout. Without body effect, and wide and long for a low Vgs, its
+gate stays below the load's knee for 20 fC at ss_cold.} 780 2010 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2120 0 0 {name=MFS L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2090 0 1 {name=l137 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1240 2120 0 0 {name=l138 sig_type=std_logic lab=vbf}
