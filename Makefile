@@ -2,7 +2,8 @@
 
 CELLS := bias csa shaper disc trimdac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := $(CELLS:%=cells/%.sch)
+# csa is drawn; the other leaves are typed from their netlist sources
+SCHEMATICS := $(filter-out cells/csa.sch,$(CELLS:%=cells/%.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 COSIM := build/rtl/despik_cal.vvp
 NOISE_SOURCES := build/benches/xhigh_noise.inc
