@@ -36,6 +36,12 @@ end
 echo "csa_supply_ua = $&csa_supply_ua"
 echo "csa_pair_margin_v = $&csa_pair_margin_v"
 
+* load mirror pole: the diode's gm over the gates and drains on its node
+let mirror_c = @m.xfront.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xfront.xcsa.xm6.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let mirror_c = mirror_c + @m.xfront.xcsa.xm6.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xfront.xcsa.xm4.msky130_fd_pr__nfet_01v8_lvt[cdd]
+let csa_mirror_pole_mhz = @m.xfront.xcsa.xm6.msky130_fd_pr__pfet_01v8_lvt[gm] / (2 * pi * mirror_c) * 1e-6
+echo "csa_mirror_pole_mhz = $&csa_mirror_pole_mhz"
+
 * Integrate the output noise with one summary per device, so that the post
 * script can split it by block
 noise v(xfront.sh) vstep dec 20 1k 10g 1
