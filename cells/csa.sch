@@ -4,314 +4,464 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/schematic.tcl from cells/csa.spice; edit that file, not this one.} 0 -160 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 -60 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} 120 -60 0 0 {name=p_VSS lab=VSS}
-C {devices/iopin.sym} 240 -60 0 0 {name=p_IN lab=IN}
-C {devices/iopin.sym} 360 -60 0 0 {name=p_OUT lab=OUT}
-C {devices/iopin.sym} 480 -60 0 0 {name=p_VREF lab=VREF}
-C {devices/iopin.sym} 600 -60 0 0 {name=p_IB lab=IB}
-C {devices/iopin.sym} 720 -60 0 0 {name=p_RST lab=RST}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPB L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l1 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {reference and bias mirrors
-Vov about 0.2 V keeps the tail out of triode at ss_cold} -60 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MPT L=1 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l6 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {tail, 15x the reference} 360 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPN L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 230 0 1 {name=l9 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {10 uA into the sink bias diode} 780 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=MPC L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l13 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {5 uA into the cascode bias diode} 1200 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 200 0 0 {name=RBP L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 170 0 1 {name=l17 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l18 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {Bias line filters
-The bias core's noise, mirrored up 15x into the tail and 9x into the sinks,
-reached the output through the load mirror's poor common-mode rejection
-and was most of the channel's noise. Each gate line goes through one Rf unit
-(2.5 MOhm) into 5 pF, a 13 kHz pole, and the reset shorts the resistor so
-that the lines settle at power-up.
-The sink line sits near 1.1 V, where an NMOS switch alone barely conducts,
-so each short is a transmission gate.} 1620 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CBP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 170 0 1 {name=l20 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2100 230 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l22 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l23 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l24 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 420 520 0 0 {name=MSPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l26 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 400 520 0 0 {name=l27 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l28 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 440 520 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 520 0 0 {name=RBN L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 490 0 1 {name=l30 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 840 550 0 1 {name=l31 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CBN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 490 0 1 {name=l33 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 1260 550 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MSN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 490 0 1 {name=l35 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1660 520 0 0 {name=l36 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1700 550 0 1 {name=l37 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 1700 520 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 520 0 0 {name=MSNP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l39 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l40 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l41 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 2120 520 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=MRIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l43 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} -20 840 0 0 {name=l44 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 840 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {reset complement, minimum size} -60 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=MRIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 810 0 1 {name=l47 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 400 840 0 0 {name=l48 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 440 870 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 840 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 840 0 0 {name=M1 L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 870 0 1 {name=l51 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 820 840 0 0 {name=l52 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 860 810 0 1 {name=l53 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 860 840 0 1 {name=l54 sig_type=std_logic lab=tail}
-T {input pair, IN on the output side
-wide lvt devices near weak inversion for gm and white noise} 780 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 840 0 0 {name=M2 L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 870 0 1 {name=l55 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1240 840 0 0 {name=l56 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 1280 810 0 1 {name=l57 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1280 840 0 1 {name=l58 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 840 0 0 {name=M9 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 810 0 1 {name=l59 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1660 840 0 0 {name=l60 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 1700 870 0 1 {name=l61 sig_type=std_logic lab=s9}
-C {devices/lab_pin.sym} 1700 840 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {folding sinks, 110 uA each
-Degenerated by 2.5 kOhm (0.27 V), so their noise current is mostly that of
-the resistor, about a quarter of an input device's} 1620 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=M10 L=2 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l63 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2080 840 0 0 {name=l64 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 2120 870 0 1 {name=l65 sig_type=std_logic lab=s10}
-C {devices/lab_pin.sym} 2120 840 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1160 0 0 {name=RS9 L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1130 0 1 {name=l67 sig_type=std_logic lab=s9}
-C {devices/lab_pin.sym} 0 1190 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1160 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 1160 0 0 {name=RS10 L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l70 sig_type=std_logic lab=s10}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 400 1160 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1160 0 0 {name=MNB L=2 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l73 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 820 1160 0 0 {name=l74 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 1190 0 1 {name=l75 sig_type=std_logic lab=snb}
-C {devices/lab_pin.sym} 860 1160 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {sink bias diode, 1/11 of a sink, so that 20 uA is left for each cascode} 780 1050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 1160 0 0 {name=RSB L=24.75 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1130 0 1 {name=l77 sig_type=std_logic lab=snb}
-C {devices/lab_pin.sym} 1260 1190 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1240 1160 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1160 0 0 {name=M3 L=0.5 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l80 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 1660 1160 0 0 {name=l81 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1700 1190 0 1 {name=l82 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1700 1160 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {NMOS cascodes, 20 uA each} 1620 1050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1160 0 0 {name=M4 L=0.5 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l84 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 2080 1160 0 0 {name=l85 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 2120 1190 0 1 {name=l86 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2120 1160 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=MNC L=6 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l88 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} -20 1480 0 0 {name=l89 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1480 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {cascode gate bias, starved diode that sets the fold nodes near 0.63 V} -60 1370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1480 0 0 {name=M5 L=4 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 1510 0 1 {name=l92 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 400 1480 0 0 {name=l93 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 440 1450 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 1480 0 1 {name=l95 sig_type=std_logic lab=VDD}
-T {PMOS mirror load
-lvt and long for output resistance, with headroom under the follower gate at ss_cold} 360 1370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1480 0 0 {name=M6 L=4 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 1510 0 1 {name=l96 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 820 1480 0 0 {name=l97 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 860 1450 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 1480 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1480 0 0 {name=CC model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 1450 0 1 {name=l100 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 1260 1510 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {compensation at the high-impedance node, 220 fF for phase margin with the shaper load at ff_hot} 1200 1370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1480 0 0 {name=MF L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1450 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1660 1480 0 0 {name=l103 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l104 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1700 1480 0 1 {name=l105 sig_type=std_logic lab=VSS}
-T {output follower, 30 uA
-The shaper input is resistive above a few MHz (R3a and the R2a line), so the
-folded-cascode node cannot drive it directly without losing most of its gain.} 1620 1370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1480 0 0 {name=MFS L=2 W=9.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1450 0 1 {name=l106 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2080 1480 0 0 {name=l107 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 2120 1510 0 1 {name=l108 sig_type=std_logic lab=sfs}
-C {devices/lab_pin.sym} 2120 1480 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1800 0 0 {name=RSF L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l110 sig_type=std_logic lab=sfs}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1800 0 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 1 {name=l113 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 420 1830 0 1 {name=l114 sig_type=std_logic lab=IN}
-T {feedback capacitor, 50 fF} 360 1690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 1800 0 0 {name=RF1 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1770 0 1 {name=l115 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 840 1830 0 1 {name=l116 sig_type=std_logic lab=rf1}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {feedback resistor, 20 MOhm as eight 2.5 MOhm units
-The shaper copies this exact string for R2a, so never change the unit here alone.} 780 1690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 1800 0 0 {name=RF2 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 1770 0 1 {name=l118 sig_type=std_logic lab=rf1}
-C {devices/lab_pin.sym} 1260 1830 0 1 {name=l119 sig_type=std_logic lab=rf2}
-C {devices/lab_pin.sym} 1240 1800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 1800 0 0 {name=RF3 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 1770 0 1 {name=l121 sig_type=std_logic lab=rf2}
-C {devices/lab_pin.sym} 1680 1830 0 1 {name=l122 sig_type=std_logic lab=rf3}
-C {devices/lab_pin.sym} 1660 1800 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 1800 0 0 {name=RF4 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 1770 0 1 {name=l124 sig_type=std_logic lab=rf3}
-C {devices/lab_pin.sym} 2100 1830 0 1 {name=l125 sig_type=std_logic lab=rf4}
-C {devices/lab_pin.sym} 2080 1800 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2120 0 0 {name=RF5 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2090 0 1 {name=l127 sig_type=std_logic lab=rf4}
-C {devices/lab_pin.sym} 0 2150 0 1 {name=l128 sig_type=std_logic lab=rf5}
-C {devices/lab_pin.sym} -20 2120 0 0 {name=l129 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 2120 0 0 {name=RF6 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2090 0 1 {name=l130 sig_type=std_logic lab=rf5}
-C {devices/lab_pin.sym} 420 2150 0 1 {name=l131 sig_type=std_logic lab=rf6}
-C {devices/lab_pin.sym} 400 2120 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 2120 0 0 {name=RF7 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 2090 0 1 {name=l133 sig_type=std_logic lab=rf6}
-C {devices/lab_pin.sym} 840 2150 0 1 {name=l134 sig_type=std_logic lab=rf7}
-C {devices/lab_pin.sym} 820 2120 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 2120 0 0 {name=RF8 L=437 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 2090 0 1 {name=l136 sig_type=std_logic lab=rf7}
-C {devices/lab_pin.sym} 1260 2150 0 1 {name=l137 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1240 2120 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 2120 0 0 {name=RV1 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 2090 0 1 {name=l139 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1680 2150 0 1 {name=l140 sig_type=std_logic lab=rv1}
-C {devices/lab_pin.sym} 1660 2120 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {reference filter, 1.2 MOhm and 10 pF} 1620 2010 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 2120 0 0 {name=RV2 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 2090 0 1 {name=l142 sig_type=std_logic lab=rv1}
-C {devices/lab_pin.sym} 2100 2150 0 1 {name=l143 sig_type=std_logic lab=rv2}
-C {devices/lab_pin.sym} 2080 2120 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2440 0 0 {name=RV3 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2410 0 1 {name=l145 sig_type=std_logic lab=rv2}
-C {devices/lab_pin.sym} 0 2470 0 1 {name=l146 sig_type=std_logic lab=rv3}
-C {devices/lab_pin.sym} -20 2440 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2440 0 0 {name=RV4 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 2410 0 1 {name=l148 sig_type=std_logic lab=rv3}
-C {devices/lab_pin.sym} 420 2470 0 1 {name=l149 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 400 2440 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2440 0 0 {name=CV model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 2410 0 1 {name=l151 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 840 2470 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2440 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 2410 0 1 {name=l153 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1240 2440 0 0 {name=l154 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 1280 2470 0 1 {name=l155 sig_type=std_logic lab=rr}
-C {devices/lab_pin.sym} 1280 2440 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {reset switches
-minimum size at IN to keep its capacitance and charge injection small} 1200 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 2440 0 0 {name=RR L=87 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 2410 0 1 {name=l157 sig_type=std_logic lab=rr}
-C {devices/lab_pin.sym} 1680 2470 0 1 {name=l158 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1660 2440 0 0 {name=l159 sig_type=std_logic lab=VSS}
-T {0.5 MOhm in series: the reset path's zero, 1/(2 pi R Cf) near 6 MHz, sits below the
-loop's crossover, so in reset the loop sees Cf/Ctot there and does not oscillate;
-the large-signal reset still settles in about 1 us} 1620 2330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2440 0 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2410 0 1 {name=l160 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 2080 2440 0 0 {name=l161 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2120 2470 0 1 {name=l162 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 2120 2440 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 2760 0 0 {name=Cw_tail value=5f m=1}
-C {devices/lab_pin.sym} 0 2730 0 1 {name=l164 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 0 2790 0 1 {name=l165 sig_type=std_logic lab=VSS}
-T {wire loads} -60 2650 0 0 0.25 0.25 {}
-C {devices/capa.sym} 420 2760 0 0 {name=Cw_fa value=3f m=1}
-C {devices/lab_pin.sym} 420 2730 0 1 {name=l166 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 420 2790 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 2760 0 0 {name=Cw_fb value=3f m=1}
-C {devices/lab_pin.sym} 840 2730 0 1 {name=l168 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 840 2790 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 2760 0 0 {name=Cw_db value=2f m=1}
-C {devices/lab_pin.sym} 1260 2730 0 1 {name=l170 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1260 2790 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 2760 0 0 {name=Cw_hz value=3f m=1}
-C {devices/lab_pin.sym} 1680 2730 0 1 {name=l172 sig_type=std_logic lab=hz}
-C {devices/lab_pin.sym} 1680 2790 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 2760 0 0 {name=Cw_vbn value=2f m=1}
-C {devices/lab_pin.sym} 2100 2730 0 1 {name=l174 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2100 2790 0 1 {name=l175 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 3080 0 0 {name=Cw_vcn value=2f m=1}
-C {devices/lab_pin.sym} 0 3050 0 1 {name=l176 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 0 3110 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 3080 0 0 {name=Cw_pg value=3f m=1}
-C {devices/lab_pin.sym} 420 3050 0 1 {name=l178 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 420 3110 0 1 {name=l179 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 3080 0 0 {name=Cw_vbf value=3f m=1}
-C {devices/lab_pin.sym} 840 3050 0 1 {name=l180 sig_type=std_logic lab=vbf}
-C {devices/lab_pin.sym} 840 3110 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 3080 0 0 {name=Cw_rstb value=2f m=1}
-C {devices/lab_pin.sym} 1260 3050 0 1 {name=l182 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 1260 3110 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 3080 0 0 {name=Cw_s9 value=1f m=1}
-C {devices/lab_pin.sym} 1680 3050 0 1 {name=l184 sig_type=std_logic lab=s9}
-C {devices/lab_pin.sym} 1680 3110 0 1 {name=l185 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 3080 0 0 {name=Cw_s10 value=1f m=1}
-C {devices/lab_pin.sym} 2100 3050 0 1 {name=l186 sig_type=std_logic lab=s10}
-C {devices/lab_pin.sym} 2100 3110 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 3400 0 0 {name=Cw_snb value=1f m=1}
-C {devices/lab_pin.sym} 0 3370 0 1 {name=l188 sig_type=std_logic lab=snb}
-C {devices/lab_pin.sym} 0 3430 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 3400 0 0 {name=Cw_sfs value=1f m=1}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l190 sig_type=std_logic lab=sfs}
-C {devices/lab_pin.sym} 420 3430 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 3400 0 0 {name=Cw_vfilt value=5f m=1}
-C {devices/lab_pin.sym} 840 3370 0 1 {name=l192 sig_type=std_logic lab=vfilt}
-C {devices/lab_pin.sym} 840 3430 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 3400 0 0 {name=Cw_in value=5f m=1}
-C {devices/lab_pin.sym} 1260 3370 0 1 {name=l194 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1260 3430 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 3400 0 0 {name=Cw_out value=5f m=1}
-C {devices/lab_pin.sym} 1680 3370 0 1 {name=l196 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1680 3430 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 3400 0 0 {name=Cw_rr value=1f m=1}
-C {devices/lab_pin.sym} 2100 3370 0 1 {name=l198 sig_type=std_logic lab=rr}
-C {devices/lab_pin.sym} 2100 3430 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} -480 -280 0 1 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -480 480 0 1 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} 1040 640 0 0 {name=p_IN lab=IN}
+C {devices/opin.sym} 2240 0 0 0 {name=p_OUT lab=OUT}
+C {devices/ipin.sym} -240 400 0 0 {name=p_VREF lab=VREF}
+C {devices/ipin.sym} -300 -60 0 0 {name=p_IB lab=IB}
+C {devices/ipin.sym} -460 270 0 0 {name=p_RST lab=RST}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -200 0 0 {name=MPB L=2 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 140 20 0 0 {name=RBP L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 20 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 2 0 {name=CBP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 20 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 20 0 0 {name=l2 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 0 20 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -200 20 2 0 {name=MSPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 20 0 1 {name=l4 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} -240 20 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 100 0 1 {name=l6 sig_type=std_logic lab=pg}
+T {10 uA reference;
+every current unit L = 2} -220 -250 0 0 0.25 0.25 {}
+T {pg and vbf filters: one Rf unit into 5 pF (13 kHz),
+shorted by transmission gates in reset} -230 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -380 220 0 0 {name=MRIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -380 320 0 0 {name=MRIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -300 270 0 1 {name=l8 sig_type=std_logic lab=rstb}
+C {sky130_fd_pr/res_high_po_0p35.sym} -120 400 3 0 {name=RV1 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -40 400 3 0 {name=RV2 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 40 400 3 0 {name=RV3 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 400 3 0 {name=RV4 L=270 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 400 0 1 {name=l9 sig_type=std_logic lab=vfilt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 440 0 0 {name=CV model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 3 0 {name=MR2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 0 280 0 1 {name=l10 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 0 220 0 1 {name=l11 sig_type=std_logic lab=VSS}
+T {1.2 MOhm, 10 pF: corner 13 kHz} -240 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 0 {name=MPR L=2 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 -80 0 0 {name=RCN L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 340 -80 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -140 0 1 {name=l14 sig_type=std_logic lab=vcn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 20 0 0 {name=MRP L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 20 0 0 {name=l15 sig_type=std_logic lab=vfilt}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MPF L=2 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l16 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 80 0 0 {name=MCR L=2 W=2.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 80 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 260 0 1 {name=MNB L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 380 0 0 {name=RSB L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Replica: two input fingers at the pair density, gate at vfilt;
+vcn sits 0.2 V above the tail, so the pair keeps Vsd - Vdsat > 0.05 V} 260 -400 0 0 0.25 0.25 {}
+T {sink copy: takes the replica input (20 uA)
+and fold (1.5 uA) currents at the fold voltage} 300 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 0 0 0 {name=RBN L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 860 0 2 0 {name=MSNP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 0 0 1 {name=l22 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 200 0 0 {name=CBN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l24 sig_type=std_logic lab=vbf}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -120 0 0 {name=MPT L=2 W=320 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -120 0 0 {name=l25 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M2 L=0.35 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=vfilt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 1 {name=M1 L=0.35 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l27 sig_type=std_logic lab=IN}
+T {tail 200 uA, 40 units} 1400 -260 0 0 0.25 0.25 {}
+T {lvt, L = 0.35, 100 uA each:
+little gate at IN for its gm} 1330 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -200 0 1 {name=M6 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=M5 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 80 0 1 {name=M4 L=2 W=12 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 80 0 1 {name=l28 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1200 80 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 80 0 0 {name=M3 L=2 W=12 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 80 0 0 {name=l30 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1780 80 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 260 0 1 {name=M10 L=2 W=80 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 260 0 1 {name=l32 sig_type=std_logic lab=vbf}
+C {devices/lab_pin.sym} 1200 260 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 260 0 0 {name=M9 L=2 W=80 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 260 0 0 {name=l34 sig_type=std_logic lab=vbf}
+C {devices/lab_pin.sym} 1780 260 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 380 0 0 {name=RS10A L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 380 0 0 {name=RS10B L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 380 0 0 {name=RS10C L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 380 0 0 {name=RS10D L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 380 0 0 {name=RS10E L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1760 380 0 0 {name=RS9A L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1840 380 0 0 {name=RS9B L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 380 0 0 {name=RS9C L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 380 0 0 {name=RS9D L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2080 380 0 0 {name=RS9E L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {mirror pole near 150 MHz,
+7.5 uA each} 1040 -260 0 0 0.25 0.25 {}
+T {7.5 uA, long for
+output resistance} 1280 230 0 0 0.2 0.2 {}
+T {sinks 107.5 uA: five copies of the replica sink, 0.2 V degeneration} 980 500 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -10 0 0 {name=CC model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 20 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -110 0 0 {name=MF L=1 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 100 0 0 {name=MFS L=2 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 100 0 0 {name=l37 sig_type=std_logic lab=vbf}
+C {devices/lab_pin.sym} 1960 100 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1940 200 0 0 {name=RSF L=8.25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1940 250 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {follower in its own p-well, body at OUT
+(deep n-well in layout); wide and long
+for a low Vgs: 20 fC at ss_cold} 1800 -400 0 0 0.25 0.25 {}
+T {phase margin
+with the shaper} 1800 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 840 1 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 640 3 0 {name=RF1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 640 3 0 {name=RF2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 640 3 0 {name=RF3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1540 640 3 0 {name=RF4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1640 640 3 0 {name=RF5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1740 640 3 0 {name=RF6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 640 3 0 {name=RF7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1940 640 3 0 {name=RF8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 680 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 760 3 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 780 0 0 {name=l41 sig_type=std_logic lab=RST}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 740 3 0 {name=RR L=87 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 760 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {Cf: one 5 x 5 MIM unit, 53 fF} 1500 870 0 0 0.25 0.25 {}
+T {Rf: eight 2.5 MOhm units (L = 339), 20 MOhm;
+the shaper copies this unit} 1500 690 0 0 0.25 0.25 {}
+T {0.64 MOhm in series: the reset loop stays stable} 1500 760 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 1500 -60 0 0 {name=l43 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1320 160 0 0 {name=l44 sig_type=std_logic lab=fb}
+C {devices/lab_wire.sym} 1680 160 0 0 {name=l45 sig_type=std_logic lab=fa}
+C {devices/lab_wire.sym} 1380 -200 0 0 {name=l46 sig_type=std_logic lab=db}
+C {devices/lab_wire.sym} 1800 -110 0 0 {name=l47 sig_type=std_logic lab=hz}
+C {devices/lab_wire.sym} 700 -100 0 0 {name=l48 sig_type=std_logic lab=vbn}
+C {devices/lab_wire.sym} 360 -30 0 0 {name=l49 sig_type=std_logic lab=rep}
+C {devices/lab_wire.sym} 460 160 0 0 {name=l50 sig_type=std_logic lab=fr}
+C {devices/lab_wire.sym} 1880 320 0 0 {name=l51 sig_type=std_logic lab=s9}
+C {devices/lab_wire.sym} 1100 320 0 0 {name=l52 sig_type=std_logic lab=s10}
+C {devices/lab_wire.sym} 560 320 0 0 {name=l53 sig_type=std_logic lab=snb}
+C {devices/lab_wire.sym} 1940 150 0 0 {name=l54 sig_type=std_logic lab=sfs}
+C {devices/lab_wire.sym} 1320 740 0 0 {name=l55 sig_type=std_logic lab=rr}
+C {devices/code_shown.sym} -460 560 0 0 {name=WIRE_LOADS only_toplevel=false value="* estimated wire loads
+Cw_tail tail VSS 5f
+Cw_fa fa VSS 3f
+Cw_fb fb VSS 3f
+Cw_db db VSS 2f
+Cw_hz hz VSS 3f
+Cw_vbn vbn VSS 2f
+Cw_vcn vcn VSS 2f
+Cw_rep rep VSS 1f
+Cw_fr fr VSS 1f
+Cw_pg pg VSS 3f
+Cw_vbf vbf VSS 3f
+Cw_rstb rstb VSS 2f
+Cw_s9 s9 VSS 1f
+Cw_s10 s10 VSS 1f
+Cw_snb snb VSS 1f
+Cw_sfs sfs VSS 1f
+Cw_vfilt vfilt VSS 5f
+Cw_IN IN VSS 5f
+Cw_OUT OUT VSS 5f
+Cw_rr rr VSS 1f
+* follower p-well to deep n-well
+Cw_pwell OUT VSS 20f"}
+N -480 -280 60 -280 {lab=VDD}
+N 60 -280 200 -280 {lab=VDD}
+N 200 -280 360 -280 {lab=VDD}
+N 360 -280 560 -280 {lab=VDD}
+N 560 -280 1220 -280 {lab=VDD}
+N 1220 -280 1500 -280 {lab=VDD}
+N 1500 -280 1760 -280 {lab=VDD}
+N 1760 -280 1940 -280 {lab=VDD}
+N 1940 -280 2140 -280 {lab=VDD}
+N -480 480 -360 480 {lab=VSS}
+N -360 480 -120 480 {lab=VSS}
+N -120 480 -40 480 {lab=VSS}
+N -40 480 40 480 {lab=VSS}
+N 40 480 120 480 {lab=VSS}
+N 120 480 200 480 {lab=VSS}
+N 200 480 560 480 {lab=VSS}
+N 560 480 870 480 {lab=VSS}
+N 870 480 900 480 {lab=VSS}
+N 900 480 980 480 {lab=VSS}
+N 980 480 1060 480 {lab=VSS}
+N 1060 480 1140 480 {lab=VSS}
+N 1140 480 1220 480 {lab=VSS}
+N 1220 480 1760 480 {lab=VSS}
+N 1760 480 1840 480 {lab=VSS}
+N 1840 480 1920 480 {lab=VSS}
+N 1920 480 2000 480 {lab=VSS}
+N 2000 480 2080 480 {lab=VSS}
+N 2080 480 2140 480 {lab=VSS}
+N 60 -200 80 -200 {lab=}
+N 80 -200 80 -230 {lab=}
+N 80 -230 60 -230 {lab=}
+N 60 -230 60 -280 {lab=}
+N 20 -200 20 -150 {lab=}
+N 20 -150 60 -150 {lab=}
+N 60 -170 60 -150 {lab=}
+N 60 -150 60 -60 {lab=}
+N -300 -60 -220 -60 {lab=IB}
+N -220 -60 -20 -60 {lab=IB}
+N -20 -60 60 -60 {lab=IB}
+N 60 -60 140 -60 {lab=IB}
+N 140 -60 140 -10 {lab=}
+N 140 50 140 100 {lab=}
+N 200 -130 200 -280 {lab=}
+N 200 -70 200 100 {lab=}
+N -20 20 0 20 {lab=}
+N -20 -10 -20 -60 {lab=}
+N -20 50 -20 100 {lab=}
+N -220 20 -240 20 {lab=}
+N -220 -10 -220 -60 {lab=}
+N -220 50 -220 100 {lab=}
+N -220 100 -20 100 {lab=pg}
+N -20 100 140 100 {lab=pg}
+N 140 100 200 100 {lab=pg}
+N -360 220 -340 220 {lab=}
+N -340 220 -340 190 {lab=}
+N -340 190 -360 190 {lab=}
+N -360 190 -360 170 {lab=}
+N -360 320 -340 320 {lab=}
+N -340 320 -340 350 {lab=}
+N -340 350 -360 350 {lab=}
+N -360 350 -360 480 {lab=}
+N -400 220 -400 270 {lab=}
+N -400 270 -400 320 {lab=}
+N -460 270 -400 270 {lab=}
+N -360 250 -360 270 {lab=}
+N -360 270 -360 290 {lab=}
+N -360 270 -300 270 {lab=}
+N -120 420 -120 480 {lab=}
+N -40 420 -40 480 {lab=}
+N 40 420 40 480 {lab=}
+N 120 420 120 480 {lab=}
+N -240 400 -200 400 {lab=}
+N -200 400 -150 400 {lab=}
+N -90 400 -70 400 {lab=}
+N -10 400 10 400 {lab=}
+N 70 400 90 400 {lab=}
+N 150 400 180 400 {lab=}
+N 180 400 200 400 {lab=}
+N 200 400 260 400 {lab=}
+N 200 400 200 410 {lab=}
+N 200 470 200 480 {lab=}
+N 0 240 0 220 {lab=}
+N -200 400 -200 240 {lab=}
+N -200 240 -30 240 {lab=}
+N 30 240 180 240 {lab=}
+N 180 240 180 400 {lab=}
+N 360 -200 380 -200 {lab=}
+N 380 -200 380 -230 {lab=}
+N 380 -230 360 -230 {lab=}
+N 360 -230 360 -280 {lab=}
+N 360 -170 360 -140 {lab=}
+N 360 -140 360 -110 {lab=}
+N 360 -140 480 -140 {lab=}
+N 480 -140 480 80 {lab=}
+N 480 80 520 80 {lab=}
+N 360 20 380 20 {lab=}
+N 380 20 380 -10 {lab=}
+N 380 -10 360 -10 {lab=}
+N 360 -50 360 -30 {lab=}
+N 360 -30 360 -10 {lab=}
+N 360 50 360 160 {lab=}
+N 360 160 460 160 {lab=}
+N 460 160 560 160 {lab=}
+N 560 -200 580 -200 {lab=}
+N 580 -200 580 -230 {lab=}
+N 580 -230 560 -230 {lab=}
+N 560 -230 560 -280 {lab=}
+N 560 80 580 80 {lab=}
+N 560 -170 560 -100 {lab=}
+N 560 -100 560 50 {lab=}
+N 560 110 560 160 {lab=}
+N 560 260 540 260 {lab=}
+N 560 160 560 230 {lab=}
+N 560 -100 640 -100 {lab=vbn}
+N 640 -100 700 -100 {lab=vbn}
+N 700 -100 720 -100 {lab=vbn}
+N 720 -100 840 -100 {lab=vbn}
+N 840 -100 1020 -100 {lab=vbn}
+N 640 -100 640 260 {lab=}
+N 640 260 600 260 {lab=}
+N 560 290 560 320 {lab=}
+N 560 320 560 350 {lab=}
+N 560 410 560 480 {lab=}
+N 540 380 540 410 {lab=}
+N 540 410 560 410 {lab=}
+N 720 -100 720 -30 {lab=}
+N 720 30 720 100 {lab=}
+N 1020 0 1040 0 {lab=}
+N 1020 -100 1020 -30 {lab=}
+N 1020 30 1020 100 {lab=}
+N 840 0 820 0 {lab=}
+N 840 -100 840 -30 {lab=}
+N 840 30 840 100 {lab=}
+N 870 230 870 480 {lab=}
+N 720 100 840 100 {lab=vbf}
+N 840 100 870 100 {lab=vbf}
+N 870 100 1020 100 {lab=vbf}
+N 870 100 870 170 {lab=}
+N 1500 -120 1520 -120 {lab=}
+N 1520 -120 1520 -150 {lab=}
+N 1520 -150 1500 -150 {lab=}
+N 1500 -150 1500 -280 {lab=}
+N 1420 0 1440 0 {lab=}
+N 1440 0 1440 -30 {lab=}
+N 1440 -30 1420 -30 {lab=}
+N 1580 0 1560 0 {lab=}
+N 1560 0 1560 -30 {lab=}
+N 1560 -30 1580 -30 {lab=}
+N 1500 -90 1500 -60 {lab=}
+N 1420 -60 1500 -60 {lab=tail}
+N 1500 -60 1580 -60 {lab=tail}
+N 1420 -30 1420 -60 {lab=}
+N 1580 -30 1580 -60 {lab=}
+N 1420 30 1420 160 {lab=fb}
+N 1420 160 1320 160 {lab=fb}
+N 1320 160 1220 160 {lab=fb}
+N 1580 30 1580 160 {lab=fa}
+N 1580 160 1680 160 {lab=fa}
+N 1680 160 1760 160 {lab=fa}
+N 1220 -200 1200 -200 {lab=}
+N 1200 -200 1200 -230 {lab=}
+N 1200 -230 1220 -230 {lab=}
+N 1220 -230 1220 -280 {lab=}
+N 1760 -200 1780 -200 {lab=}
+N 1780 -200 1780 -230 {lab=}
+N 1780 -230 1760 -230 {lab=}
+N 1760 -230 1760 -280 {lab=}
+N 1260 -200 1380 -200 {lab=db}
+N 1380 -200 1720 -200 {lab=db}
+N 1260 -200 1260 -150 {lab=}
+N 1260 -150 1220 -150 {lab=}
+N 1220 80 1200 80 {lab=}
+N 1760 80 1780 80 {lab=}
+N 1220 -170 1220 -150 {lab=db}
+N 1220 -150 1220 50 {lab=db}
+N 1760 -170 1760 -110 {lab=hz}
+N 1760 -110 1760 -80 {lab=hz}
+N 1760 -80 1760 50 {lab=hz}
+N 1220 110 1220 160 {lab=}
+N 1220 160 1220 230 {lab=}
+N 1760 110 1760 160 {lab=}
+N 1760 160 1760 230 {lab=}
+N 1220 260 1200 260 {lab=}
+N 1760 260 1780 260 {lab=}
+N 900 410 900 480 {lab=}
+N 880 380 880 410 {lab=}
+N 880 410 900 410 {lab=}
+N 980 410 980 480 {lab=}
+N 960 380 960 410 {lab=}
+N 960 410 980 410 {lab=}
+N 1060 410 1060 480 {lab=}
+N 1040 380 1040 410 {lab=}
+N 1040 410 1060 410 {lab=}
+N 1140 410 1140 480 {lab=}
+N 1120 380 1120 410 {lab=}
+N 1120 410 1140 410 {lab=}
+N 1220 410 1220 480 {lab=}
+N 1200 380 1200 410 {lab=}
+N 1200 410 1220 410 {lab=}
+N 1220 290 1220 320 {lab=}
+N 1220 320 1220 350 {lab=}
+N 900 320 980 320 {lab=s10}
+N 980 320 1060 320 {lab=s10}
+N 1060 320 1100 320 {lab=s10}
+N 1100 320 1140 320 {lab=s10}
+N 1140 320 1220 320 {lab=s10}
+N 900 320 900 350 {lab=}
+N 980 320 980 350 {lab=}
+N 1060 320 1060 350 {lab=}
+N 1140 320 1140 350 {lab=}
+N 1760 410 1760 480 {lab=}
+N 1740 380 1740 410 {lab=}
+N 1740 410 1760 410 {lab=}
+N 1840 410 1840 480 {lab=}
+N 1820 380 1820 410 {lab=}
+N 1820 410 1840 410 {lab=}
+N 1920 410 1920 480 {lab=}
+N 1900 380 1900 410 {lab=}
+N 1900 410 1920 410 {lab=}
+N 2000 410 2000 480 {lab=}
+N 1980 380 1980 410 {lab=}
+N 1980 410 2000 410 {lab=}
+N 2080 410 2080 480 {lab=}
+N 2060 380 2060 410 {lab=}
+N 2060 410 2080 410 {lab=}
+N 1760 290 1760 320 {lab=}
+N 1760 320 1760 350 {lab=}
+N 1760 320 1840 320 {lab=s9}
+N 1840 320 1880 320 {lab=s9}
+N 1880 320 1920 320 {lab=s9}
+N 1920 320 2000 320 {lab=s9}
+N 2000 320 2080 320 {lab=s9}
+N 1840 320 1840 350 {lab=}
+N 1920 320 1920 350 {lab=}
+N 2000 320 2000 350 {lab=}
+N 2080 320 2080 350 {lab=}
+N 1940 -140 1940 -280 {lab=}
+N 1940 -110 1960 -110 {lab=}
+N 1960 -110 1960 -80 {lab=}
+N 1960 -80 1940 -80 {lab=}
+N 1760 -110 1800 -110 {lab=hz}
+N 1800 -110 1840 -110 {lab=hz}
+N 1840 -110 1900 -110 {lab=hz}
+N 1840 -110 1840 -40 {lab=}
+N 1940 100 1960 100 {lab=}
+N 1940 130 1940 150 {lab=}
+N 1940 150 1940 170 {lab=}
+N 1920 200 1920 230 {lab=}
+N 1920 230 1940 230 {lab=}
+N 1940 230 1940 250 {lab=}
+N 1940 -80 1940 0 {lab=OUT}
+N 1940 0 1940 70 {lab=OUT}
+N 1940 0 2200 0 {lab=OUT}
+N 2200 0 2240 0 {lab=OUT}
+N 1100 840 1570 840 {lab=}
+N 1630 840 2200 840 {lab=}
+N 1240 660 1240 680 {lab=}
+N 1340 660 1340 680 {lab=}
+N 1440 660 1440 680 {lab=}
+N 1540 660 1540 680 {lab=}
+N 1640 660 1640 680 {lab=}
+N 1740 660 1740 680 {lab=}
+N 1840 660 1840 680 {lab=}
+N 1940 660 1940 680 {lab=}
+N 1100 640 1210 640 {lab=}
+N 1270 640 1310 640 {lab=}
+N 1370 640 1410 640 {lab=}
+N 1470 640 1510 640 {lab=}
+N 1570 640 1610 640 {lab=}
+N 1670 640 1710 640 {lab=}
+N 1770 640 1810 640 {lab=}
+N 1870 640 1910 640 {lab=}
+N 1970 640 2200 640 {lab=}
+N 1240 680 1340 680 {lab=}
+N 1340 680 1440 680 {lab=}
+N 1440 680 1540 680 {lab=}
+N 1540 680 1640 680 {lab=}
+N 1640 680 1740 680 {lab=}
+N 1740 680 1840 680 {lab=}
+N 1840 680 1940 680 {lab=}
+N 1940 680 1980 680 {lab=}
+N 1240 740 1240 680 {lab=}
+N 1270 740 1320 740 {lab=}
+N 1320 740 1370 740 {lab=}
+N 1430 740 2200 740 {lab=}
+N 1040 640 1100 640 {lab=}
+N 1100 640 1100 740 {lab=IN}
+N 1100 740 1210 740 {lab=IN}
+N 1100 740 1100 840 {lab=}
+N 2200 0 2200 640 {lab=OUT}
+N 2200 640 2200 740 {lab=OUT}
+N 2200 740 2200 840 {lab=OUT}
