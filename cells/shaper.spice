@@ -2,78 +2,135 @@
 
 .subckt shaper VDD VSS IN OUT VREF IB TP0 TP1 TP2
 
-* reference and bias mirrors
-XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
-* tail, 50 uA
-XMT tail IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
-* second-stage source, 90 uA
-XM8 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=72 nf=8
+* reference diode, 10 uA, L = 2 as in its mirrors
+XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1
+
+* filter the mirror gate line
+* 200 kOhm into 1 pF, a 0.8 MHz pole below the shaping band that still settles in 1 us
+XRBF IB pg VSS sky130_fd_pr__res_high_po_0p35 L=200 mult=1
+XCBF pg VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
+* tail, 6x the reference
+XMT tail pg VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=48 nf=6
+* second-stage source, 9x the reference
+XM8 OUT pg VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9
 
 * input pair, inverting input on the diode side
-XM1 d1 vn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=30 nf=3
-XM2 x1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=30 nf=3
-XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-XM4 x1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+XM1 d1 vn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
+XM2 x1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
+* long, wide mirror: its flicker noise is a quarter of an L = 1 mirror's, and its
+* 0.2 V overdrive keeps the pair 70 mV above Vdsat at ff_hot
+XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2
+XM4 x1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2
 
 * second stage
-* 3.5x the mirror density ratio, so no systematic offset
-XM7 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=14 nf=2
+* W/L three times the mirror's at three times its current, so the offset stays under 5 mV
+XM7 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
 
 * Miller compensation with nulling resistor
-XRZ x1 cz VSS sky130_fd_pr__res_high_po_0p35 L=1.3 mult=1
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
+* 0.86 pF for a loop crossover of 25 to 40 MHz with the network's feedback factor
+XRZ x1 cz VSS sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1
 
-* R2a, four copies of the preamplifier's feedback string
-XRA1 IN ra1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA2 ra1 ra2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA3 ra2 ra3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA4 ra3 ra4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA5 ra4 ra5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA6 ra5 ra6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA7 ra6 ra7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRA8 ra7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB1 IN rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB3 rb2 rb3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB4 rb3 rb4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB5 rb4 rb5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB6 rb5 rb6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB7 rb6 rb7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRB8 rb7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC1 IN rc1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC2 rc1 rc2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC3 rc2 rc3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC4 rc3 rc4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC5 rc4 rc5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC6 rc5 rc6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC7 rc6 rc7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRC8 rc7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD1 IN rd1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD2 rd1 rd2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD3 rd2 rd3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD4 rd3 rd4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD5 rd4 rd5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD6 rd5 rd6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD7 rd6 rd7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
-XRD8 rd7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=437 mult=1
+* output load
+* Above the loop crossover SH carries the output stage's noise as kT/C of this node, so
+* 0.8 pF band-limits it; the second pole stays beyond 3x the crossover
+XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* pole-zero capacitor C2, C2 (R2a + R3a) = Rf Cf
-XC2 IN c2b sky130_fd_pr__cap_mim_m3_1 W=9.76 L=9.76 MF=1
+* R2a, eight copies of the preamplifier's feedback string, 2.5 MOhm
+* Same unit and segment count as Rf, so both lines carry the same distributed lag.
+XR2A1 IN ra1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A2 ra1 ra2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A3 ra2 ra3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A4 ra3 ra4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A5 ra4 ra5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A6 ra5 ra6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A7 ra6 ra7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2A8 ra7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B1 IN rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B3 rb2 rb3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B4 rb3 rb4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B5 rb4 rb5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B6 rb5 rb6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B7 rb6 rb7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2B8 rb7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C1 IN rc1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C2 rc1 rc2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C3 rc2 rc3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C4 rc3 rc4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C5 rc4 rc5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C6 rc5 rc6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C7 rc6 rc7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2C8 rc7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D1 IN rd1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D2 rd1 rd2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D3 rd2 rd3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D4 rd3 rd4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D5 rd4 rd5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D6 rd5 rd6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D7 rd6 rd7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2D8 rd7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E1 IN re1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E2 re1 re2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E3 re2 re3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E4 re3 re4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E5 re4 re5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E6 re5 re6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E7 re6 re7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2E8 re7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F1 IN rf1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F4 rf3 rf4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F5 rf4 rf5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F6 rf5 rf6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F7 rf6 rf7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2F8 rf7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G1 IN rg1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G2 rg1 rg2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G3 rg2 rg3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G4 rg3 rg4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G5 rg4 rg5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G6 rg5 rg6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G7 rg6 rg7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2G8 rg7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H1 IN rh1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H2 rh1 rh2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H3 rh2 rh3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H4 rh3 rh4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H5 rh4 rh5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H6 rh5 rh6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H7 rh6 rh7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
+XR2H8 rh7 vn VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 mult=1
 
-* R3a, 108 kOhm base and 14.3, 28.7, 57.3 kOhm trim segments
-XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=96.32 mult=1
-XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=12.16 mult=1
-XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=25.03 mult=1
-XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=50.77 mult=1
+* C2, eight copies of Cf's unit, 424 fF
+XC2A IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2B IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2C IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2D IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2E IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2F IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2G IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC2H IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
-* feedback capacitor C7
-XC7 vn OUT sky130_fd_pr__cap_mim_m3_1 W=5.77 L=5.77 MF=1
+* R3a, 45.8 kOhm base and 6.1, 12.2, 24.3 kOhm trim segments
+* Sized from the kit's .op at tt: the heads make short segments longer than L suggests.
+XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=45.11 mult=1
+XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=5.14 mult=1
+XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=11.26 mult=1
+XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=23.49 mult=1
 
-* R7, 308 kOhm base and 41, 82, 164 kOhm trim segments
-XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=276.61 mult=1
-XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=36.18 mult=1
-XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=73.06 mult=1
-XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=146.72 mult=1
+* C7, three copies of Cf's unit, 159 fF
+XC7A vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC7B vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC7C vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+
+* R7, 127.8 kOhm base and 17.0, 33.9, 67.8 kOhm trim segments, 2.79 R3a
+XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=127.49 mult=1
+XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=16.07 mult=1
+XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=33.10 mult=1
+XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=67.18 mult=1
 
 * trim code complements
 XMIP0 tpn0 TP0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
@@ -84,13 +141,12 @@ XMIP2 tpn2 TP2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 XMIN2 tpn2 TP2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 
 * segment shorts, closed while their bit is low
-* Wide enough that Ron (under 0.5 kOhm at ss_cold) is a few percent of the smallest segment.
-XMS30 r3a tpn0 r3b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-XMS31 r3b tpn1 r3c VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-XMS32 r3c tpn2 vn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-XMS70 r7a tpn0 r7b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-XMS71 r7b tpn1 r7c VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-XMS72 r7c tpn2 OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
+XMS30 r3a tpn0 r3b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
+XMS31 r3b tpn1 r3c VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
+XMS32 r3c tpn2 vn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
+XMS70 r7a tpn0 r7b VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
+XMS71 r7b tpn1 r7c VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
+XMS72 r7c tpn2 OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
 
 * wire loads
 Cw_tail tail VSS 3f
@@ -99,6 +155,7 @@ Cw_x1 x1 VSS 3f
 Cw_cz cz VSS 2f
 Cw_vn vn VSS 5f
 Cw_c2b c2b VSS 2f
+Cw_pg pg VSS 3f
 Cw_r3a r3a VSS 1f
 Cw_r3b r3b VSS 1f
 Cw_r3c r3c VSS 1f
