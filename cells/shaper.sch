@@ -41,13 +41,14 @@ C {devices/lab_pin.sym} 1660 200 0 0 {name=l15 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l17 sig_type=std_logic lab=VDD}
 T {second-stage source, 9x the reference} 1620 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=M1 L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l18 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l19 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l21 sig_type=std_logic lab=tail}
-T {input pair, inverting input on the diode side} 2040 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, inverting input on the diode side
+wide, near weak inversion, for gm against the mirror's noise} 2040 90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M2 L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l22 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l23 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l24 sig_type=std_logic lab=tail}
@@ -76,8 +77,8 @@ C {devices/lab_pin.sym} 1680 490 0 1 {name=l38 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1680 550 0 1 {name=l39 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 1660 520 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {Miller compensation with nulling resistor
-0.86 pF for a loop crossover of 25 to 40 MHz with the network's feedback factor} 1620 410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CC model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
+1.17 pF sets the loop crossover near 25 MHz, which band-limits the op-amp's noise} 1620 410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 520 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 490 0 1 {name=l41 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2100 550 0 1 {name=l42 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=CL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -369,21 +370,21 @@ C {devices/lab_pin.sym} 2100 4390 0 1 {name=l250 sig_type=std_logic lab=c2b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4680 0 0 {name=C2H model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 4650 0 1 {name=l251 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 4710 0 1 {name=l252 sig_type=std_logic lab=c2b}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 4680 0 0 {name=R3 L=45.11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 4680 0 0 {name=R3 L=37.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 4650 0 1 {name=l253 sig_type=std_logic lab=c2b}
 C {devices/lab_pin.sym} 420 4710 0 1 {name=l254 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 400 4680 0 0 {name=l255 sig_type=std_logic lab=VSS}
-T {R3a, 45.8 kOhm base and 6.1, 12.2, 24.3 kOhm trim segments
+T {R3a, 37.9 kOhm base and 5.0, 10.1, 20.1 kOhm trim segments
 Sized from the kit's .op at tt: the heads make short segments longer than L suggests.} 360 4570 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 4680 0 0 {name=R3S0 L=5.14 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 4680 0 0 {name=R3S0 L=4.093 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 4650 0 1 {name=l256 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 840 4710 0 1 {name=l257 sig_type=std_logic lab=r3b}
 C {devices/lab_pin.sym} 820 4680 0 0 {name=l258 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 4680 0 0 {name=R3S1 L=11.26 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 4680 0 0 {name=R3S1 L=9.153 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 4650 0 1 {name=l259 sig_type=std_logic lab=r3b}
 C {devices/lab_pin.sym} 1260 4710 0 1 {name=l260 sig_type=std_logic lab=r3c}
 C {devices/lab_pin.sym} 1240 4680 0 0 {name=l261 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 4680 0 0 {name=R3S2 L=23.49 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 4680 0 0 {name=R3S2 L=19.275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 4650 0 1 {name=l262 sig_type=std_logic lab=r3c}
 C {devices/lab_pin.sym} 1680 4710 0 1 {name=l263 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1660 4680 0 0 {name=l264 sig_type=std_logic lab=VSS}
@@ -397,20 +398,20 @@ C {devices/lab_pin.sym} 0 5030 0 1 {name=l268 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 5000 0 0 {name=C7C model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 4970 0 1 {name=l269 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 420 5030 0 1 {name=l270 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 5000 0 0 {name=R7 L=127.49 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 5000 0 0 {name=R7 L=109.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 4970 0 1 {name=l271 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 840 5030 0 1 {name=l272 sig_type=std_logic lab=r7a}
 C {devices/lab_pin.sym} 820 5000 0 0 {name=l273 sig_type=std_logic lab=VSS}
-T {R7, 127.8 kOhm base and 17.0, 33.9, 67.8 kOhm trim segments, 2.79 R3a} 780 4890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 5000 0 0 {name=R7S0 L=16.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R7, 110.0 kOhm base and 14.6, 29.2, 58.4 kOhm trim segments, 2.9 R3a} 780 4890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 5000 0 0 {name=R7S0 L=13.707 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 4970 0 1 {name=l274 sig_type=std_logic lab=r7a}
 C {devices/lab_pin.sym} 1260 5030 0 1 {name=l275 sig_type=std_logic lab=r7b}
 C {devices/lab_pin.sym} 1240 5000 0 0 {name=l276 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 5000 0 0 {name=R7S1 L=33.10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1680 5000 0 0 {name=R7S1 L=28.381 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1680 4970 0 1 {name=l277 sig_type=std_logic lab=r7b}
 C {devices/lab_pin.sym} 1680 5030 0 1 {name=l278 sig_type=std_logic lab=r7c}
 C {devices/lab_pin.sym} 1660 5000 0 0 {name=l279 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 5000 0 0 {name=R7S2 L=67.18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 5000 0 0 {name=R7S2 L=57.73 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 4970 0 1 {name=l280 sig_type=std_logic lab=r7c}
 C {devices/lab_pin.sym} 2100 5030 0 1 {name=l281 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2080 5000 0 0 {name=l282 sig_type=std_logic lab=VSS}

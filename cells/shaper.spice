@@ -16,8 +16,9 @@ XMT tail pg VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=48 nf=6
 XM8 OUT pg VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9
 
 * input pair, inverting input on the diode side
-XM1 d1 vn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
-XM2 x1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
+* wide, near weak inversion, for gm against the mirror's noise
+XM1 d1 vn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=16
+XM2 x1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=16
 * long, wide mirror: its flicker noise is a quarter of an L = 1 mirror's, and its
 * 0.2 V overdrive keeps the pair 70 mV above Vdsat at ff_hot
 XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2
@@ -28,9 +29,9 @@ XM4 x1 d1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=2
 XM7 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4
 
 * Miller compensation with nulling resistor
-* 0.86 pF for a loop crossover of 25 to 40 MHz with the network's feedback factor
+* 1.17 pF sets the loop crossover near 25 MHz, which band-limits the op-amp's noise
 XRZ x1 cz VSS sky130_fd_pr__res_high_po_0p35 L=0.5 mult=1
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=20.5 L=20.5 MF=1
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 
 * output load
 * Above the loop crossover SH carries the output stage's noise as kT/C of this node, so
@@ -114,23 +115,23 @@ XC2F IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC2G IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC2H IN c2b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
-* R3a, 45.8 kOhm base and 6.1, 12.2, 24.3 kOhm trim segments
+* R3a, 37.9 kOhm base and 5.0, 10.1, 20.1 kOhm trim segments
 * Sized from the kit's .op at tt: the heads make short segments longer than L suggests.
-XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=45.11 mult=1
-XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=5.14 mult=1
-XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=11.26 mult=1
-XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=23.49 mult=1
+XR3 c2b r3a VSS sky130_fd_pr__res_high_po_0p35 L=37.16 mult=1
+XR3S0 r3a r3b VSS sky130_fd_pr__res_high_po_0p35 L=4.093 mult=1
+XR3S1 r3b r3c VSS sky130_fd_pr__res_high_po_0p35 L=9.153 mult=1
+XR3S2 r3c vn VSS sky130_fd_pr__res_high_po_0p35 L=19.275 mult=1
 
 * C7, three copies of Cf's unit, 159 fF
 XC7A vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC7B vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC7C vn OUT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
-* R7, 127.8 kOhm base and 17.0, 33.9, 67.8 kOhm trim segments, 2.79 R3a
-XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=127.49 mult=1
-XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=16.07 mult=1
-XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=33.10 mult=1
-XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=67.18 mult=1
+* R7, 110.0 kOhm base and 14.6, 29.2, 58.4 kOhm trim segments, 2.9 R3a
+XR7 vn r7a VSS sky130_fd_pr__res_high_po_0p35 L=109.59 mult=1
+XR7S0 r7a r7b VSS sky130_fd_pr__res_high_po_0p35 L=13.707 mult=1
+XR7S1 r7b r7c VSS sky130_fd_pr__res_high_po_0p35 L=28.381 mult=1
+XR7S2 r7c OUT VSS sky130_fd_pr__res_high_po_0p35 L=57.73 mult=1
 
 * trim code complements
 XMIP0 tpn0 TP0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
