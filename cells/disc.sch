@@ -12,7 +12,8 @@ C {devices/iopin.sym} 360 -60 0 0 {name=p_INN lab=INN}
 C {devices/iopin.sym} 480 -60 0 0 {name=p_TRIMP lab=TRIMP}
 C {devices/iopin.sym} 600 -60 0 0 {name=p_TRIMN lab=TRIMN}
 C {devices/iopin.sym} 720 -60 0 0 {name=p_IB lab=IB}
-C {devices/iopin.sym} 840 -60 0 0 {name=p_OUT lab=OUT}
+C {devices/iopin.sym} 840 -60 0 0 {name=p_HYST lab=HYST}
+C {devices/iopin.sym} 960 -60 0 0 {name=p_OUT lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -87,8 +88,8 @@ C {devices/lab_pin.sym} 20 810 0 1 {name=l49 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l50 sig_type=std_logic lab=TRIMP}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {stage 2, load currents mirrored 2x into one output node
-same L as the loads so the 2x ratio holds} -60 730 0 0 0.25 0.25 {}
+T {stage 2, load currents mirrored 3x into one output node
+same L as the loads so the 3x ratio holds} -60 730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 810 0 1 {name=l53 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 400 840 0 0 {name=l54 sig_type=std_logic lab=TRIMN}
@@ -118,7 +119,7 @@ C {devices/lab_pin.sym} 2080 840 0 0 {name=l70 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 840 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {stage 3, common source against a 20 uA sink
-half of XM7 at half its current, so x trips at the level of p3 and the mirror sees equal Vds} 2040 730 0 0 0.25 0.25 {}
+about the current density of XM7, so x trips near the level of p3 and the mirror sees equal Vds} 2040 730 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=M12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l73 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -20 1160 0 0 {name=l74 sig_type=std_logic lab=nbias}
@@ -135,19 +136,76 @@ C {devices/lab_pin.sym} 860 1190 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 820 1160 0 0 {name=l82 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 860 1130 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1160 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 1260 1160 0 0 {name=Cw_tail value=3f m=1}
-C {devices/lab_pin.sym} 1260 1130 0 1 {name=l85 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1260 1190 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {wire load estimates} 1200 1050 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1680 1160 0 0 {name=Cw_p3 value=2f m=1}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l87 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 1680 1190 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 1160 0 0 {name=Cw_x value=2f m=1}
-C {devices/lab_pin.sym} 2100 1130 0 1 {name=l89 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2100 1190 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 1480 0 0 {name=Cw_y value=2f m=1}
-C {devices/lab_pin.sym} 0 1450 0 1 {name=l91 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 0 1510 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 1480 0 0 {name=Cw_nbias value=2f m=1}
-C {devices/lab_pin.sym} 420 1450 0 1 {name=l93 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 420 1510 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1160 0 0 {name=MH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1130 0 1 {name=l85 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 1240 1160 0 0 {name=l86 sig_type=std_logic lab=HYST}
+C {devices/lab_pin.sym} 1280 1190 0 1 {name=l87 sig_type=std_logic lab=hyst_mid}
+C {devices/lab_pin.sym} 1280 1160 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {hysteresis enable, HYST and OUT} 1200 1050 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1160 0 0 {name=MH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l89 sig_type=std_logic lab=hyst_mid}
+C {devices/lab_pin.sym} 1660 1160 0 0 {name=l90 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1700 1190 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1160 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1160 0 0 {name=MH3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1190 0 1 {name=l93 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 2080 1160 0 0 {name=l94 sig_type=std_logic lab=HYST}
+C {devices/lab_pin.sym} 2120 1130 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 1160 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l97 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} -20 1480 0 0 {name=l98 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 20 1450 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1480 0 0 {name=MH5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1450 0 1 {name=l101 sig_type=std_logic lab=hyst_on}
+C {devices/lab_pin.sym} 400 1480 0 0 {name=l102 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 440 1510 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 1480 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1480 0 0 {name=MH6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1510 0 1 {name=l105 sig_type=std_logic lab=hyst_on}
+C {devices/lab_pin.sym} 820 1480 0 0 {name=l106 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 860 1450 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 1480 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1480 0 0 {name=MH7 L=3.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1450 0 1 {name=l109 sig_type=std_logic lab=hyst_src}
+C {devices/lab_pin.sym} 1240 1480 0 0 {name=l110 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1280 1510 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 1480 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {hysteresis current, sunk at TRIMN while HIT is high so that only the release moves
+about 0.7 uA, a 14th of the nbias diode, for 2 to 4 mV at the input} 1200 1370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1480 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1450 0 1 {name=l113 sig_type=std_logic lab=TRIMN}
+C {devices/lab_pin.sym} 1660 1480 0 0 {name=l114 sig_type=std_logic lab=hyst_on}
+C {devices/lab_pin.sym} 1700 1510 0 1 {name=l115 sig_type=std_logic lab=hyst_src}
+C {devices/lab_pin.sym} 1700 1480 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1480 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1450 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 1480 0 0 {name=l118 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 2120 1510 0 1 {name=l119 sig_type=std_logic lab=hyst_src}
+C {devices/lab_pin.sym} 2120 1480 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 1800 0 0 {name=Cw_tail value=3f m=1}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l121 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {wire load estimates} -60 1690 0 0 0.25 0.25 {}
+C {devices/capa.sym} 420 1800 0 0 {name=Cw_p3 value=2f m=1}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l123 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 840 1800 0 0 {name=Cw_x value=2f m=1}
+C {devices/lab_pin.sym} 840 1770 0 1 {name=l125 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 840 1830 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1260 1800 0 0 {name=Cw_y value=2f m=1}
+C {devices/lab_pin.sym} 1260 1770 0 1 {name=l127 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1260 1830 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 1800 0 0 {name=Cw_nbias value=2f m=1}
+C {devices/lab_pin.sym} 1680 1770 0 1 {name=l129 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1680 1830 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2100 1800 0 0 {name=Cw_hyst_b value=1f m=1}
+C {devices/lab_pin.sym} 2100 1770 0 1 {name=l131 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 2100 1830 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 0 2120 0 0 {name=Cw_hyst_on value=1f m=1}
+C {devices/lab_pin.sym} 0 2090 0 1 {name=l133 sig_type=std_logic lab=hyst_on}
+C {devices/lab_pin.sym} 0 2150 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 420 2120 0 0 {name=Cw_hyst_src value=1f m=1}
+C {devices/lab_pin.sym} 420 2090 0 1 {name=l135 sig_type=std_logic lab=hyst_src}
+C {devices/lab_pin.sym} 420 2150 0 1 {name=l136 sig_type=std_logic lab=VSS}

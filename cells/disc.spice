@@ -1,6 +1,6 @@
 * Despik discriminator
 
-.subckt disc VDD VSS INP INN TRIMP TRIMN IB OUT
+.subckt disc VDD VSS INP INN TRIMP TRIMN IB HYST OUT
 
 * bias mirror
 * 10 uA reference diode, long for matching
@@ -26,8 +26,8 @@ XM2C TRIMN INN tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1
 XM3 TRIMP TRIMP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 XM4 TRIMN TRIMN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 
-* stage 2, load currents mirrored 2x into one output node
-* same L as the loads so the 2x ratio holds
+* stage 2, load currents mirrored 3x into one output node
+* same L as the loads so the 3x ratio holds
 XM5 p3 TRIMP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1
 XM6 x TRIMN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1
 * lvt mirror leaves the stage 2 NMOS in saturation at 1.71 V
@@ -39,7 +39,7 @@ XM8 x p3 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1
 XM13 VDD p3 x VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
 
 * stage 3, common source against a 20 uA sink
-* half of XM7 at half its current, so x trips at the level of p3 and the mirror sees equal Vds
+* about the current density of XM7, so x trips near the level of p3 and the mirror sees equal Vds
 XM9 y x VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.4 nf=1
 XM12 y nbias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 
@@ -47,11 +47,28 @@ XM12 y nbias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 XM10 OUT y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 XM11 OUT y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 
+* hysteresis enable, HYST and OUT
+XMH1 hyst_b HYST hyst_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMH2 hyst_mid OUT VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMH3 hyst_b HYST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XMH4 hyst_b OUT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XMH5 hyst_on hyst_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMH6 hyst_on hyst_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+
+* hysteresis current, sunk at TRIMN while HIT is high so that only the release moves
+* about 0.7 uA, a 15th of the nbias diode, for 2 to 4 mV at the input
+XMH7 hyst_src nbias VSS VSS sky130_fd_pr__nfet_01v8 L=3.6 W=0.42 nf=1
+XMH8 TRIMN hyst_on hyst_src VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMH9 VDD hyst_b hyst_src VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+
 * wire load estimates
 Cw_tail tail VSS 3f
 Cw_p3 p3 VSS 2f
 Cw_x x VSS 2f
 Cw_y y VSS 2f
 Cw_nbias nbias VSS 2f
+Cw_hyst_b hyst_b VSS 1f
+Cw_hyst_on hyst_on VSS 1f
+Cw_hyst_src hyst_src VSS 1f
 
 .ends

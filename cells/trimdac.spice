@@ -1,41 +1,53 @@
 * Despik threshold trim DAC
 
-.subckt trimdac VDD VSS D0 D1 D2 D3 D4 HALF EN IB TRIMP TRIMN
+.subckt trimdac VDD VSS D0 D1 D2 D3 D4 HALF EN IB TRIMP TRIMN VREF
 
-* bias reference
-* 5 uA diode, same density as the discriminator's reference
+* unit current from VREF across a poly resistor of the bias resistor's type
+* I_unit follows 1/R as the disc pair's gm does under the constant-gm bias, so the LSB at the disc input holds over corners
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
-XMM nbias IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
+XMT ota_tail IB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1
 
-* unit diode, 28 half units in parallel set 0.18 uA a half unit
-XMD0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD5 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD6 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD7 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD8 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD9 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD10 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD11 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD12 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD13 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD14 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD15 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD16 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD17 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD18 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD19 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD20 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD21 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD22 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD23 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD24 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD25 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD26 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMD27 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+* error amplifier, holds vr at VREF
+XMA ota_out VREF ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1
+XMF ota_mirror vr ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1
+XMC ota_mirror ota_mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+XMD ota_out ota_mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+
+* compensation, makes ota_out the dominant pole
+XMCC VDD ota_out VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=6 nf=1
+
+* 3.1 uA into the resistor at tt, copied to the unit diode
+XMP vr ota_out VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1
+XMP2 nbias ota_out VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1
+
+* nine copies of the bias block's R_bias unit, 219 kOhm at tt
+XR0 vr r1 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR1 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR2 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR3 r3 r4 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR4 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR5 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR6 r6 r7 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR7 r7 r8 VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+XR8 r8 VSS VSS sky130_fd_pr__res_high_po_0p35 L=23.5 mult=1
+
+* unit diode, 16 half units in parallel set about 0.2 uA a half unit
+XMD0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD5 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD6 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD7 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD8 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD9 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD10 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD11 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD12 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD13 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD14 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMD15 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 
 * invert the enable
 XMENIN en_b EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -61,9 +73,9 @@ XMHB0NA b0_n EN b0_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0NB b0_n_mid D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0PA b0_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB0PB b0_n D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-* long narrow units, about 4 % sigma a unit at 0.18 uA a half
-XMUA0_0 sa0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB0_0 sb0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+* long units at a high overdrive, about 1 % sigma a half unit
+XMUA0_0 sa0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB0_0 sb0 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 * minimum switches, at most 3 uA each, to keep TRIMP and TRIMN light
 XMSA0P TRIMP a0_p sa0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA0N TRIMN a0_n sa0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -90,10 +102,10 @@ XMHB1NA b1_n EN b1_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB1NB b1_n_mid D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB1PA b1_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB1PB b1_n D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-XMUA1_0 sa1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA1_1 sa1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB1_0 sb1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB1_1 sb1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMUA1_0 sa1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA1_1 sa1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB1_0 sb1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB1_1 sb1 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 XMSA1P TRIMP a1_p sa1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA1N TRIMN a1_n sa1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSB1P TRIMP b1_p sb1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -119,14 +131,14 @@ XMHB2NA b2_n EN b2_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB2NB b2_n_mid D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB2PA b2_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB2PB b2_n D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-XMUA2_0 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA2_1 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA2_2 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA2_3 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB2_0 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB2_1 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB2_2 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB2_3 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMUA2_0 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA2_1 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA2_2 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA2_3 sa2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB2_0 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB2_1 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB2_2 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB2_3 sb2 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 XMSA2P TRIMP a2_p sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA2N TRIMN a2_n sa2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSB2P TRIMP b2_p sb2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -152,22 +164,22 @@ XMHB3NA b3_n EN b3_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB3NB b3_n_mid D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB3PA b3_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB3PB b3_n D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-XMUA3_0 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_1 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_2 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_3 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_4 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_5 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_6 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA3_7 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_0 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_1 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_2 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_3 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_4 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_5 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_6 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB3_7 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMUA3_0 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_1 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_2 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_3 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_4 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_5 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_6 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA3_7 sa3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_0 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_1 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_2 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_3 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_4 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_5 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_6 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB3_7 sb3 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 XMSA3P TRIMP a3_p sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA3N TRIMN a3_n sa3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSB3P TRIMP b3_p sb3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -193,38 +205,38 @@ XMHB4NA b4_n EN b4_n_mid VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB4NB b4_n_mid D4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
 XMHB4PA b4_n EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMHB4PB b4_n D4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-XMUA4_0 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_1 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_2 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_3 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_4 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_5 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_6 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_7 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_8 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_9 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_10 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_11 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_12 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_13 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_14 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUA4_15 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_0 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_1 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_2 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_3 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_4 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_5 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_6 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_7 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_8 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_9 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_10 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_11 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_12 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_13 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_14 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUB4_15 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMUA4_0 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_1 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_2 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_3 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_4 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_5 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_6 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_7 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_8 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_9 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_10 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_11 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_12 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_13 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_14 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUA4_15 sa4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_0 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_1 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_2 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_3 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_4 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_5 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_6 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_7 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_8 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_9 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_10 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_11 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_12 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_13 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_14 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUB4_15 sb4 nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 XMSA4P TRIMP a4_p sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSA4N TRIMN a4_n sa4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSB4P TRIMP b4_p sb4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
@@ -242,14 +254,18 @@ XMHAHNA ah_n en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMHAHNB ah_n half_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMHAHPA ah_n en_b ah_n_mid VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
 XMHAHPB ah_n_mid half_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
-XMUAH_0 sah nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
-XMUBH_0 sbh nbias VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1
+XMUAH_0 sah nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
+XMUBH_0 sbh nbias VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.75 nf=1
 XMSAHP TRIMP ah_p sah VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSAHN TRIMN ah_n sah VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMSBHN TRIMN VDD sbh VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 
 * wire load estimates
 Cw_nbias nbias VSS 10f
+Cw_vr vr VSS 5f
+Cw_ota_out ota_out VSS 2f
+Cw_ota_mirror ota_mirror VSS 1f
+Cw_ota_tail ota_tail VSS 1f
 Cw_en_b en_b VSS 1f
 Cw_a0_p_mid a0_p_mid VSS 1f
 Cw_a0_n_mid a0_n_mid VSS 1f
