@@ -16,8 +16,11 @@ xcsa VDD VSS IN csa_out VREF ib_csa rst csa
 xshaper VDD VSS csa_out sh VREF ib_sh TP0 TP1 TP2 shaper
 
 * discriminator with its trim
-xdisc VDD VSS sh VTH trimp trimn ib_disc hit_raw disc
-xdac VDD VSS d0_buf d1_buf d2_buf d3_buf d4_buf half_buf TRIM_EN ib_dac trimp trimn trimdac
+xdisc VDD VSS sh VTH trimp trimn ib_disc hyst_buf hit_raw disc
+xdac VDD VSS d0_buf d1_buf d2_buf d3_buf d4_buf half_buf TRIM_EN ib_dac trimp trimn VREF trimdac
+
+* hysteresis held off until its enable is wired
+xdrvhyst VSS VSS VSS VDD VDD hyst_buf sky130_fd_sc_hd__buf_1
 
 * drive the trim inputs from standard cells
 xdrv0 D0 VSS VSS VDD VDD d0_buf sky130_fd_sc_hd__buf_1
