@@ -167,13 +167,13 @@ C {devices/lab_pin.sym} 860 1510 0 1 {name=l105 sig_type=std_logic lab=hyst_on}
 C {devices/lab_pin.sym} 820 1480 0 0 {name=l106 sig_type=std_logic lab=hyst_b}
 C {devices/lab_pin.sym} 860 1450 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 1480 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1480 0 0 {name=MH7 L=3.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1480 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1450 0 1 {name=l109 sig_type=std_logic lab=hyst_src}
 C {devices/lab_pin.sym} 1240 1480 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1280 1510 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 1480 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {hysteresis current, sunk at TRIMN while HIT is high so that only the release moves
-about 0.7 uA, a 14th of the nbias diode, for 2 to 4 mV at the input} 1200 1370 0 0 0.25 0.25 {}
+about 0.7 uA, a 15th of the nbias diode, for 2 to 4 mV at the input} 1200 1370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1480 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1450 0 1 {name=l113 sig_type=std_logic lab=TRIMN}
 C {devices/lab_pin.sym} 1660 1480 0 0 {name=l114 sig_type=std_logic lab=hyst_on}
