@@ -4,208 +4,351 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/schematic.tcl from cells/disc.spice; edit that file, not this one.} 0 -160 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 -60 0 0 {name=p_VDD lab=VDD}
-C {devices/iopin.sym} 120 -60 0 0 {name=p_VSS lab=VSS}
-C {devices/iopin.sym} 240 -60 0 0 {name=p_INP lab=INP}
-C {devices/iopin.sym} 360 -60 0 0 {name=p_INN lab=INN}
-C {devices/iopin.sym} 480 -60 0 0 {name=p_TRIMP lab=TRIMP}
-C {devices/iopin.sym} 600 -60 0 0 {name=p_TRIMN lab=TRIMN}
-C {devices/iopin.sym} 720 -60 0 0 {name=p_IB lab=IB}
-C {devices/iopin.sym} 840 -60 0 0 {name=p_HYST lab=HYST}
-C {devices/iopin.sym} 960 -60 0 0 {name=p_OUT lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l1 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {bias mirror
-10 uA reference diode, long for matching} -60 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MT L=1 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l6 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {tail 60 uA, 6x the reference} 360 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MS3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 230 0 1 {name=l9 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {NMOS reference 10 uA for the stage 3 sink} 780 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MS4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l13 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 200 0 0 {name=M1A L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1700 170 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 sig_type=std_logic lab=tail}
-T {preamp input pair, wells on the common source
-three parts a side for a common-centroid pair
-48 um2 a side for 2.8 mV sigma, as the lvt PMOS threshold spread is 13.9 mV um} 1620 90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 200 0 0 {name=M1B L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 230 0 1 {name=l21 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 2120 170 0 1 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M1C L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l25 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l26 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l28 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=M2A L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l29 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 400 520 0 0 {name=l30 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 440 520 0 1 {name=l32 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=M2B L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 550 0 1 {name=l33 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l34 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 860 490 0 1 {name=l35 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 860 520 0 1 {name=l36 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 520 0 0 {name=M2C L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 550 0 1 {name=l37 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l38 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1280 520 0 1 {name=l40 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 490 0 1 {name=l41 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} 1660 520 0 0 {name=l42 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} 1700 550 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 520 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {preamp diode loads, trim currents sunk at TRIMP and TRIMN
-long loads keep their gm at a third of the pair's and their offset small} 1620 410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=M4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l45 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l46 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 520 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l49 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} -20 840 0 0 {name=l50 sig_type=std_logic lab=TRIMP}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 840 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {stage 2, load currents mirrored 3x into one output node
-same L as the loads so the 3x ratio holds} -60 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 840 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 810 0 1 {name=l53 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 400 840 0 0 {name=l54 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 440 870 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 840 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 840 0 0 {name=M7 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 870 0 1 {name=l57 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 820 840 0 0 {name=l58 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 860 810 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 840 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {lvt mirror leaves the stage 2 NMOS in saturation at 1.71 V
-long and at high overdrive so its mismatch adds about 1.6 mV at the input} 780 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 840 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 870 0 1 {name=l61 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1240 840 0 0 {name=l62 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 1280 810 0 1 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1280 840 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 840 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 810 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1660 840 0 0 {name=l66 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 1700 870 0 1 {name=l67 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1700 840 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {clamp x a threshold below p3 to shorten its swing on the falling input} 1620 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 840 0 0 {name=M9 L=0.5 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 870 0 1 {name=l69 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 2080 840 0 0 {name=l70 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 840 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {stage 3, common source against a 20 uA sink
-about the current density of XM7, so x trips near the level of p3 and the mirror sees equal Vds} 2040 730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=M12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l73 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} -20 1160 0 0 {name=l74 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 20 1190 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1160 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1160 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l77 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 1160 0 0 {name=l78 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 440 1190 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 1160 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {output inverter} 360 1050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1160 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1190 0 1 {name=l81 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 820 1160 0 0 {name=l82 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 1160 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1160 0 0 {name=MH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1130 0 1 {name=l85 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 1240 1160 0 0 {name=l86 sig_type=std_logic lab=HYST}
-C {devices/lab_pin.sym} 1280 1190 0 1 {name=l87 sig_type=std_logic lab=hyst_mid}
-C {devices/lab_pin.sym} 1280 1160 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {hysteresis enable, HYST and OUT} 1200 1050 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1160 0 0 {name=MH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l89 sig_type=std_logic lab=hyst_mid}
-C {devices/lab_pin.sym} 1660 1160 0 0 {name=l90 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1700 1190 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 1160 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1160 0 0 {name=MH3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1190 0 1 {name=l93 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 2080 1160 0 0 {name=l94 sig_type=std_logic lab=HYST}
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 1160 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1480 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l97 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} -20 1480 0 0 {name=l98 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 1480 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1480 0 0 {name=MH5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 1450 0 1 {name=l101 sig_type=std_logic lab=hyst_on}
-C {devices/lab_pin.sym} 400 1480 0 0 {name=l102 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 440 1510 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 1480 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1480 0 0 {name=MH6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1510 0 1 {name=l105 sig_type=std_logic lab=hyst_on}
-C {devices/lab_pin.sym} 820 1480 0 0 {name=l106 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 860 1450 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 1480 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1480 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1450 0 1 {name=l109 sig_type=std_logic lab=hyst_src}
-C {devices/lab_pin.sym} 1240 1480 0 0 {name=l110 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1280 1510 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 1480 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {hysteresis current, sunk at TRIMN while HIT is high so that only the release moves
-about 0.7 uA, a 15th of the nbias diode, for 2 to 4 mV at the input} 1200 1370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1480 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1450 0 1 {name=l113 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 1660 1480 0 0 {name=l114 sig_type=std_logic lab=hyst_on}
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l115 sig_type=std_logic lab=hyst_src}
-C {devices/lab_pin.sym} 1700 1480 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1480 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1450 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 1480 0 0 {name=l118 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 2120 1510 0 1 {name=l119 sig_type=std_logic lab=hyst_src}
-C {devices/lab_pin.sym} 2120 1480 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 1800 0 0 {name=Cw_tail value=3f m=1}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l121 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {wire load estimates} -60 1690 0 0 0.25 0.25 {}
-C {devices/capa.sym} 420 1800 0 0 {name=Cw_p3 value=2f m=1}
-C {devices/lab_pin.sym} 420 1770 0 1 {name=l123 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 420 1830 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 1800 0 0 {name=Cw_x value=2f m=1}
-C {devices/lab_pin.sym} 840 1770 0 1 {name=l125 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 840 1830 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 1800 0 0 {name=Cw_y value=2f m=1}
-C {devices/lab_pin.sym} 1260 1770 0 1 {name=l127 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1260 1830 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 1800 0 0 {name=Cw_nbias value=2f m=1}
-C {devices/lab_pin.sym} 1680 1770 0 1 {name=l129 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1680 1830 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 1800 0 0 {name=Cw_hyst_b value=1f m=1}
-C {devices/lab_pin.sym} 2100 1770 0 1 {name=l131 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 2100 1830 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 0 2120 0 0 {name=Cw_hyst_on value=1f m=1}
-C {devices/lab_pin.sym} 0 2090 0 1 {name=l133 sig_type=std_logic lab=hyst_on}
-C {devices/lab_pin.sym} 0 2150 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 2120 0 0 {name=Cw_hyst_src value=1f m=1}
-C {devices/lab_pin.sym} 420 2090 0 1 {name=l135 sig_type=std_logic lab=hyst_src}
-C {devices/lab_pin.sym} 420 2150 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} -60 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -60 900 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 380 450 0 0 {name=p5 lab=INP}
+C {devices/ipin.sym} 1220 450 0 1 {name=p6 lab=INN}
+C {devices/iopin.sym} 540 600 0 1 {name=p7 lab=TRIMP}
+C {devices/iopin.sym} 1060 600 0 0 {name=p8 lab=TRIMN}
+C {devices/ipin.sym} 20 130 0 0 {name=p3 lab=IB}
+C {devices/ipin.sym} 1960 360 0 0 {name=p16 lab=HYST}
+C {devices/opin.sym} 1950 620 0 0 {name=p14 lab=OUT}
+N -60 0 2720 0 {lab=VDD}
+N -60 900 2720 900 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 140 80 0 1 {name=MB L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MS3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MT L=1 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 1 {name=MS4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 120 80 100 80 {lab=VDD}
+N 100 80 100 30 {lab=VDD}
+N 100 30 120 30 {lab=VDD}
+N 120 50 120 30 {lab=VDD}
+N 120 30 120 0 {lab=VDD}
+N 320 80 340 80 {lab=VDD}
+N 340 80 340 30 {lab=VDD}
+N 340 30 320 30 {lab=VDD}
+N 320 50 320 30 {lab=VDD}
+N 320 30 320 0 {lab=VDD}
+N 800 80 820 80 {lab=VDD}
+N 820 80 820 30 {lab=VDD}
+N 820 30 800 30 {lab=VDD}
+N 800 50 800 30 {lab=VDD}
+N 800 30 800 0 {lab=VDD}
+N 160 80 180 80 {lab=IB}
+N 180 80 280 80 {lab=IB}
+N 180 80 180 130 {lab=IB}
+N 120 110 120 130 {lab=IB}
+N 120 130 180 130 {lab=IB}
+N 20 130 120 130 {lab=IB}
+N 280 80 280 40 {lab=IB}
+N 280 40 720 40 {lab=IB}
+N 720 40 720 80 {lab=IB}
+N 720 80 760 80 {lab=IB}
+N 320 110 320 790 {lab=nbias}
+N 320 790 320 810 {lab=nbias}
+N 320 790 380 790 {lab=nbias}
+N 380 790 380 840 {lab=nbias}
+N 360 840 380 840 {lab=nbias}
+C {devices/lab_pin.sym} 380 840 0 1 {name=l4 sig_type=std_logic lab=nbias}
+N 320 840 300 840 {lab=VSS}
+N 300 840 300 890 {lab=VSS}
+N 300 890 320 890 {lab=VSS}
+N 320 870 320 890 {lab=VSS}
+N 320 890 320 900 {lab=VSS}
+T {10 uA reference,
+long for matching} 0 160 0 0 0.25 0.25 {}
+T {10 uA for the
+stage 3 sink} 340 150 0 0 0.25 0.25 {}
+T {tail 60 uA,
+6x the reference} 640 110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=M1A L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 400 0 0 {name=M1B L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=M1C L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 400 0 1 {name=M2A L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 400 0 1 {name=M2B L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 1 {name=M2C L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 480 370 480 330 {lab=tail}
+N 480 400 500 400 {lab=tail}
+N 500 400 500 330 {lab=tail}
+N 600 370 600 330 {lab=tail}
+N 600 400 620 400 {lab=tail}
+N 620 400 620 330 {lab=tail}
+N 720 370 720 330 {lab=tail}
+N 720 400 740 400 {lab=tail}
+N 740 400 740 330 {lab=tail}
+N 1120 370 1120 330 {lab=tail}
+N 1120 400 1100 400 {lab=tail}
+N 1100 400 1100 330 {lab=tail}
+N 1000 370 1000 330 {lab=tail}
+N 1000 400 980 400 {lab=tail}
+N 980 400 980 330 {lab=tail}
+N 880 370 880 330 {lab=tail}
+N 880 400 860 400 {lab=tail}
+N 860 400 860 330 {lab=tail}
+N 480 330 500 330 {lab=tail}
+N 500 330 600 330 {lab=tail}
+N 600 330 620 330 {lab=tail}
+N 620 330 720 330 {lab=tail}
+N 720 330 740 330 {lab=tail}
+N 740 330 800 330 {lab=tail}
+N 800 330 860 330 {lab=tail}
+N 860 330 880 330 {lab=tail}
+N 880 330 980 330 {lab=tail}
+N 980 330 1000 330 {lab=tail}
+N 1000 330 1100 330 {lab=tail}
+N 1100 330 1120 330 {lab=tail}
+N 800 110 800 330 {lab=tail}
+T {lvt pair, wells on the common source, three parts a side
+48 um2 a side for about 2.5 mV offset sigma} 460 250 0 0 0.25 0.25 {}
+N 440 400 440 450 {lab=INP}
+N 560 400 560 450 {lab=INP}
+N 680 400 680 450 {lab=INP}
+N 380 450 440 450 {lab=INP}
+N 440 450 560 450 {lab=INP}
+N 560 450 680 450 {lab=INP}
+N 1160 400 1160 450 {lab=INN}
+N 1040 400 1040 450 {lab=INN}
+N 920 400 920 450 {lab=INN}
+N 920 450 1040 450 {lab=INN}
+N 1040 450 1160 450 {lab=INN}
+N 1160 450 1220 450 {lab=INN}
+N 480 430 480 480 {lab=TRIMP}
+N 600 430 600 480 {lab=TRIMP}
+N 720 430 720 480 {lab=TRIMP}
+N 480 480 600 480 {lab=TRIMP}
+N 600 480 620 480 {lab=TRIMP}
+N 620 480 720 480 {lab=TRIMP}
+N 1120 430 1120 480 {lab=TRIMN}
+N 1000 430 1000 480 {lab=TRIMN}
+N 880 430 880 480 {lab=TRIMN}
+N 880 480 980 480 {lab=TRIMN}
+N 980 480 1000 480 {lab=TRIMN}
+N 1000 480 1120 480 {lab=TRIMN}
+C {sky130_fd_pr/nfet_01v8.sym} 640 840 0 1 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=M4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 480 620 600 {lab=TRIMP}
+N 620 600 620 790 {lab=TRIMP}
+N 620 790 620 810 {lab=TRIMP}
+N 660 840 680 840 {lab=TRIMP}
+N 680 840 680 790 {lab=TRIMP}
+N 680 790 620 790 {lab=TRIMP}
+N 980 480 980 600 {lab=TRIMN}
+N 980 600 980 790 {lab=TRIMN}
+N 980 790 980 810 {lab=TRIMN}
+N 940 840 920 840 {lab=TRIMN}
+N 920 840 920 790 {lab=TRIMN}
+N 920 790 980 790 {lab=TRIMN}
+N 540 600 620 600 {lab=TRIMP}
+N 980 600 1060 600 {lab=TRIMN}
+N 620 840 600 840 {lab=VSS}
+N 600 840 600 890 {lab=VSS}
+N 600 890 620 890 {lab=VSS}
+N 620 870 620 890 {lab=VSS}
+N 620 890 620 900 {lab=VSS}
+N 980 840 1000 840 {lab=VSS}
+N 1000 840 1000 890 {lab=VSS}
+N 1000 890 980 890 {lab=VSS}
+N 980 870 980 890 {lab=VSS}
+N 980 890 980 900 {lab=VSS}
+T {diode loads, trim currents sunk here
+long, so their gm is a third of the pair's} 660 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 80 0 1 {name=M7 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 80 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 840 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 840 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1320 80 1300 80 {lab=VDD}
+N 1300 80 1300 30 {lab=VDD}
+N 1300 30 1320 30 {lab=VDD}
+N 1320 50 1320 30 {lab=VDD}
+N 1320 30 1320 0 {lab=VDD}
+N 1500 80 1520 80 {lab=VDD}
+N 1520 80 1520 30 {lab=VDD}
+N 1520 30 1500 30 {lab=VDD}
+N 1500 50 1500 30 {lab=VDD}
+N 1500 30 1500 0 {lab=VDD}
+N 1320 840 1340 840 {lab=VSS}
+N 1340 840 1340 890 {lab=VSS}
+N 1340 890 1320 890 {lab=VSS}
+N 1320 870 1320 890 {lab=VSS}
+N 1320 890 1320 900 {lab=VSS}
+N 1500 840 1520 840 {lab=VSS}
+N 1520 840 1520 890 {lab=VSS}
+N 1520 890 1500 890 {lab=VSS}
+N 1500 870 1500 890 {lab=VSS}
+N 1500 890 1500 900 {lab=VSS}
+N 1360 80 1380 80 {lab=p3}
+N 1380 80 1460 80 {lab=p3}
+N 1320 110 1320 140 {lab=p3}
+N 1320 140 1380 140 {lab=p3}
+N 1380 140 1380 80 {lab=p3}
+N 1320 140 1320 300 {lab=p3}
+N 1320 300 1320 810 {lab=p3}
+N 1500 110 1500 200 {lab=x}
+N 1500 200 1500 360 {lab=x}
+N 1500 360 1500 810 {lab=x}
+C {devices/lab_pin.sym} 1280 840 0 0 {name=l9 sig_type=std_logic lab=TRIMP}
+C {devices/lab_pin.sym} 1460 840 0 0 {name=l10 sig_type=std_logic lab=TRIMN}
+T {3x mirrors, same L as the loads
+so the ratio holds} 1330 700 0 0 0.25 0.25 {}
+T {lvt mirror keeps the stage 2
+NMOS in saturation at 1.71 V} 1260 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 1400 300 1320 300 {lab=p3}
+C {devices/lab_pin.sym} 1440 270 0 1 {name=l11 sig_type=std_logic lab=VDD}
+N 1440 330 1440 360 {lab=x}
+N 1440 360 1500 360 {lab=x}
+C {devices/lab_pin.sym} 1440 300 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {clamps x a threshold below p3} 1340 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 200 0 0 {name=M9 L=0.5 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 840 0 0 {name=M12 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1680 200 1700 200 {lab=VDD}
+N 1700 200 1700 150 {lab=VDD}
+N 1700 150 1680 150 {lab=VDD}
+N 1680 170 1680 150 {lab=VDD}
+N 1680 150 1680 0 {lab=VDD}
+N 1500 200 1640 200 {lab=x}
+N 1680 230 1680 480 {lab=y}
+N 1680 480 1680 810 {lab=y}
+C {devices/lab_pin.sym} 1640 840 0 0 {name=l13 sig_type=std_logic lab=nbias}
+N 1680 840 1700 840 {lab=VSS}
+N 1700 840 1700 890 {lab=VSS}
+N 1700 890 1680 890 {lab=VSS}
+N 1680 870 1680 890 {lab=VSS}
+N 1680 890 1680 900 {lab=VSS}
+T {about the current density of XM7,
+so x trips near the level of p3} 1700 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1820 400 1840 400 {lab=VDD}
+N 1840 400 1840 350 {lab=VDD}
+N 1840 350 1820 350 {lab=VDD}
+N 1820 370 1820 350 {lab=VDD}
+N 1820 350 1820 0 {lab=VDD}
+N 1820 560 1840 560 {lab=VSS}
+N 1840 560 1840 610 {lab=VSS}
+N 1840 610 1820 610 {lab=VSS}
+N 1820 590 1820 610 {lab=VSS}
+N 1820 610 1820 900 {lab=VSS}
+N 1680 480 1760 480 {lab=y}
+N 1760 480 1760 400 {lab=y}
+N 1760 400 1780 400 {lab=y}
+N 1760 480 1760 560 {lab=y}
+N 1760 560 1780 560 {lab=y}
+N 1820 430 1820 480 {lab=OUT}
+N 1820 480 1820 530 {lab=OUT}
+N 1820 480 1950 480 {lab=OUT}
+N 1950 480 2100 480 {lab=OUT}
+N 2100 480 2240 480 {lab=OUT}
+N 1950 480 1950 620 {lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 200 0 0 {name=MH3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 200 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 360 0 0 {name=MH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 460 0 0 {name=MH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 200 0 0 {name=MH6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 400 0 0 {name=MH5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2080 200 2100 200 {lab=VDD}
+N 2100 200 2100 150 {lab=VDD}
+N 2100 150 2080 150 {lab=VDD}
+N 2080 170 2080 150 {lab=VDD}
+N 2080 150 2080 0 {lab=VDD}
+N 2280 200 2300 200 {lab=VDD}
+N 2300 200 2300 150 {lab=VDD}
+N 2300 150 2280 150 {lab=VDD}
+N 2280 170 2280 150 {lab=VDD}
+N 2280 150 2280 0 {lab=VDD}
+N 2380 200 2400 200 {lab=VDD}
+N 2400 200 2400 150 {lab=VDD}
+N 2400 150 2380 150 {lab=VDD}
+N 2380 170 2380 150 {lab=VDD}
+N 2380 150 2380 0 {lab=VDD}
+C {devices/lab_pin.sym} 2160 360 0 1 {name=l15 sig_type=std_logic lab=VSS}
+N 2160 460 2180 460 {lab=VSS}
+N 2180 460 2180 510 {lab=VSS}
+N 2180 510 2160 510 {lab=VSS}
+N 2160 490 2160 510 {lab=VSS}
+N 2160 510 2160 900 {lab=VSS}
+N 2380 400 2400 400 {lab=VSS}
+N 2400 400 2400 450 {lab=VSS}
+N 2400 450 2380 450 {lab=VSS}
+N 2380 430 2380 450 {lab=VSS}
+N 2380 450 2380 900 {lab=VSS}
+N 2080 230 2080 260 {lab=hyst_b}
+N 2080 260 2160 260 {lab=hyst_b}
+N 2160 260 2280 260 {lab=hyst_b}
+N 2280 260 2280 230 {lab=hyst_b}
+N 2160 260 2160 330 {lab=hyst_b}
+N 2160 390 2160 430 {lab=hyst_mid}
+N 1960 360 2020 360 {lab=HYST}
+N 2020 360 2120 360 {lab=HYST}
+N 2020 360 2020 200 {lab=HYST}
+N 2020 200 2040 200 {lab=HYST}
+N 2100 480 2100 460 {lab=OUT}
+N 2100 460 2120 460 {lab=OUT}
+N 2240 480 2240 200 {lab=OUT}
+N 2280 260 2320 260 {lab=hyst_b}
+N 2320 260 2320 200 {lab=hyst_b}
+N 2320 200 2340 200 {lab=hyst_b}
+N 2320 260 2320 400 {lab=hyst_b}
+N 2320 400 2340 400 {lab=hyst_b}
+N 2380 230 2380 300 {lab=hyst_on}
+N 2380 300 2380 370 {lab=hyst_on}
+T {HYST and HIT} 2040 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 560 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 560 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2570 720 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2380 300 2460 300 {lab=hyst_on}
+N 2460 300 2460 560 {lab=hyst_on}
+N 2460 560 2480 560 {lab=hyst_on}
+N 2320 260 2600 260 {lab=hyst_b}
+N 2600 260 2600 560 {lab=hyst_b}
+N 2600 560 2620 560 {lab=hyst_b}
+C {devices/lab_pin.sym} 2520 530 0 1 {name=l17 sig_type=std_logic lab=TRIMN}
+C {devices/lab_pin.sym} 2660 530 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 2520 590 2520 640 {lab=hyst_src}
+N 2520 640 2590 640 {lab=hyst_src}
+N 2590 640 2660 640 {lab=hyst_src}
+N 2660 640 2660 590 {lab=hyst_src}
+N 2590 640 2590 690 {lab=hyst_src}
+C {devices/lab_pin.sym} 2550 720 0 0 {name=l19 sig_type=std_logic lab=nbias}
+N 2590 720 2610 720 {lab=VSS}
+N 2610 720 2610 770 {lab=VSS}
+N 2610 770 2590 770 {lab=VSS}
+N 2590 750 2590 770 {lab=VSS}
+N 2590 770 2590 900 {lab=VSS}
+C {devices/lab_pin.sym} 2520 560 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2660 560 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {about 0.7 uA, a 15th of nbias,
+for 2 to 4 mV on the release only} 2470 780 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 800 330 0 0 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 1320 300 0 0 {name=l23 sig_type=std_logic lab=p3}
+C {devices/lab_wire.sym} 1500 360 0 0 {name=l24 sig_type=std_logic lab=x}
+C {devices/lab_wire.sym} 1680 480 0 0 {name=l25 sig_type=std_logic lab=y}
+C {devices/lab_wire.sym} 2160 260 0 0 {name=l26 sig_type=std_logic lab=hyst_b}
+C {devices/lab_wire.sym} 2160 390 0 0 {name=l27 sig_type=std_logic lab=hyst_mid}
+C {devices/lab_wire.sym} 2380 300 0 0 {name=l28 sig_type=std_logic lab=hyst_on}
+C {devices/lab_wire.sym} 2590 640 0 0 {name=l29 sig_type=std_logic lab=hyst_src}
+C {devices/capa.sym} 100 1060 0 0 {name=Cw_tail value=3f m=1}
+C {devices/lab_pin.sym} 100 1030 0 1 {name=l30 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 100 1090 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 260 1060 0 0 {name=Cw_p3 value=2f m=1}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l32 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 260 1090 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 420 1060 0 0 {name=Cw_x value=2f m=1}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l34 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 1090 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 580 1060 0 0 {name=Cw_y value=2f m=1}
+C {devices/lab_pin.sym} 580 1030 0 1 {name=l36 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 580 1090 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 740 1060 0 0 {name=Cw_nbias value=2f m=1}
+C {devices/lab_pin.sym} 740 1030 0 1 {name=l38 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 740 1090 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 900 1060 0 0 {name=Cw_hyst_b value=1f m=1}
+C {devices/lab_pin.sym} 900 1030 0 1 {name=l40 sig_type=std_logic lab=hyst_b}
+C {devices/lab_pin.sym} 900 1090 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1060 1060 0 0 {name=Cw_hyst_on value=1f m=1}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l42 sig_type=std_logic lab=hyst_on}
+C {devices/lab_pin.sym} 1060 1090 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1220 1060 0 0 {name=Cw_hyst_src value=1f m=1}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l44 sig_type=std_logic lab=hyst_src}
+C {devices/lab_pin.sym} 1220 1090 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {wire load estimates} 60 960 0 0 0.3 0.3 {}
