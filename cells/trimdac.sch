@@ -38,8 +38,8 @@ N 120 130 120 150 {lab=IB}
 N 160 100 180 100 {lab=IB}
 N 180 100 330 100 {lab=IB}
 T {5 uA in, 1.25 uA tail} 20 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 260 0 0 {name=MA L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 260 0 1 {name=MF L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 260 0 0 {name=MA L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 260 0 1 {name=MF L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 370 130 390 200 {lab=ota_tail}
 N 300 230 300 200 {lab=ota_tail}
 N 300 200 320 200 {lab=ota_tail}
@@ -53,8 +53,8 @@ N 460 260 440 260 {lab=ota_tail}
 N 440 260 440 200 {lab=ota_tail}
 C {devices/lab_wire.sym} 390 200 0 0 {name=l4 sig_type=std_logic lab=ota_tail}
 N 140 260 260 260 {lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 320 420 0 1 {name=MD L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 420 0 0 {name=MC L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 420 0 1 {name=MD L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 420 0 0 {name=MC L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 300 420 280 420 {lab=VSS}
 N 280 420 280 470 {lab=VSS}
 N 280 470 300 470 {lab=VSS}
@@ -75,9 +75,9 @@ N 380 360 380 420 {lab=ota_mirror}
 N 340 420 380 420 {lab=ota_mirror}
 N 380 420 420 420 {lab=ota_mirror}
 C {devices/lab_wire.sym} 460 360 0 0 {name=l6 sig_type=std_logic lab=ota_mirror}
-T {error amplifier
-lvt pair, wells on the tail} 280 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 360 0 1 {name=MCC L=8 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {error amplifier, lvt pair, wells on the tail
+16 um2 a device, long loads, about 3 mV offset} 240 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 360 0 1 {name=MCC L=10 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 300 360 240 360 {lab=ota_out}
 N 200 330 200 0 {lab=VDD}
 N 200 360 180 360 {lab=VDD}
@@ -85,10 +85,11 @@ N 200 390 180 390 {lab=VDD}
 N 180 390 180 360 {lab=VDD}
 N 180 360 180 330 {lab=VDD}
 N 180 330 200 330 {lab=VDD}
-T {0.4 pF gate
-to VDD} 80 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MP L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MP2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.7 pF gate to VDD
+for 60 degrees, as the
+large XMF loads vr} 40 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MP L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 100 0 0 {name=MP2 L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 620 100 640 100 {lab=VDD}
 N 640 100 640 50 {lab=VDD}
 N 640 50 620 50 {lab=VDD}
@@ -113,24 +114,24 @@ N 500 260 520 260 {lab=vr}
 N 520 260 520 170 {lab=vr}
 N 520 170 620 170 {lab=vr}
 C {devices/lab_wire.sym} 620 170 0 0 {name=l8 sig_type=std_logic lab=vr}
-T {3.1 uA at tt, matched pair} 600 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 220 0 0 {name=R0 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {3.1 uA at tt, large for a 1 % match} 600 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 220 0 0 {name=R0 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 300 0 0 {name=R1 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 300 0 0 {name=R1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 380 0 0 {name=R2 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 380 0 0 {name=R2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 380 0 0 {name=R3 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 380 0 0 {name=R3 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 990 380 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 300 0 0 {name=R4 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 300 0 0 {name=R4 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 990 300 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1010 220 0 0 {name=R5 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1010 220 0 0 {name=R5 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 990 220 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 220 0 0 {name=R6 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 220 0 0 {name=R6 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 220 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 300 0 0 {name=R7 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 300 0 0 {name=R7 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1180 380 0 0 {name=R8 L=23.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 380 0 0 {name=R8 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 380 0 0 {name=l17 sig_type=std_logic lab=VSS}
 N 840 170 840 190 {lab=vr}
 N 840 250 840 270 {lab=r1}
@@ -146,7 +147,7 @@ N 1180 160 1180 190 {lab=r6}
 N 1180 250 1180 270 {lab=r7}
 N 1180 330 1180 350 {lab=r8}
 N 1180 410 1180 760 {lab=VSS}
-T {res_high_po like R_bias, 219 kOhm at tt
+T {res_high_po, R_bias width and type, 223 kOhm at tt
 I_unit follows 1/R as the disc pair gm does} 820 470 0 0 0.25 0.25 {}
 C {cells/trimdac_unit.sym} 840 680 0 0 {name=xd[7:0]}
 N 760 130 760 600 {lab=nbias}
