@@ -2,23 +2,16 @@
 
 CELLS := bias csa shaper disc trimdac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-# csa is drawn; the other leaves are typed from their netlist sources
-SCHEMATICS := $(filter-out cells/csa.sch,$(CELLS:%=cells/%.sch))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+PICTURES := $(CELLS:%=doc/%_sch.png)
 COSIM := build/rtl/despik_cal.vvp
 NOISE_SOURCES := build/benches/xhigh_noise.inc
 PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
-.PHONY: all schematics netlists rtl logic flow test sim signoff results crossings clean
+.PHONY: all pictures netlists rtl logic flow test sim signoff results crossings clean
 
-all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS)
-
-# Type out each leaf's schematic from its netlist source
-schematics: $(SCHEMATICS)
-
-cells/%.sch: cells/%.spice tools/schematic.tcl
-	tclsh tools/schematic.tcl $< $@
+all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures
 
 # Netlist each leaf with the kit's xschemrc; xschem needs a .xschem folder in HOME
 netlists: $(NETLISTS)
@@ -28,6 +21,16 @@ build/cells/%.spice: cells/%.sch
 	@echo "netlist $<"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/cells/trimdac.spice: cells/trimdac_bit.sch cells/trimdac_bit.sym cells/trimdac_unit.sch cells/trimdac_unit.sym
+
+# Draw each leaf's schematic as a small picture; xschem writes SVG without a display
+pictures: $(PICTURES)
+
+doc/%_sch.png: cells/%.sch
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --svg --plotfile $(CURDIR)/build/pictures/$*.svg $<
+	rsvg-convert -w 1000 -b white build/pictures/$*.svg -o $@
 
 rtl: $(COSIM)
 

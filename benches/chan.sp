@@ -118,8 +118,13 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1
 cdetector in 0 1p
 
 * the channel; its trim pins and cal_done are loaded by their wires only
-xchan vdd 0 in vref vth clk rst_n cal_en trim_en tp0 tp1 tp2
+xchan vdd 0 in vref vth clk rst_n cal_en trim_en hyst_en tp0 tp1 tp2
 + trim0 trim1 trim2 trim3 trim4 cal_done hit despik_channel
+
+* operating point started at the reference level on the signal path: from a cold
+* start at ss_cold, Newton's first steps drive the xhigh poly body term of the
+* shaper's input string out of range before gmin stepping
+.nodeset v(xchan.xfront.csa_out)={vref} v(xchan.xfront.xshaper.vn)={vref} v(xchan.xfront.sh)={vref}
 
 .control
 save v(step) i(vcharge) v(xchan.xfront.sh) v(vth) v(vth_set_out) v(vref) v(hit) v(cal_en) v(cal_done)

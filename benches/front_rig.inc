@@ -20,6 +20,7 @@ vd2 d2_drive 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vd3 d3_drive 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vd4 d4_drive 0 {vdd * floor(code / 16)}
 vhalf half_drive 0 0
+vhyst hyst_drive 0 0
 ven en_drive 0 {vdd * trim_on}
 rd0 d0_drive d0 1k
 rd1 d1_drive d1 1k
@@ -27,6 +28,7 @@ rd2 d2_drive d2 1k
 rd3 d3_drive d3 1k
 rd4 d4_drive d4 1k
 rhalf half_drive half 1k
+rhyst hyst_drive hyst 1k
 ren en_drive trim_en 1k
 
 * test charge through the MIM injection capacitor, beside the detector
@@ -36,5 +38,10 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1
 cdetector in 0 1p
 
 * the channel, its hit bit loaded by the logic's input cell
-xfront vdd 0 in vref vth rst_n tp0 tp1 tp2 d0 d1 d2 d3 d4 half trim_en hit despik_front
+xfront vdd 0 in vref vth rst_n tp0 tp1 tp2 d0 d1 d2 d3 d4 half trim_en hyst hit despik_front
 xhitload hit 0 0 vdd vdd hit_load sky130_fd_sc_hd__buf_1
+
+* operating point started at the reference level on the signal path: from a cold
+* start at ss_cold, Newton's first steps drive the xhigh poly body term of the
+* shaper's input string out of range (5.9e227 to the power 2) before gmin stepping
+.nodeset v(xfront.csa_out)={vref} v(xfront.xshaper.vn)={vref} v(xfront.sh)={vref}

@@ -6,7 +6,8 @@ Despik operating point: tail and fold headroom
 * counting state: reset open, trim at mid-code and enabled, VTH below VREF
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=1
 vstep step_drive 0 0
-vreset rst_n 0 {vdd}
+vreset rst_drive 0 {vdd}
+rreset rst_drive rst_n 1k
 
 .control
 op

@@ -35,6 +35,8 @@ vtrim_en trim_en_drive 0 pwl(0 0 {t_cal} 0 {t_cal + 1n} {vdd})
 rtrim_en trim_en_drive trim_en 1k
 vcal_en cal_en_drive 0 pwl(0 0 {t_cal} 0 {t_cal + 1n} {vdd})
 rcal_en cal_en_drive cal_en 1k
+vhyst_en hyst_en_drive 0 pwl(0 0 {t_cal} 0 {t_cal + 1n} {vdd})
+rhyst_en hyst_en_drive hyst_en 1k
 
 * peaking code, set by the search
 vtp0 tp0_drive 0 dc 0
@@ -60,8 +62,13 @@ vcharge step inj 0
 xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1
 cdetector in 0 1p
 
-xchan vdd 0 in vref vth clk rst_n cal_en trim_en tp0 tp1 tp2
+xchan vdd 0 in vref vth clk rst_n cal_en trim_en hyst_en tp0 tp1 tp2
 + trim0 trim1 trim2 trim3 trim4 cal_done hit despik_channel
+
+* operating point started at the reference level on the signal path: from a cold
+* start at ss_cold, Newton's first steps drive the xhigh poly body term of the
+* shaper's input string out of range before gmin stepping
+.nodeset v(xchan.xfront.csa_out)={vref} v(xchan.xfront.xshaper.vn)={vref} v(xchan.xfront.sh)={vref}
 
 .control
 save v(step) i(vcharge) v(xchan.xfront.sh) v(vdd) i(vsupply) v(cal_done)

@@ -15,7 +15,8 @@ vstep step_drive 0 pwl(0 0 {t_search} 0 {t_search + 1n} {-step_4fc}
 + {t_large} {-5 * vq_per_fc} {t_large + 1n} {-25 * vq_per_fc})
 
 * reset open from the start, so every run begins at the counting operating point
-vreset rst_n 0 {vdd}
+vreset rst_drive 0 {vdd}
+rreset rst_drive rst_n 1k
 
 .include tp_search.inc
 

@@ -38,6 +38,8 @@ rd3 d3_drive d3 1k
 rd4 d4_drive d4 1k
 rhalf half_drive half 1k
 ren en_drive trim_en 1k
+vhyst hyst_drive 0 0
+rhyst hyst_drive hyst 1k
 
 * reset open
 vreset rst_drive 0 {vdd}
@@ -51,7 +53,7 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1
 cdetector in 0 1p
 
 * front end with a probe in each loop, its hit bit loaded by the logic's input cell
-xfront vdd 0 in vref vth rst_n tp0 tp1 tp2 d0 d1 d2 d3 d4 half trim_en hit stab_front
+xfront vdd 0 in vref vth rst_n tp0 tp1 tp2 d0 d1 d2 d3 d4 half trim_en hyst hit stab_front
 xhitload hit 0 0 vdd vdd hit_load sky130_fd_sc_hd__buf_1
 
 .control

@@ -124,8 +124,8 @@ N 880 430 880 480 {lab=TRIMN}
 N 880 480 980 480 {lab=TRIMN}
 N 980 480 1000 480 {lab=TRIMN}
 N 1000 480 1120 480 {lab=TRIMN}
-C {sky130_fd_pr/nfet_01v8.sym} 640 840 0 1 {name=M3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=M4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 840 0 1 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 480 620 600 {lab=TRIMP}
 N 620 600 620 790 {lab=TRIMP}
 N 620 790 620 810 {lab=TRIMP}
@@ -150,12 +150,14 @@ N 1000 840 1000 890 {lab=VSS}
 N 1000 890 980 890 {lab=VSS}
 N 980 870 980 890 {lab=VSS}
 N 980 890 980 900 {lab=VSS}
-T {diode loads, trim currents sunk here
-long, so their gm is a third of the pair's} 660 660 0 0 0.25 0.25 {}
+T {diode loads, trim currents sunk here;
+W/L=8 holds Vgs near 0.8 V at ff_hot,
+so the pair keeps Vsd above Vdsat;
+2 um2 of gate keeps this pole fast} 660 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 80 0 1 {name=M7 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 80 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 840 0 0 {name=M5 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 840 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 840 0 0 {name=M5 L=0.5 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 840 0 0 {name=M6 L=0.5 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1320 80 1300 80 {lab=VDD}
 N 1300 80 1300 30 {lab=VDD}
 N 1300 30 1320 30 {lab=VDD}

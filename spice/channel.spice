@@ -2,8 +2,8 @@
 
 * Analog front end and its standard-cell interface
 * Pins: supply, detector input, references, reset, peaking trim, trim code
-* from the logic (logic levels), trim enable, and the buffered hit bit.
-.subckt despik_front VDD VSS IN VREF VTH RST_N TP0 TP1 TP2 D0 D1 D2 D3 D4 HALF TRIM_EN HIT
+* from the logic (logic levels), trim enable, hysteresis, and the buffered hit bit.
+.subckt despik_front VDD VSS IN VREF VTH RST_N TP0 TP1 TP2 D0 D1 D2 D3 D4 HALF TRIM_EN HYST HIT
 
 * bias
 xbias VDD VSS ib_csa ib_sh ib_disc ib_dac bias
@@ -19,8 +19,6 @@ xshaper VDD VSS csa_out sh VREF ib_sh TP0 TP1 TP2 shaper
 xdisc VDD VSS sh VTH trimp trimn ib_disc hyst_buf hit_raw disc
 xdac VDD VSS d0_buf d1_buf d2_buf d3_buf d4_buf half_buf TRIM_EN ib_dac trimp trimn VREF trimdac
 
-* hysteresis held off until its enable is wired
-xdrvhyst VSS VSS VSS VDD VDD hyst_buf sky130_fd_sc_hd__buf_1
 
 * drive the trim inputs from standard cells
 xdrv0 D0 VSS VSS VDD VDD d0_buf sky130_fd_sc_hd__buf_1
@@ -29,6 +27,7 @@ xdrv2 D2 VSS VSS VDD VDD d2_buf sky130_fd_sc_hd__buf_1
 xdrv3 D3 VSS VSS VDD VDD d3_buf sky130_fd_sc_hd__buf_1
 xdrv4 D4 VSS VSS VDD VDD d4_buf sky130_fd_sc_hd__buf_1
 xdrvh HALF VSS VSS VDD VDD half_buf sky130_fd_sc_hd__buf_1
+xdrvhyst HYST VSS VSS VDD VDD hyst_buf sky130_fd_sc_hd__buf_1
 
 * buffer the hit bit into the logic
 xhitbuf hit_raw VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_2
@@ -39,6 +38,7 @@ cw_sh sh VSS 10f
 cw_trimp trimp VSS 10f
 cw_trimn trimn VSS 10f
 cw_hit hit_raw VSS 10f
+cw_hyst hyst_buf VSS 10f
 cw_ib_csa ib_csa VSS 10f
 cw_ib_sh ib_sh VSS 10f
 cw_ib_disc ib_disc VSS 10f
@@ -48,10 +48,13 @@ cw_ib_dac ib_dac VSS 10f
 * Whole channel: front end and calibration logic
 * The logic runs in Icarus through d_cosim; standard cells buffer every pin
 * between it and the analog blocks, so the bridges see cell-driven edges.
-.subckt despik_channel VDD VSS IN VREF VTH CLK RST_N CAL_EN TRIM_EN TP0 TP1 TP2
+.subckt despik_channel VDD VSS IN VREF VTH CLK RST_N CAL_EN TRIM_EN HYST_EN TP0 TP1 TP2
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL_DONE HIT
 xfront VDD VSS IN VREF VTH rst_n_buf TP0 TP1 TP2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 half
-+ TRIM_EN HIT despik_front
++ TRIM_EN hyst HIT despik_front
+
+* hysteresis only once calibrated and enabled
+xhystgate CAL_DONE HYST_EN VSS VSS VDD VDD hyst sky130_fd_sc_hd__and2_1
 
 * input cells of the logic
 xclkbuf CLK VSS VSS VDD VDD clk_buf sky130_fd_sc_hd__buf_2
@@ -76,4 +79,5 @@ cw_trim3 TRIM3 VSS 10f
 cw_trim4 TRIM4 VSS 10f
 cw_half half VSS 10f
 cw_done CAL_DONE VSS 10f
+cw_hyst hyst VSS 10f
 .ends despik_channel

@@ -163,12 +163,12 @@ proc post_noise {} {
     }
 }
 
-# Bench dpulse: HIT's rising edges around the pair at 4 us and 4.3 us
+# Bench dpulse: HIT's rising edges around the pair at 2.5 us and 2.8 us
 proc post_dpulse {} {
     puts "post dpulse: reading dpulse.txt"
     lassign [load dpulse.txt {time v(hit)}] t hit
     set level [expr {0.5 * [supply]}]
-    measure::report hits [measure::edges $t $hit $level rise 3.95e-6 4.8e-6]
+    measure::report hits [measure::edges $t $hit $level rise 2.45e-6 3.3e-6]
 }
 
 # The phases of the chan deck, from the line it prints
