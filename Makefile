@@ -9,7 +9,7 @@ NOISE_SOURCES := build/benches/xhigh_noise.inc
 PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
-.PHONY: all pictures netlists rtl logic flow test sim signoff results crossings clean
+.PHONY: all pictures netlists layout rtl logic flow test sim signoff results crossings clean
 
 all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures
 
@@ -31,6 +31,20 @@ doc/%_sch.png: cells/%.sch
 	@mkdir -p build/pictures $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --svg --plotfile $(CURDIR)/build/pictures/$*.svg $<
 	rsvg-convert -w 1000 -b white build/pictures/$*.svg -o $@
+
+# Draw the core with Magic's device generators; each script writes its GDS and a PNM picture
+DRAWN := disc trimdac
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=doc/%_layout.png)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.pnm
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ && test -s build/layout/$*.pnm || { echo "magic drew no $*: see build/layout/$*.log"; exit 1; }
+
+doc/%_layout.png: build/layout/%.gds
+	pnmtopng build/layout/$*.pnm > $@
 
 rtl: $(COSIM)
 
