@@ -66,8 +66,11 @@ cnoise_low noise_low 0 1p
 enoise vth_noisy vth_set_out noise_low 0 1
 rvth vth_noisy vth 1k
 
-* 50 MHz clock with 1 ns edges through 50 Ohm, around the calibration
-vclock clk_drive 0 pulse(0 {vdd} {t_clock} 1n 1n 9n {period} {clock_cycles})
+* 50 MHz clock with 1 ns edges through 50 Ohm, around the calibration, after three
+* cycles while RST_N is still low: the logic's simulator sees no falling edge of a
+* reset that is low from its start, so without them its registers stay unknown
+vclock clk_drive clk_reset pulse(0 {vdd} {t_clock} 1n 1n 9n {period} {clock_cycles})
+vclock_reset clk_reset 0 pulse(0 {vdd} {t_release - 93n} 1n 1n 9n {period} 3)
 rclock clk_drive clk 50
 
 * Reset released once the bias has settled. Trim and calibration are enabled

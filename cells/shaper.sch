@@ -66,8 +66,8 @@ N 1860 -400 1960 -400 {}
 T {lvt pair, n-well on the tail
 wide, near weak inversion,
 for gm against the mirror} 1500 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 1 {name=M3 L=2 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 820 0 0 {name=M4 L=2 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 1 {name=M3 L=2 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 820 0 0 {name=M4 L=2 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1620 -370 1620 790 {}
 N 1820 -370 1820 790 {}
 N 1660 820 1720 820 {}
@@ -81,9 +81,9 @@ N 1590 820 1590 900 {}
 N 1820 820 1850 820 {}
 N 1850 820 1850 900 {}
 T {long, wide mirror: 1/4 the flicker
-of L = 1, and 0.2 V overdrive keeps
-the pair 70 mV above Vdsat at ff_hot} 1400 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 820 0 0 {name=M7 L=1 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+of L = 1; W/L 12 keeps its Vgs low
+and the pair in saturation at ff_hot} 1400 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 820 0 0 {name=M7 L=1 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1820 300 2200 300 {}
 N 2200 300 2200 820 {}
 N 2200 820 2280 820 {}
@@ -138,9 +138,9 @@ N 660 -170 660 -140 {}
 N 0 -260 660 -260 {}
 N 100 -140 730 -140 {}
 T {C2: eight copies of Cf's 5x5 unit, 424 fF} 100 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 -140 1 0 {name=R3 L=37.16 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 -140 1 0 {name=R3 L=42.88 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 760 -160 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 860 -140 1 0 {name=R3S0 L=4.093 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 860 -140 1 0 {name=R3S0 L=4.853 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -220 1 0 {name=MS30 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 N 790 -140 830 -140 {}
 N 830 -200 830 -140 {}
@@ -148,7 +148,7 @@ N 890 -200 890 -140 {}
 N 860 -200 860 -160 {}
 C {devices/lab_pin.sym} 860 -160 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 -240 0 0 {name=l5 sig_type=std_logic lab=tpn0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 -140 1 0 {name=R3S1 L=9.153 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -140 1 0 {name=R3S1 L=10.672 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -220 1 0 {name=MS31 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 N 890 -140 930 -140 {}
 N 930 -200 930 -140 {}
@@ -156,7 +156,7 @@ N 990 -200 990 -140 {}
 N 960 -200 960 -160 {}
 C {devices/lab_pin.sym} 960 -160 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -240 0 0 {name=l7 sig_type=std_logic lab=tpn1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1060 -140 1 0 {name=R3S2 L=19.275 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 -140 1 0 {name=R3S2 L=22.312 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -220 1 0 {name=MS32 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 N 990 -140 1030 -140 {}
 N 1030 -200 1030 -140 {}
@@ -165,207 +165,207 @@ N 1060 -200 1060 -160 {}
 C {devices/lab_pin.sym} 1060 -160 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -240 0 0 {name=l9 sig_type=std_logic lab=tpn2}
 N 1090 -140 1150 -140 {}
-T {R3a 37.9 kOhm + 5.0, 10.1, 20.1 kOhm segments,
+T {R3a 43.6 kOhm + 5.8, 11.6, 23.2 kOhm segments,
 shorted while their bit is low; sized from
 the kit's .op (heads)} 700 -420 0 0 0.25 0.25 {}
 N 0 0 0 60 {}
 N 0 60 660 60 {}
 N 100 60 100 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 120 0 0 {name=R2A1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 200 0 0 {name=R2A2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 120 0 0 {name=R2A1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 200 0 0 {name=R2A2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 150 100 170 {}
 N 80 120 80 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 280 0 0 {name=R2A3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 280 0 0 {name=R2A3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 230 100 250 {}
 N 80 200 80 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 360 0 0 {name=R2A4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 360 0 0 {name=R2A4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 310 100 330 {}
 N 80 280 80 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 440 0 0 {name=R2A5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 440 0 0 {name=R2A5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 390 100 410 {}
 N 80 360 80 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 520 0 0 {name=R2A6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 520 0 0 {name=R2A6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 470 100 490 {}
 N 80 440 80 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 600 0 0 {name=R2A7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 600 0 0 {name=R2A7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 550 100 570 {}
 N 80 520 80 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 680 0 0 {name=R2A8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 680 0 0 {name=R2A8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 100 630 100 650 {}
 N 80 600 80 680 {}
 N 100 710 100 760 {}
 N 80 680 80 900 {}
 N 180 60 180 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 120 0 0 {name=R2B1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 200 0 0 {name=R2B2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 120 0 0 {name=R2B1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 200 0 0 {name=R2B2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 150 180 170 {}
 N 160 120 160 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 280 0 0 {name=R2B3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 280 0 0 {name=R2B3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 230 180 250 {}
 N 160 200 160 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 360 0 0 {name=R2B4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 360 0 0 {name=R2B4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 310 180 330 {}
 N 160 280 160 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 440 0 0 {name=R2B5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 440 0 0 {name=R2B5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 390 180 410 {}
 N 160 360 160 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 520 0 0 {name=R2B6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 520 0 0 {name=R2B6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 470 180 490 {}
 N 160 440 160 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 600 0 0 {name=R2B7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 600 0 0 {name=R2B7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 550 180 570 {}
 N 160 520 160 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 680 0 0 {name=R2B8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 680 0 0 {name=R2B8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 180 630 180 650 {}
 N 160 600 160 680 {}
 N 180 710 180 760 {}
 N 160 680 160 900 {}
 N 260 60 260 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 120 0 0 {name=R2C1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 200 0 0 {name=R2C2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 120 0 0 {name=R2C1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 200 0 0 {name=R2C2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 150 260 170 {}
 N 240 120 240 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 280 0 0 {name=R2C3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 280 0 0 {name=R2C3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 230 260 250 {}
 N 240 200 240 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 360 0 0 {name=R2C4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 360 0 0 {name=R2C4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 310 260 330 {}
 N 240 280 240 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 440 0 0 {name=R2C5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 440 0 0 {name=R2C5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 390 260 410 {}
 N 240 360 240 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 520 0 0 {name=R2C6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 520 0 0 {name=R2C6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 470 260 490 {}
 N 240 440 240 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 600 0 0 {name=R2C7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 600 0 0 {name=R2C7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 550 260 570 {}
 N 240 520 240 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 680 0 0 {name=R2C8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 680 0 0 {name=R2C8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 260 630 260 650 {}
 N 240 600 240 680 {}
 N 260 710 260 760 {}
 N 240 680 240 900 {}
 N 340 60 340 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 120 0 0 {name=R2D1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 200 0 0 {name=R2D2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 120 0 0 {name=R2D1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 200 0 0 {name=R2D2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 150 340 170 {}
 N 320 120 320 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 280 0 0 {name=R2D3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 280 0 0 {name=R2D3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 230 340 250 {}
 N 320 200 320 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 360 0 0 {name=R2D4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 360 0 0 {name=R2D4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 310 340 330 {}
 N 320 280 320 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 440 0 0 {name=R2D5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 440 0 0 {name=R2D5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 390 340 410 {}
 N 320 360 320 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 520 0 0 {name=R2D6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 520 0 0 {name=R2D6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 470 340 490 {}
 N 320 440 320 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 600 0 0 {name=R2D7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 600 0 0 {name=R2D7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 550 340 570 {}
 N 320 520 320 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 680 0 0 {name=R2D8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 340 680 0 0 {name=R2D8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 340 630 340 650 {}
 N 320 600 320 680 {}
 N 340 710 340 760 {}
 N 320 680 320 900 {}
 N 420 60 420 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 120 0 0 {name=R2E1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 200 0 0 {name=R2E2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 120 0 0 {name=R2E1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 200 0 0 {name=R2E2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 150 420 170 {}
 N 400 120 400 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 280 0 0 {name=R2E3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 280 0 0 {name=R2E3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 230 420 250 {}
 N 400 200 400 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 360 0 0 {name=R2E4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 360 0 0 {name=R2E4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 310 420 330 {}
 N 400 280 400 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 440 0 0 {name=R2E5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 440 0 0 {name=R2E5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 390 420 410 {}
 N 400 360 400 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 520 0 0 {name=R2E6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 520 0 0 {name=R2E6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 470 420 490 {}
 N 400 440 400 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 600 0 0 {name=R2E7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 600 0 0 {name=R2E7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 550 420 570 {}
 N 400 520 400 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 680 0 0 {name=R2E8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 680 0 0 {name=R2E8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 420 630 420 650 {}
 N 400 600 400 680 {}
 N 420 710 420 760 {}
 N 400 680 400 900 {}
 N 500 60 500 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 120 0 0 {name=R2F1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 200 0 0 {name=R2F2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 120 0 0 {name=R2F1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 200 0 0 {name=R2F2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 150 500 170 {}
 N 480 120 480 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 280 0 0 {name=R2F3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 280 0 0 {name=R2F3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 230 500 250 {}
 N 480 200 480 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 360 0 0 {name=R2F4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 360 0 0 {name=R2F4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 310 500 330 {}
 N 480 280 480 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 440 0 0 {name=R2F5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 440 0 0 {name=R2F5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 390 500 410 {}
 N 480 360 480 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 520 0 0 {name=R2F6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 520 0 0 {name=R2F6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 470 500 490 {}
 N 480 440 480 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 600 0 0 {name=R2F7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 600 0 0 {name=R2F7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 550 500 570 {}
 N 480 520 480 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 680 0 0 {name=R2F8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 680 0 0 {name=R2F8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 500 630 500 650 {}
 N 480 600 480 680 {}
 N 500 710 500 760 {}
 N 480 680 480 900 {}
 N 580 60 580 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 120 0 0 {name=R2G1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 200 0 0 {name=R2G2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 120 0 0 {name=R2G1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 200 0 0 {name=R2G2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 150 580 170 {}
 N 560 120 560 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 280 0 0 {name=R2G3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 280 0 0 {name=R2G3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 230 580 250 {}
 N 560 200 560 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 360 0 0 {name=R2G4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 360 0 0 {name=R2G4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 310 580 330 {}
 N 560 280 560 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 440 0 0 {name=R2G5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 440 0 0 {name=R2G5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 390 580 410 {}
 N 560 360 560 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 520 0 0 {name=R2G6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 520 0 0 {name=R2G6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 470 580 490 {}
 N 560 440 560 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 600 0 0 {name=R2G7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 600 0 0 {name=R2G7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 550 580 570 {}
 N 560 520 560 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 680 0 0 {name=R2G8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 680 0 0 {name=R2G8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 580 630 580 650 {}
 N 560 600 560 680 {}
 N 580 710 580 760 {}
 N 560 680 560 900 {}
 N 660 60 660 90 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 120 0 0 {name=R2H1 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 200 0 0 {name=R2H2 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 120 0 0 {name=R2H1 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 200 0 0 {name=R2H2 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 150 660 170 {}
 N 640 120 640 200 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 280 0 0 {name=R2H3 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 280 0 0 {name=R2H3 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 230 660 250 {}
 N 640 200 640 280 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 360 0 0 {name=R2H4 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 360 0 0 {name=R2H4 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 310 660 330 {}
 N 640 280 640 360 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 440 0 0 {name=R2H5 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 440 0 0 {name=R2H5 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 390 660 410 {}
 N 640 360 640 440 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 520 0 0 {name=R2H6 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 520 0 0 {name=R2H6 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 470 660 490 {}
 N 640 440 640 520 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 600 0 0 {name=R2H7 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 600 0 0 {name=R2H7 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 550 660 570 {}
 N 640 520 640 600 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 680 0 0 {name=R2H8 L=339 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 680 0 0 {name=R2H8 L=355 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 N 660 630 660 650 {}
 N 640 600 640 680 {}
 N 660 710 660 760 {}
@@ -373,20 +373,20 @@ N 640 680 640 900 {}
 N 100 760 1150 760 {}
 T {R2a: eight copies
 of Rf's string,
-8 x 2.5 MOhm each,
-2.5 MOhm in all;
+8 x 2.62 MOhm each,
+2.62 MOhm in all;
 same unit and
-segment count as Rf
-so both lines lag
-alike} -150 160 0 0 0.25 0.25 {}
+segment count as Rf,
+4.7 % longer for the
+tail (pulse testbench)} -150 160 0 0 0.25 0.25 {}
 N 1150 760 1150 -140 {}
 N 1150 -140 1150 -400 {}
 N 1150 -400 1580 -400 {}
 N 1150 -400 1150 -1000 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -1000 1 0 {name=R7 L=109.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -1000 1 0 {name=R7 L=126.17 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -1020 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 1150 -1000 1270 -1000 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -1000 1 0 {name=R7S0 L=13.707 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -1000 1 0 {name=R7S0 L=15.908 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1080 1 0 {name=MS70 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1330 -1000 1470 -1000 {}
 N 1470 -1060 1470 -1000 {}
@@ -394,7 +394,7 @@ N 1530 -1060 1530 -1000 {}
 N 1500 -1060 1500 -1020 {}
 C {devices/lab_pin.sym} 1500 -1020 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l12 sig_type=std_logic lab=tpn0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1000 1 0 {name=R7S1 L=28.381 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1000 1 0 {name=R7S1 L=32.783 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -1080 1 0 {name=MS71 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1530 -1000 1670 -1000 {}
 N 1670 -1060 1670 -1000 {}
@@ -402,7 +402,7 @@ N 1730 -1060 1730 -1000 {}
 N 1700 -1060 1700 -1020 {}
 C {devices/lab_pin.sym} 1700 -1020 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 -1100 0 0 {name=l14 sig_type=std_logic lab=tpn1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -1000 1 0 {name=R7S2 L=57.73 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -1000 1 0 {name=R7S2 L=66.534 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -1080 1 0 {name=MS72 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1730 -1000 1870 -1000 {}
 N 1870 -1060 1870 -1000 {}
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 1900 -1020 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 -1100 0 0 {name=l16 sig_type=std_logic lab=tpn2}
 N 1930 -1000 2600 -1000 {}
 N 2600 -1000 2600 400 {}
-T {R7 110.0 kOhm + 14.6, 29.2, 58.4 kOhm segments, 2.9 R3a} 1250 -1220 0 0 0.25 0.25 {}
+T {R7 126.5 kOhm + 16.8, 33.6, 67.2 kOhm segments, 2.9 R3a} 1250 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -920 3 0 {name=C7A model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 N 2220 -920 2200 -920 {}
 N 2280 -920 2300 -920 {}

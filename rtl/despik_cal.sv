@@ -91,7 +91,9 @@ module despik_cal (
           if (count == 5'(WAIT_CYCLES - 1)) begin
             count <= '0;
             if (enable_sync) begin
+              // Votes left by an aborted trial must not count
               state <= SEARCH;
+              votes <= '0;
               trial <= 5'b10000;
               trim  <= 5'b10000;
               half  <= 1'b1;

@@ -284,6 +284,21 @@ module despik_cal_tb;
     repeat (100) @(negedge clk);
     check(trim == 5'b10000 && !half && !cal_done, "abort: state held");
 
+    // Restart after an abort with votes of the first trial stored: every
+    // vote of the aborted trial is a hit, every vote after the restart a miss
+    $display("abort: restart with votes of the aborted trial stored");
+    offset = 30e-3;
+    apply_reset(1'b1);
+    repeat (START_CYCLES + 13) @(negedge clk);
+    cal_en = 1'b0;
+    repeat (4) @(negedge clk);
+    offset = -30e-3;
+    cal_en = 1'b1;
+    follow_search("restart after abort", ENABLE_START_CYCLES, DONE_LIMIT + 1);
+    check(code_ok(trim, offset), $sformatf("restart after abort: code %0d", trim));
+    cal_en = 1'b0;
+    repeat (4) @(negedge clk);
+
     // Asynchronous reset in the middle of a search
     $display("reset: rst_n asserted mid-search");
     cal_en = 1'b1;
