@@ -397,43 +397,3 @@ N 3310 330 3330 330 {lab=ah_p}
 N 4460 450 3460 450 {lab=ah_n}
 N 3460 450 3460 330 {lab=ah_n}
 N 3460 330 3480 330 {lab=ah_n}
-C {devices/capa.sym} 60 920 0 0 {name=Cw_nbias value=10f m=1}
-C {devices/lab_pin.sym} 60 890 0 1 {name=l60 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 60 950 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 210 920 0 0 {name=Cw_en_b value=1f m=1}
-C {devices/lab_pin.sym} 210 890 0 1 {name=l62 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 210 950 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 360 920 0 0 {name=Cw_vr value=5f m=1}
-C {devices/lab_pin.sym} 360 890 0 1 {name=l64 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 360 950 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 510 920 0 0 {name=Cw_ota_out value=2f m=1}
-C {devices/lab_pin.sym} 510 890 0 1 {name=l66 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 510 950 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 660 920 0 0 {name=Cw_ota_mirror value=1f m=1}
-C {devices/lab_pin.sym} 660 890 0 1 {name=l68 sig_type=std_logic lab=ota_mirror}
-C {devices/lab_pin.sym} 660 950 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 810 920 0 0 {name=Cw_ota_tail value=1f m=1}
-C {devices/lab_pin.sym} 810 890 0 1 {name=l70 sig_type=std_logic lab=ota_tail}
-C {devices/lab_pin.sym} 810 950 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 960 920 0 0 {name=Cw_ah_p_mid value=1f m=1}
-C {devices/lab_pin.sym} 960 890 0 1 {name=l72 sig_type=std_logic lab=ah_p_mid}
-C {devices/lab_pin.sym} 960 950 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1110 920 0 0 {name=Cw_ah_n_mid value=1f m=1}
-C {devices/lab_pin.sym} 1110 890 0 1 {name=l74 sig_type=std_logic lab=ah_n_mid}
-C {devices/lab_pin.sym} 1110 950 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 920 0 0 {name=Cw_half_b value=1f m=1}
-C {devices/lab_pin.sym} 1260 890 0 1 {name=l76 sig_type=std_logic lab=half_b}
-C {devices/lab_pin.sym} 1260 950 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1410 920 0 0 {name=Cw_ah_p value=1f m=1}
-C {devices/lab_pin.sym} 1410 890 0 1 {name=l78 sig_type=std_logic lab=ah_p}
-C {devices/lab_pin.sym} 1410 950 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1560 920 0 0 {name=Cw_ah_n value=1f m=1}
-C {devices/lab_pin.sym} 1560 890 0 1 {name=l80 sig_type=std_logic lab=ah_n}
-C {devices/lab_pin.sym} 1560 950 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1710 920 0 0 {name=Cw_sah value=1f m=1}
-C {devices/lab_pin.sym} 1710 890 0 1 {name=l82 sig_type=std_logic lab=sah}
-C {devices/lab_pin.sym} 1710 950 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1860 920 0 0 {name=Cw_sbh value=1f m=1}
-C {devices/lab_pin.sym} 1860 890 0 1 {name=l84 sig_type=std_logic lab=sbh}
-C {devices/lab_pin.sym} 1860 950 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {wire load estimates} 20 840 0 0 0.3 0.3 {}

@@ -213,37 +213,3 @@ N 1680 300 1780 300 {lab=SB}
 N 1780 300 1780 260 {lab=SB}
 N 1680 300 1680 560 {lab=SB}
 T {minimum switches, about 3 uA at most} 1380 620 0 0 0.25 0.25 {}
-C {devices/capa.sym} 40 760 0 0 {name=Cw_d_b value=1f m=1}
-C {devices/lab_pin.sym} 40 730 0 1 {name=l45 sig_type=std_logic lab=d_b}
-C {devices/lab_pin.sym} 40 790 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 190 760 0 0 {name=Cw_a_p_mid value=1f m=1}
-C {devices/lab_pin.sym} 190 730 0 1 {name=l47 sig_type=std_logic lab=a_p_mid}
-C {devices/lab_pin.sym} 190 790 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 340 760 0 0 {name=Cw_a_n_mid value=1f m=1}
-C {devices/lab_pin.sym} 340 730 0 1 {name=l49 sig_type=std_logic lab=a_n_mid}
-C {devices/lab_pin.sym} 340 790 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 490 760 0 0 {name=Cw_b_p_mid value=1f m=1}
-C {devices/lab_pin.sym} 490 730 0 1 {name=l51 sig_type=std_logic lab=b_p_mid}
-C {devices/lab_pin.sym} 490 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 640 760 0 0 {name=Cw_b_n_mid value=1f m=1}
-C {devices/lab_pin.sym} 640 730 0 1 {name=l53 sig_type=std_logic lab=b_n_mid}
-C {devices/lab_pin.sym} 640 790 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 790 760 0 0 {name=Cw_a_p value=1f m=1}
-C {devices/lab_pin.sym} 790 730 0 1 {name=l55 sig_type=std_logic lab=a_p}
-C {devices/lab_pin.sym} 790 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 940 760 0 0 {name=Cw_a_n value=1f m=1}
-C {devices/lab_pin.sym} 940 730 0 1 {name=l57 sig_type=std_logic lab=a_n}
-C {devices/lab_pin.sym} 940 790 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1090 760 0 0 {name=Cw_b_p value=1f m=1}
-C {devices/lab_pin.sym} 1090 730 0 1 {name=l59 sig_type=std_logic lab=b_p}
-C {devices/lab_pin.sym} 1090 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1240 760 0 0 {name=Cw_b_n value=1f m=1}
-C {devices/lab_pin.sym} 1240 730 0 1 {name=l61 sig_type=std_logic lab=b_n}
-C {devices/lab_pin.sym} 1240 790 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1390 760 0 0 {name=Cw_SA value=1f m=1}
-C {devices/lab_pin.sym} 1390 730 0 1 {name=l63 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1390 790 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1540 760 0 0 {name=Cw_SB value=1f m=1}
-C {devices/lab_pin.sym} 1540 730 0 1 {name=l65 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 1540 790 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {wire load estimates} 0 680 0 0 0.3 0.3 {}
