@@ -1,12 +1,5 @@
 # Trim DAC layout
 
-# Rows of devices are stacked bottom to top with a routing channel under each row. Every
-# terminal drops a vertical metal2 stub into a channel: gates go up into the channel above
-# their row, sources, drains, taps and resistor bottoms go down into the channel below.
-# Each channel holds metal3 tracks, the lower half for stubs from below and the upper half
-# for stubs from above, so stubs of two rows never meet. A net on more than one track is
-# joined by one vertical metal4 line.
-
 snap internal
 set cellname trimdac
 
@@ -112,7 +105,7 @@ proc poly_resistor {l} {
 # Rows: a row is a list of segments, a segment is a substrate or n-well stretch of items
 set rows {}
 
-proc row {args} {
+proc row {} {
     global rows
     lappend rows [list]
 }
@@ -159,10 +152,10 @@ set bias_fet [mos pfet_01v8 2 1]
 set tail_fet [mos pfet_01v8 0.5 1]
 set copy_fet [mos pfet_01v8 8 8]
 set comp_fet [mos pfet_01v8 20 10]
-set n042 [mos nfet_01v8 0.42 0.15]
-set n084 [mos nfet_01v8 0.84 0.15]
-set p084 [mos pfet_01v8 0.84 0.15]
-set p168 [mos pfet_01v8 1.68 0.15]
+set nfet_narrow [mos nfet_01v8 0.42 0.15]
+set nfet_wide [mos nfet_01v8 0.84 0.15]
+set pfet_narrow [mos pfet_01v8 0.84 0.15]
+set pfet_wide [mos pfet_01v8 1.68 0.15]
 
 row
 segment substrate
@@ -206,23 +199,23 @@ for {set bit 0} {$bit < 5} {incr bit} {
     skip_to [expr {$bit * $slice_pitch}]
     set d D$bit
     set db d_b.$bit
-    fet MIP.$bit $p084 $db $d VDD
-    fet MGAPA.$bit $p084 a_p.$bit EN VDD
-    fet MGAPB.$bit $p084 VDD $db a_p.$bit
-    fet MHAPB.$bit $p168 a_n_mid.$bit $d VDD
-    fet MHAPA.$bit $p168 a_n.$bit en_b a_n_mid.$bit
-    fet MGBPB.$bit $p168 b_p_mid.$bit $db VDD
-    fet MGBPA.$bit $p168 b_p.$bit en_b b_p_mid.$bit
-    fet MHBPA.$bit $p084 b_n.$bit EN VDD
-    fet MHBPB.$bit $p084 VDD $d b_n.$bit
+    fet MIP.$bit $pfet_narrow $db $d VDD
+    fet MGAPA.$bit $pfet_narrow a_p.$bit EN VDD
+    fet MGAPB.$bit $pfet_narrow VDD $db a_p.$bit
+    fet MHAPB.$bit $pfet_wide a_n_mid.$bit $d VDD
+    fet MHAPA.$bit $pfet_wide a_n.$bit en_b a_n_mid.$bit
+    fet MGBPB.$bit $pfet_wide b_p_mid.$bit $db VDD
+    fet MGBPA.$bit $pfet_wide b_p.$bit en_b b_p_mid.$bit
+    fet MHBPA.$bit $pfet_narrow b_n.$bit EN VDD
+    fet MHBPB.$bit $pfet_narrow VDD $d b_n.$bit
 }
 skip_to [expr {5 * $slice_pitch}]
-fet MIHP $p084 half_b HALF VDD
-fet MGAHPA $p084 ah_p EN VDD
-fet MGAHPB $p084 VDD HALF ah_p
-fet MHAHPB $p168 ah_n_mid half_b VDD
-fet MHAHPA $p168 ah_n en_b ah_n_mid
-fet MENIP $p084 en_b EN VDD
+fet MIHP $pfet_narrow half_b HALF VDD
+fet MGAHPA $pfet_narrow ah_p EN VDD
+fet MGAHPB $pfet_narrow VDD HALF ah_p
+fet MHAHPB $pfet_wide ah_n_mid half_b VDD
+fet MHAHPA $pfet_wide ah_n en_b ah_n_mid
+fet MENIP $pfet_narrow en_b EN VDD
 
 row
 segment substrate
@@ -231,33 +224,33 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set d D$bit
     set db d_b.$bit
     tap
-    fet MIN.$bit $n042 $db $d VSS
-    fet MGANA.$bit $n084 a_p.$bit EN a_p_mid.$bit
-    fet MGANB.$bit $n084 a_p_mid.$bit $db VSS
-    fet MHANA.$bit $n042 a_n.$bit en_b VSS
-    fet MHANB.$bit $n042 VSS $d a_n.$bit
-    fet MGBNA.$bit $n042 b_p.$bit en_b VSS
-    fet MGBNB.$bit $n042 VSS $db b_p.$bit
-    fet MHBNA.$bit $n084 b_n.$bit EN b_n_mid.$bit
-    fet MHBNB.$bit $n084 b_n_mid.$bit $d VSS
+    fet MIN.$bit $nfet_narrow $db $d VSS
+    fet MGANA.$bit $nfet_wide a_p.$bit EN a_p_mid.$bit
+    fet MGANB.$bit $nfet_wide a_p_mid.$bit $db VSS
+    fet MHANA.$bit $nfet_narrow a_n.$bit en_b VSS
+    fet MHANB.$bit $nfet_narrow VSS $d a_n.$bit
+    fet MGBNA.$bit $nfet_narrow b_p.$bit en_b VSS
+    fet MGBNB.$bit $nfet_narrow VSS $db b_p.$bit
+    fet MHBNA.$bit $nfet_wide b_n.$bit EN b_n_mid.$bit
+    fet MHBNB.$bit $nfet_wide b_n_mid.$bit $d VSS
     tap
-    fet MSAP.$bit $n042 TRIMP a_p.$bit s${bit}a
-    fet MSAN.$bit $n042 s${bit}a a_n.$bit TRIMN
-    fet MSBP.$bit $n042 TRIMP b_p.$bit s${bit}b
-    fet MSBN.$bit $n042 s${bit}b b_n.$bit TRIMN
+    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit s${bit}a
+    fet MSAN.$bit $nfet_narrow s${bit}a a_n.$bit TRIMN
+    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit s${bit}b
+    fet MSBN.$bit $nfet_narrow s${bit}b b_n.$bit TRIMN
 }
 skip_to [expr {5 * $slice_pitch}]
 tap
-fet MIHN $n042 half_b HALF VSS
-fet MGAHNA $n084 ah_p EN ah_p_mid
-fet MGAHNB $n084 ah_p_mid HALF VSS
-fet MHAHNA $n042 ah_n en_b VSS
-fet MHAHNB $n042 VSS half_b ah_n
+fet MIHN $nfet_narrow half_b HALF VSS
+fet MGAHNA $nfet_wide ah_p EN ah_p_mid
+fet MGAHNB $nfet_wide ah_p_mid HALF VSS
+fet MHAHNA $nfet_narrow ah_n en_b VSS
+fet MHAHNB $nfet_narrow VSS half_b ah_n
 tap
-fet MSAHP $n042 TRIMP ah_p sah
-fet MSAHN $n042 sah ah_n TRIMN
-fet MSBHN $n042 TRIMN VDD sbh
-fet MENIN $n042 en_b EN VSS
+fet MSAHP $nfet_narrow TRIMP ah_p sah
+fet MSAHN $nfet_narrow sah ah_n TRIMN
+fet MSBHN $nfet_narrow TRIMN VDD sbh
+fet MENIN $nfet_narrow en_b EN VSS
 tap
 
 # Unit array: 16 by 5 halves inside a ring of dummies. Each group of halves is placed in
@@ -267,6 +260,7 @@ set array_rows 18
 set array_columns 7
 set inner_rows [expr {$array_rows - 2}]
 set inner_columns [expr {$array_columns - 2}]
+# Pairs of halves for each net; a slash splits a pair between two nets
 set groups {
     s0a/s0b 1 sah/sbh 1 s1a 1 s1b 1 s2a 2 s2b 2 nbias 8
     s3a 4 s3b 4 s4a 8 s4b 8
@@ -320,6 +314,15 @@ foreach place $places group $dealt {
     set net([expr {$inner_rows - $r}],[expr {$inner_columns - $c}]) $far
 }
 
+# Print the array map, top row first
+for {set r [expr {$array_rows - 1}]} {$r >= 0} {incr r -1} {
+    set line {}
+    for {set c 0} {$c < $array_columns} {incr c} {
+        lappend line [format %-6s [expr {[info exists net($r,$c)] ? $net($r,$c) : "dummy"}]]
+    }
+    puts "array: [join $line]"
+}
+
 for {set r 0} {$r < $array_rows} {incr r} {
     row
     segment substrate
@@ -356,7 +359,6 @@ set ring_inside 0.7
 set ring_width 0.41
 set segment_gap 2.0
 
-# Stubs: net, direction, x, y relative to the row base, in um
 set layout {}
 foreach row $rows {
     set x 0.0
@@ -441,7 +443,7 @@ proc item_height {kind args} {
     }
 }
 
-# Row extents in row coordinates, with the n-well rings and their own stubs
+# Find each row's extent in row coordinates, with its n-well rings and their stubs
 set row_stubs {}
 set row_extent {}
 set row_rings {}
@@ -481,8 +483,10 @@ foreach placed $layout {
     lappend row_rings $rings
 }
 
-# Channel k lies under row k; its half 0 takes the gates of row k - 1, half 1 the stubs of
-# row k. The outer ring's stub joins the first channel from below.
+# Route in channels. Channel k lies under row k: gates of row k - 1 reach up into its lower
+# half and every other terminal of row k reaches down into its upper half, each on a metal2
+# stub, so stubs of two rows never meet. Each half holds metal3 tracks, and a net on more
+# than one track is joined by one metal4 line. The outer ring reaches the first channel.
 set row_count [llength $rows]
 set xmin 1e9
 set xmax -1e9
@@ -798,7 +802,6 @@ proc write_picture {file left bottom right top scale} {
 select top cell
 lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
 puts "trimdac: [format %.2f [expr {$x2 - $x1}]] by [format %.2f [expr {$y2 - $y1}]] um"
-save $cellname
 gds write $cellname
 write_picture $cellname.pnm $x1 $y1 $x2 $y2 4.0
 quit -noprompt
