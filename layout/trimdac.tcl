@@ -546,7 +546,7 @@ foreach entry $order {
     dict set jumper_x $netname $candidate
 }
 
-# Make one track interval per net and slot, then pack each slot's tracks left to right
+# Make one track interval per net and slot
 array unset slot_tracks
 foreach netname [lsort [array names net_stubs]] {
     array unset slot_xs
@@ -567,6 +567,7 @@ foreach netname [lsort [array names net_stubs]] {
     }
 }
 
+# Pack each slot's tracks left to right
 array unset track_of
 array unset slot_count
 for {set slot 0} {$slot <= 2 * $row_count + 1} {incr slot} {
@@ -599,7 +600,6 @@ for {set slot 0} {$slot <= 2 * $row_count + 1} {incr slot} {
 set y 0.0
 set outer_bottom $y
 set y [expr {$y + $ring_width / 2.0 + 0.6}]
-array unset track_y
 array unset row_base
 for {set index 0} {$index <= $row_count} {incr index} {
     foreach half {0 1} {
@@ -674,7 +674,7 @@ for {set index 0} {$index < $row_count} {incr index} {
     }
 }
 
-# Draw the n-well rings and their wells
+# Draw a tap ring of diffusion, contacts, local interconnect and metal1
 proc tap_ring {left bottom right top diff contact} {
     global ring_width
     set h [expr {$ring_width / 2.0}]
@@ -699,6 +699,7 @@ proc tap_ring {left bottom right top diff contact} {
     }
 }
 
+# Draw the n-well rings and their wells
 for {set index 0} {$index < $row_count} {incr index} {
     set base $row_base($index)
     foreach ring [lindex $row_rings $index] {
