@@ -5,7 +5,8 @@ set cellname trimdac
 
 # Grid and rules, in um
 set gap 0.5
-set pitch 0.7
+set pitch 0.65
+set row_space 0.25
 set track_margin 0.3
 set track_space 0.5
 set jumper_pitch 0.8
@@ -131,6 +132,12 @@ proc fet {name key left gate right} {
     item fet $name $key $left $gate $right
 }
 
+# Place a dummy transistor with every terminal on one net; its gate is strapped to its
+# right contact in metal1, so it needs no stub of its own
+proc dummy {name key net} {
+    item dummy $name $key $net
+}
+
 proc resistor {name key low high} {
     item res $name $key $low $high
 }
@@ -178,12 +185,12 @@ tap
 
 # Error amplifier pair as ABBA halves in their own well on the tail, dummies at the ends
 segment nwell ota_tail
-fet dummy_pair_left $pair_half ota_tail ota_tail ota_tail
+dummy dummy_pair_left $pair_half ota_tail
 fet MA_1 $pair_half ota_out VREF ota_tail
 fet MF_1 $pair_half ota_tail vr ota_mirror
 fet MF_2 $pair_half ota_mirror vr ota_tail
 fet MA_2 $pair_half ota_tail VREF ota_out
-fet dummy_pair_right $pair_half ota_tail ota_tail ota_tail
+dummy dummy_pair_right $pair_half ota_tail
 segment nwell VDD
 fet MB $bias_fet IB IB VDD
 fet MT $tail_fet VDD IB ota_tail
@@ -331,7 +338,7 @@ for {set r 0} {$r < $array_rows} {incr r} {
         if {[info exists net($r,$c)]} {
             fet unit.$r.$c $unit_nfet $net($r,$c) nbias VSS
         } else {
-            fet dummy.$r.$c $unit_nfet VSS VSS VSS
+            dummy dummy.$r.$c $unit_nfet VSS
         }
         tap
     }
@@ -346,7 +353,7 @@ select top cell
 proc item_width {kind args} {
     global devices
     switch $kind {
-        fet - res {
+        fet - dummy - res {
             lassign [dict get $devices([lindex $args 0]) outline] x1 y1 x2 y2
             return [expr {$x2 - $x1}]
         }
@@ -398,8 +405,14 @@ proc terminals {kind x args} {
     global devices
     set result {}
     switch $kind {
-        fet {
-            lassign $args key left gate right
+        fet - dummy {
+            if {$kind eq "dummy"} {
+                lassign $args key left
+                set right $left
+                set gate ""
+            } else {
+                lassign $args key left gate right
+            }
             set device $devices($key)
             lassign [dict get $device outline] ox1 oy1 ox2 oy2
             set dx [expr {$x - $ox1}]
@@ -410,8 +423,10 @@ proc terminals {kind x args} {
                 set cy [expr {min(($cy1 + $cy2) / 2.0, $cy1 + 0.2)}]
                 lappend result [list $netname down [expr {($cx1 + $cx2) / 2.0 + $dx}] [expr {$cy + $dy}]]
             }
-            lassign [dict get $contacts gate] gx1 gy1 gx2 gy2
-            lappend result [list $gate up [expr {($gx1 + $gx2) / 2.0 + $dx}] [expr {($gy1 + $gy2) / 2.0 + 0.15 + $dy}]]
+            if {$gate ne ""} {
+                lassign [dict get $contacts gate] gx1 gy1 gx2 gy2
+                lappend result [list $gate up [expr {($gx1 + $gx2) / 2.0 + $dx}] [expr {($gy1 + $gy2) / 2.0 + 0.15 + $dy}]]
+            }
         }
         res {
             lassign $args key low high
@@ -435,7 +450,7 @@ proc terminals {kind x args} {
 proc item_height {kind args} {
     global devices
     switch $kind {
-        fet - res {
+        fet - dummy - res {
             lassign [dict get $devices([lindex $args 0]) outline] x1 y1 x2 y2
             return [expr {$y2 - $y1}]
         }
@@ -602,17 +617,17 @@ set outer_bottom $y
 set y [expr {$y + $ring_width / 2.0 + 0.6}]
 array unset row_base
 for {set index 0} {$index <= $row_count} {incr index} {
+    set channel_bottom $y
     foreach half {0 1} {
         set slot [expr {2 * $index + $half}]
         set slot_y($slot) $y
         set y [expr {$y + $slot_count($slot) * $pitch}]
-        if {$half == 0} {set y [expr {$y + 0.4}]}
     }
-    set y [expr {$y + 0.4}]
+    set y [expr {max($y, $channel_bottom + $pitch) + $row_space}]
     if {$index < $row_count} {
         lassign [lindex $row_extent $index] low high
         set row_base($index) [expr {$y - $low}]
-        set y [expr {$row_base($index) + $high + 0.4}]
+        set y [expr {$row_base($index) + $high + $row_space}]
     }
 }
 set outer_top [expr {$y + 0.6 + $ring_width / 2.0}]
@@ -644,6 +659,17 @@ proc keep_device {key x y} {
     }
 }
 
+# Strap a dummy's gate contact to its right contact in metal1
+proc strap_gate {device x y} {
+    lassign [dict get $device outline] ox1 oy1 ox2 oy2
+    set dx [expr {$x - $ox1}]
+    set dy [expr {$y - $oy1}]
+    set contacts [dict get $device contacts]
+    lassign [dict get $contacts gate] gx1 gy1 gx2 gy2
+    lassign [dict get $contacts right] rx1 ry1 rx2 ry2
+    rect m1 [expr {$gx2 - 0.3 + $dx}] [expr {$ry2 - 0.3 + $dy}] [expr {$rx2 + 0.03 + $dx}] [expr {$gy2 + 0.03 + $dy}]
+}
+
 # Draw the devices
 for {set index 0} {$index < $row_count} {incr index} {
     set placed [lindex $layout $index]
@@ -653,12 +679,13 @@ for {set index 0} {$index < $row_count} {incr index} {
             lassign $entry kind name x
             set args [lrange $entry 3 end]
             switch $kind {
-                fet - res {
+                fet - dummy - res {
                     set device $devices([lindex $args 0])
                     box values [grid $x] [grid $base] [grid $x] [grid $base]
                     getcell [dict get $device name]
                     identify [string map {. _} $name]
                     keep_device [lindex $args 0] $x $base
+                    if {$kind eq "dummy"} {strap_gate $device $x $base}
                 }
                 tap {
                     # Tap the substrate with a short p+ strip
