@@ -1,5 +1,6 @@
 # Trim DAC layout
 
+units internal
 snap internal
 set cellname trimdac
 
@@ -183,7 +184,8 @@ tap
 fet MD $load_fet VSS ota_mirror ota_out
 tap
 
-# Error amplifier pair as ABBA halves in their own well on the tail, dummies at the ends
+# Error amplifier pair as ABBA halves in their own well on the tail, dummies at the ends.
+# MA and MF are each drawn as two parallel halves of W = 2, which LVS merges back to W = 4.
 segment nwell ota_tail
 dummy dummy_pair_left $pair_half ota_tail
 fet MA_1 $pair_half ota_out VREF ota_tail
@@ -343,6 +345,16 @@ for {set r 0} {$r < $array_rows} {incr r} {
         tap
     }
 }
+
+set item_count 0
+foreach row $rows {
+    foreach segment $row {
+        foreach entry [dict get $segment items] {
+            if {[lindex $entry 0] in {fet dummy res}} {incr item_count}
+        }
+    }
+}
+puts "trimdac: $item_count devices in [llength $rows] rows"
 
 # Start the top cell
 cellname create $cellname
@@ -610,6 +622,10 @@ for {set slot 0} {$slot <= 2 * $row_count + 1} {incr slot} {
     }
     set slot_count($slot) $count
 }
+
+set track_count 0
+foreach slot [array names slot_count] {incr track_count $slot_count($slot)}
+puts "trimdac: [array size net_stubs] nets on $track_count tracks and [llength $jumpers] metal4 lines"
 
 # Stack channels and rows from the bottom; the outer ring sits under the first channel
 set y 0.0
