@@ -14,7 +14,7 @@ CONFIG := signoff/despik.toml
 all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures
 
 # Netlist each leaf with the kit's xschemrc; xschem needs a .xschem folder in HOME
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/bias_subckt.spice
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -23,6 +23,10 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 build/cells/trimdac.spice: cells/trimdac_bit.sch cells/trimdac_bit.sym cells/trimdac_unit.sch cells/trimdac_unit.sym
+
+# Uncomment the bias's subcircuit lines for the drawn core's configuration, which includes it whole
+build/cells/bias_subckt.spice: build/cells/bias.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # Draw each leaf's schematic as a small picture; xschem writes SVG without a display
 pictures: $(PICTURES)

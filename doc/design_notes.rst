@@ -165,3 +165,58 @@ majority of three samples, and a plain successive approximation cannot take back
 same sample gave 0.103 fC in the run before the reset change, when the noise fell differently on the
 decisions. The row stays open. A final comparison at the neighbouring code, or a smaller LSB at
 ff_hot, would bound the residual near half an LSB; neither is built.
+
+Discriminator pair in triode at ff_hot
+--------------------------------------
+
+The first discriminator loads were diodes of W = 2 and L = 1 at 38 uA. At ff_hot their Vgs reached
+0.975 V, which held the lvt pair's drains so high that its Vsd fell 52.7 mV below Vdsat (headroom
+testbench, ff_hot). The loads and their 3x mirrors now run at W/L 8 (W = 4 and W = 12, both at
+L = 0.5), and the pair keeps 329, 492 and 139 mV above Vdsat at tt, ss_cold and ff_hot
+(``signoff sim signoff/despik.toml headroom``).
+
+Operating point out of range at ss_cold
+---------------------------------------
+
+At ss_cold the operating point of the testbenches that hold the whole front end stopped with
+"5.93756e+227 out of range for ^". Newton's first steps from a cold start drove the body term of
+the shaper's res_xhigh_po input string out of range before gmin stepping could help. The benches
+now start the preamplifier output, the shaper's summing node and SH at VREF with ``.nodeset``,
+which is where they settle.
+
+Shaper pair near triode and peaking code short at ff_hot
+--------------------------------------------------------
+
+With the shaper's NMOS mirror at W/L 8, its Vgs at ff_hot left the lvt input pair only 50 mV above
+Vdsat, on the edge of the project's 50 mV row. At the same corner the 50 ns search picked code 7,
+the end of the tp range, and still peaked at 46.0 ns. The mirror is now W/L 12 (W = 24, L = 2)
+with its output device at W/L 36 to keep the 3x ratio, and R3a and R7 with their trim segments
+are 15 % longer. The pair keeps 94 mV at ff_hot, and the search picks code 4 at 51.1 ns at tt,
+code 1 at 50.2 ns at ss_cold and code 7 at 48.9 ns at ff_hot (``signoff sim
+signoff/despik.toml pulse headroom``). Code 7 at ff_hot is still the end of the range, so a fast
+corner slower than ff_hot would find no longer code.
+
+Same-sign tail with R2a as exact copies of Rf
+---------------------------------------------
+
+With the eight R2a strings made exactly as Rf's string, the pulse testbench read a same-sign tail
+of 0.76, 0.49 and 0.92 % at tt, ss_cold and ff_hot, and 0.81, 0.50 and 1.08 % once R3a and R7 were
+lengthened, over the 1 % row at ff_hot. A trial with R2a 2.6 % shorter raised the tail to 1.19,
+0.77 and 1.50 %, so the zero sits below the preamplifier's decay, as it does when the feedback
+capacitance exceeds the MIM unit. That excess was not measured apart. The R2a segments are now
+355 um against Rf's 339 um, 4.7 % more resistance, and the tail reads 0.19, 0.07 and 0.37 % with
+the undershoot at most 0.92 % (``signoff sim signoff/despik.toml pulse``).
+
+Calibration that kept no bit
+----------------------------
+
+After the trim DAC was redrawn, every whole-channel run ended its search at code 0 and left the
+offset untrimmed. The TRIM4 pin sat at 0.9 V from the first decision on, which is the bridge's
+level for an unknown bit. The testbench starts the clock long after RST_N rises to save time, and
+the logic's simulator sees no falling edge of a reset that is low from its start, so the
+asynchronous reset never ran. The state machine recovered through its default branch, but the vote
+counter stayed unknown and made the MSB decision unknown. Two fixes went in. The search clears its
+votes when it starts, which also keeps the votes of an aborted trial out of the next search (the
+logic testbench has a case that fails without it), and the channel testbench gives the logic three
+clock cycles while RST_N is low. The search then trimmed to -0.096, 0.063 and 0.010 fC at tt,
+ss_cold and ff_hot (``signoff sim signoff/despik.toml chan --samples 0``).

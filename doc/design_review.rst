@@ -93,3 +93,94 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
        or after cal_en rises while idle; cal_en falling during a search returns mid-code with
        HALF = 0 and cal_done = 0.
      - The logic testbench runs each of these sequences.
+
+Second round
+------------
+
+The first whole channel was reviewed against the specification and the revised plan. Each row is a
+fault shown by a worked case or a run, with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The preamplifier's NMOS cascode gate came from a starved diode, so at ff_hot the input pair
+       ran at Vsd 0.148 V against Vdsat 0.173 V, the charge gain fell 12 % and ENC was 533 e-.
+     - serious
+     - Cascode bias from a replica that tracks the pair's source, the folding current set
+       directly, the PMOS mirror's pole moved from about 9 MHz to above 140 MHz.
+     - The project's rows ``csa_pair_saturation``, ``shaper_pair_saturation`` and
+       ``disc_pair_saturation`` (at least 50 mV at every corner); ``noise.enc_e``.
+   * - With its body at VSS the NMOS follower's gate had to reach 1.68 V at 1.71 V, so the
+       preamplifier saturated before 20 fC at ss_cold (12.8 against 16.5 mV/fC).
+     - moderate
+     - The follower sits in its own p-well with its body at OUT and a load of Vdsat at most 0.1 V.
+     - ``pulse.gain20_ratio`` at every corner; the crossings run.
+   * - Rf of 437 um was 3.22 MOhm a unit at tt, not 2.5, and eight R2a strings beside four C2 units
+       put the zero at 0.54 us against Rf Cf of 1 us, a same-sign tail of about 9.6 %.
+     - serious
+     - Rf sized from the kit's card for 20 MOhm at tt; C2 is eight copies of Cf's MIM unit where
+       R2a is eight strings, R3a and R7 scaled with them, and every value comment corrected.
+     - The project's row ``tail`` (signed tail within 1 % at every corner); ``stab`` at every
+       corner.
+   * - The ENC budget did not close at ff_hot in its tt proportions (292 to 308 e-).
+     - serious
+     - The budget rebased on a per-device ``.noise`` at ff_hot with the pair in saturation;
+       the attempts are recorded with their runs.
+     - ``noise.enc_e`` at every corner, with the testbench's per-block breakdown.
+   * - Hysteresis tied to cal_done alone was on during the offset ramps after calibration, where
+       HIT only releases, so the trip read there moved by h/2 (0.28 fC at the worst corner).
+     - serious
+     - Hysteresis on HIT's release only while cal_done and the static pin HYST_EN are both 1; the
+       testbench holds HYST_EN low through the ramps.
+     - ``disc.h_mv`` and ``disc.assert_move_mv``; ``chan.err_fc``; the project's row
+       ``double_edges`` at every corner.
+   * - The trim LSB grew from 2.6 mV at tt to 3.6 mV at ff_hot, 0.114 fC of rounding alone, with
+       DNL about 0.47 LSB at 3 sigma.
+     - serious
+     - The unit current comes from VREF across a poly resistor of the bias resistor's type, so the
+       LSB at the discriminator input tracks the loads' gm; larger units for matching.
+     - The project's rows ``trim_lsb``, ``trim_span`` and ``trim_dnl``; ``chan.err_fc``.
+   * - A plain search with three votes on every bit cannot take back a wrong first decision near
+       its trip point (ff_hot sample 4 at -0.253 fC).
+     - serious
+     - Five votes on the MSB and the LSB and three on the rest, the first 6 cycles after the trial,
+       90 cycles in all.
+     - ``calibration_cycles``; the logic testbench's searches against a noisy comparator model,
+       which print the residual's rms and worst case.
+   * - Every run used one noise record with times rounded to 4 digits, and the gain was read on a
+       search pulse that sat on the pile-up of the earlier ones.
+     - serious
+     - Threshold noise drawn from each run's own seed at the corner's SH noise; the gain read on a
+       pulse from a settled baseline; the offset read as the mean of a falling and a rising ramp.
+     - ``chan.err_fc`` and ``chan.err_pre_fc`` at every corner and sample.
+   * - One whole-channel run took 8 to 10 minutes and CI 54 minutes on 8 cores.
+     - moderate
+     - A tolerance and maximum step for the channel testbench, the clock only around the
+       calibration.
+     - The wall and CPU times that ``.ci/run`` prints.
+   * - The pulse measurement read a same-sign pedestal as 0 % undershoot, accepted a peak on its
+       window's edge and read nan as a number.
+     - moderate
+     - A signed tail figure; a peak on the window's edge and any nan are refused.
+     - The measurement tests ``pulse-pedestal``, ``pulse-window-edge``, ``pulse-plain-step`` and
+       ``table-nan``.
+   * - R7 at about 2.1 R3a gives 16 mV/fC at tt and 13.2 to 13.9 mV/fC at ss_cold.
+     - serious
+     - R7 is 2.9 R3a at every code.
+     - ``pulse.gain_mv_fc`` at every corner.
+   * - The leaves were grids of symbols tied by labels, which no designer can read.
+     - moderate
+     - Each leaf is a drawn xschem schematic, and its netlist is what every testbench runs.
+     - The leaf pictures that ``make`` draws into the documentation.
+   * - A reset that is low from the start of a run gives the logic's simulator no falling edge, so
+       with the clock started late the vote counter stayed unknown and the search kept no bit; an
+       aborted trial also left its votes for the next search.
+     - serious
+     - The search clears its votes when it starts; the channel testbench clocks the logic three
+       times while RST_N is low.
+     - The logic testbench's restart after an abort with votes stored; ``chan.err_fc``.
