@@ -11,7 +11,7 @@ CONFIG := signoff/despik.toml
 
 .PHONY: all pictures netlists layout rtl logic flow test sim signoff results crossings clean
 
-all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures
+all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures layout
 
 # Netlist each leaf with the kit's xschemrc; xschem needs a .xschem folder in HOME
 netlists: $(NETLISTS) build/cells/bias_subckt.spice

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools post.tcl]
-set case [file join $root tests cases noise_parts.raw]
+set case [file join $root tests cases noise_parts_ascii.txt]
 
 test parts-keep-totals {each device's total is kept and its parts are not} -body {
     lassign [noise_parts $case] total parts

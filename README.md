@@ -57,11 +57,14 @@ discriminator's offset through a 5-bit current-steering DAC.
 Every figure above is from "signoff run signoff/despik.toml".
 <!-- end of results -->
 
-Every figure above is from the schematic (xschem leaves with estimated wire loads), or from the logic's
-own simulation and flow; nothing is extracted yet. A row marked pending stands in `signoff/pending` with
-its reason, and so does every part that is not built yet: the drawn and extracted core, the real-number
-model, the crossings run and the hysteresis on HIT's release. The datasheet (doc/datasheet.rst) shows the main curves, and doc/ also holds the
-design review table, the design notes and the record of attempts on missed rows.
+The netlist column says where each figure comes from. The discriminator and the trim DAC are drawn
+by Magic scripts (layout/) and extracted, so every row measured on the whole channel (threshold error,
+function, calibration) and the discriminator delay run on the extracted core, with the rest of the
+channel as schematics. The drawn core's own configuration, `signoff/core.toml`, holds DRC, LVS and
+one row on each drawn block alone. A row marked pending stands in `signoff/pending` with its reason,
+and so does every part that is not built yet (the real-number model and its planted fault). The
+datasheet (doc/datasheet.rst) shows the main curves, and doc/ also holds the design review table,
+the design notes, the crossings run and the record of attempts on missed rows.
 
 ## Pins
 
@@ -75,6 +78,7 @@ design review table, the design notes and the record of attempts on missed rows.
 | RST_N | input | low: preamplifier reset closed, trim at mid-code 16, HALF = 0, CAL_DONE = 0 |
 | CAL_EN | input | 1: a search runs 16 cycles after RST_N rises, or after CAL_EN rises while idle; falling during a search returns mid-code |
 | TRIM_EN | input | 0: the DAC splits every unit evenly (no trim) |
+| HYST_EN | input | 1: about 2 to 3.5 mV of hysteresis on HIT's release, once CAL_DONE is high; hold it low while measuring a trip point |
 | TP0 to TP2 | input | peaking-time code; scales the shaper's R3a and R7 by 0.70 to 1.35 in 8 steps |
 | TRIM0 to TRIM4 | output | trim code from the calibration logic |
 | CAL_DONE | output | search finished, code held |
@@ -83,18 +87,20 @@ design review table, the design notes and the record of attempts on missed rows.
 Hold RST_N low for 8 us from the start of a 1 us supply ramp, so that the bias, the preamplifier's
 filtered bias lines and its input settle. The testbenches that start from an unpowered channel (chan, power
 and reset) release it then; the others start from an operating point. During a search VTH must equal
-VREF and no charge may arrive. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
+VREF and no charge may arrive. The search takes 90 cycles of CLK: it decides the MSB and the LSB by a
+majority of five votes and the other bits by three. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
 as each testbench here does.
 
 ## Set-up
 
 ```
-make            # schematics, netlists, the logic's simulation, the generated noise sources and probed loops
-make test       # unit tests of the measurements and the logic; ends with 'N passed, N failed'
+make sim     # builds everything, runs the whole channel at the typical corner, draws doc/chan_tt.png
+make test    # unit tests of the measurements and the logic; ends with 'N passed, N failed'
 ```
 
-`make sim` runs the whole channel at the typical corner and draws `doc/chan_tt.png`; `make signoff` runs
-every check.
+`make signoff` runs every check of `signoff/despik.toml`, and `signoff run signoff/core.toml` those of
+the drawn core. `make crossings` runs each block's shortest testbench at the crossings and rewrites
+doc/crossings.rst. `.ci/run` installs what it needs and runs all of it.
 
 ## Tools
 
@@ -104,9 +110,11 @@ every check.
 | ngspice with XSPICE d_cosim | every testbench; the calibration logic runs inside the channel through Icarus |
 | Icarus Verilog | the calibration logic and its testbench |
 | Tcl 8.6 with tcltest | measurements, generators and their tests |
-| gnuplot | the channel plot of `make sim` |
+| gnuplot | the channel and pulse plots of `make sim` and `make results` |
+| Magic, netgen, KLayout | layout scripts, extraction, DRC and LVS of the drawn core (through signoff) |
+| rsvg-convert (librsvg2-bin), pnmtopng (netpbm) | the schematic and layout pictures in doc/ |
 | Yosys and OpenROAD-flow-scripts | the calibration logic through the stock sky130hd flow (`make flow`) |
-| signoff | the project's sign-off: runs every testbench at every corner and holds each figure to its limit |
+| signoff | the project's sign-off, which the project needs: it runs every testbench at every corner, holds each figure to its limit, and checks the drawn core's DRC and LVS |
 
 The sign-off's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`.
@@ -115,7 +123,8 @@ every failing item stands in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf blocks: hand-written SPICE sources and the xschem schematics typed out from them |
+| cells/ | leaf blocks as drawn xschem schematics, with the sizing reasons beside the devices |
+| layout/ | Magic Tcl scripts of the discriminator and the trim DAC |
 | spice/ | the channel above the leaves |
 | rtl/, verif/ | calibration logic and its testbench |
 | benches/ | ngspice testbenches |
