@@ -220,3 +220,15 @@ votes when it starts, which also keeps the votes of an aborted trial out of the 
 logic testbench has a case that fails without it), and the channel testbench gives the logic three
 clock cycles while RST_N is low. The search then trimmed to -0.096, 0.063 and 0.010 fC at tt,
 ss_cold and ff_hot (``signoff sim signoff/despik.toml chan --samples 0``).
+
+Peaking range at the crossings
+------------------------------
+
+The crossings run (``make crossings``, doc/crossings.rst) found the tp range too narrow where the
+passives move against the transistors. With high resistors and capacitors and fast transistors at
+85 C, code 0 still peaked at 54.5 ns and the gain read 14.73 mV/fC, under the 15 mV/fC row. With
+low passives and slow transistors at -20 C, code 7 peaked at only 41.9 ns, under 42.5 ns. The three
+sign-off corners move passives and transistors together, so there the codes needed are 1, 4 and 7.
+A wider range (about 0.64 to 1.6 of the base R3a and R7, from larger trim segments) would cover
+both cases; the gain case needs about 2 % more shaper gain as well. Neither is built, and both
+cases stand on the pending list.
