@@ -329,28 +329,3 @@ C {devices/lab_wire.sym} 2160 260 0 0 {name=l26 sig_type=std_logic lab=hyst_b}
 C {devices/lab_wire.sym} 2160 390 0 0 {name=l27 sig_type=std_logic lab=hyst_mid}
 C {devices/lab_wire.sym} 2380 300 0 0 {name=l28 sig_type=std_logic lab=hyst_on}
 C {devices/lab_wire.sym} 2590 640 0 0 {name=l29 sig_type=std_logic lab=hyst_src}
-C {devices/capa.sym} 100 1060 0 0 {name=Cw_tail value=3f m=1}
-C {devices/lab_pin.sym} 100 1030 0 1 {name=l30 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 100 1090 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 260 1060 0 0 {name=Cw_p3 value=2f m=1}
-C {devices/lab_pin.sym} 260 1030 0 1 {name=l32 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 260 1090 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 1060 0 0 {name=Cw_x value=2f m=1}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l34 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 1090 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 580 1060 0 0 {name=Cw_y value=2f m=1}
-C {devices/lab_pin.sym} 580 1030 0 1 {name=l36 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 580 1090 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 740 1060 0 0 {name=Cw_nbias value=2f m=1}
-C {devices/lab_pin.sym} 740 1030 0 1 {name=l38 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 740 1090 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 1060 0 0 {name=Cw_hyst_b value=1f m=1}
-C {devices/lab_pin.sym} 900 1030 0 1 {name=l40 sig_type=std_logic lab=hyst_b}
-C {devices/lab_pin.sym} 900 1090 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1060 1060 0 0 {name=Cw_hyst_on value=1f m=1}
-C {devices/lab_pin.sym} 1060 1030 0 1 {name=l42 sig_type=std_logic lab=hyst_on}
-C {devices/lab_pin.sym} 1060 1090 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1220 1060 0 0 {name=Cw_hyst_src value=1f m=1}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l44 sig_type=std_logic lab=hyst_src}
-C {devices/lab_pin.sym} 1220 1090 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {wire load estimates} 60 960 0 0 0.3 0.3 {}
