@@ -1,0 +1,438 @@
+# Discriminator layout
+
+# Rows of devices, each line: instance, model, W and L (um), gate, source and drain nets, then the
+# channel that each of those three terminals is wired in: a above the row, b below it.
+# The bodies follow the region: VDD in the PMOS well, tail in the pair's well, VSS on the substrate.
+set pmos_rows {
+    {
+        XMB  pfet_01v8     4    1    IB     VDD IB      b a b
+        XMS3 pfet_01v8     4    1    IB     VDD nbias   b a b
+        XMT  pfet_01v8     24   1    IB     VDD tail    b a a
+    }
+    {
+        XM7  pfet_01v8_lvt 12   1    p3     VDD p3      a b a
+        XM8  pfet_01v8_lvt 12   1    p3     VDD x       a b a
+        XM9  pfet_01v8_lvt 1.4  0.5  x      VDD y       a b a
+        XM11 pfet_01v8     2    0.15 y      VDD OUT     a b a
+        XMH4 pfet_01v8     0.42 0.15 OUT    VDD hyst_b  a b a
+        XMH3 pfet_01v8     0.42 0.15 HYST   VDD hyst_b  a b a
+        XMH6 pfet_01v8     0.84 0.15 hyst_b VDD hyst_on a b a
+    }
+}
+
+# The diode loads sit in the middle with their mirrors outside, mirrored about the axis between XM3 and XM4
+set nmos_rows {
+    {
+        XMH7 nfet_01v8     0.42 3.6  nbias   VSS      hyst_src b b b
+        XMS4 nfet_01v8     2    1    nbias   VSS      nbias    b b b
+        XM5  nfet_01v8     12   0.5  TRIMP   VSS      p3       a b b
+        XM3  nfet_01v8     4    0.5  TRIMP   VSS      TRIMP    a b a
+        XM4  nfet_01v8     4    0.5  TRIMN   TRIMN    VSS      a a b
+        XM6  nfet_01v8     12   0.5  TRIMN   x        VSS      a b b
+        XM13 nfet_01v8_lvt 1    0.15 p3      x        VDD      b b b
+        XM12 nfet_01v8     4    1    nbias   VSS      y        b b b
+        XM10 nfet_01v8     1    0.15 y       VSS      OUT      b b b
+        XMH2 nfet_01v8     0.42 0.15 OUT     VSS      hyst_mid b b b
+        XMH1 nfet_01v8     0.42 0.15 HYST    hyst_mid hyst_b   b b b
+        XMH5 nfet_01v8     0.42 0.15 hyst_b  VSS      hyst_on  b b b
+        XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      b b b
+        XMH8 nfet_01v8     0.42 0.15 hyst_on hyst_src TRIMN    b b a
+    }
+}
+
+# The pair is a 3 x 3 grid in which each side sits on a diagonal of its own turned by half a turn, so
+# both sides share the centroid in x and y. The spare places and the row ends hold dummies tied to tail.
+set pair_rows {
+    {
+        XD1  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XM1A pfet_01v8_lvt 16 1 INP  tail TRIMP a b b
+        XM2A pfet_01v8_lvt 16 1 INN  tail TRIMN a b b
+        XD2  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XD3  pfet_01v8_lvt 16 1 tail tail tail  a b b
+    }
+    {
+        XD4  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XM2B pfet_01v8_lvt 16 1 INN  tail TRIMN a b b
+        XD5  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XM1B pfet_01v8_lvt 16 1 INP  tail TRIMP a b b
+        XD6  pfet_01v8_lvt 16 1 tail tail tail  a b b
+    }
+    {
+        XD7  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XD8  pfet_01v8_lvt 16 1 tail tail tail  a b b
+        XM1C pfet_01v8_lvt 16 1 INP  tail TRIMP a b b
+        XM2C pfet_01v8_lvt 16 1 INN  tail TRIMN a b b
+        XD9  pfet_01v8_lvt 16 1 tail tail tail  a b b
+    }
+}
+
+set ports {VDD VSS INP INN TRIMP TRIMN IB HYST OUT}
+
+# Spacings (um)
+set pair_gap 0.6
+set device_gap 1.4
+set jog 0.5
+set track_pitch 0.7
+set spine_pitch 1.0
+set ring_width 0.41
+set ring_clearance 0.9
+set region_gap 2.6
+
+# Snap to the 5 nm grid and paint a box
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc at {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
+        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Device outline from the generator's geometry: diffusion half width, source and drain strip offset,
+# and the height of the gate pads' centres over the diffusion's edges
+proc half_width {l} {
+    return [expr {$l / 2.0 + 0.29}]
+}
+
+proc strip_offset {l} {
+    return [expr {$l / 2.0 + 0.145}]
+}
+
+proc pad_offset {model} {
+    if {[string match pfet* $model]} {
+        return 0.32
+    }
+    return 0.275
+}
+
+# Vias, each with the metal around it that the directional enclosure rules ask for
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via1_strip {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.17}] [expr {$x + 0.22}] [expr {$y + 0.17}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Tap ring with its contacts up to metal1; kind is p for the substrate, n for a well
+proc ring {kind x1 y1 x2 y2} {
+    global ring_width
+    set w $ring_width
+    set inset [expr {($w - 0.17) / 2.0}]
+    foreach side [list \
+            [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
+            [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+            [list $x1 $y1 [expr {$x1 + $w}] $y2] \
+            [list [expr {$x2 - $w}] $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect ${kind}sd $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+        set ca [expr {$a + $inset}]
+        set cb [expr {$b + $inset}]
+        set cc [expr {$c - $inset}]
+        set cd [expr {$d - $inset}]
+        rect ${kind}sc $ca $cb $cc $cd
+        rect mcon $ca $cb $cc $cd
+    }
+}
+
+# Add a net to a list once
+proc add_once {list_name net} {
+    upvar $list_name nets
+    if {[lsearch -exact $nets $net] < 0} {
+        lappend nets $net
+    }
+}
+
+# Start a new top cell
+load disc
+box values 0 0 0 0
+
+# Measure every row, its width and the nets of its two channels
+set regions [list pmos $pmos_rows pair $pair_rows nmos $nmos_rows]
+set core_width 0
+foreach {region rows} $regions {
+    set gap [expr {$region eq "pair" ? $pair_gap : $device_gap}]
+    set region_width($region) 0
+    set index 0
+    foreach row $rows {
+        set key $region$index
+        set width [expr {-$gap}]
+        set tallest 0
+        set nets($key,a) {}
+        set nets($key,b) {}
+        foreach {name model w l gate source drain gate_side source_side drain_side} $row {
+            set width [expr {$width + $gap + 2 * [half_width $l]}]
+            set tallest [expr {max($tallest, $w)}]
+            add_once nets($key,$gate_side) $gate
+            add_once nets($key,$source_side) $source
+            add_once nets($key,$drain_side) $drain
+        }
+        set row_width($key) $width
+        set row_height($key) $tallest
+        set region_width($region) [expr {max($region_width($region), $width)}]
+        set core_width [expr {max($core_width, $width)}]
+        incr index
+    }
+}
+
+# Give each net one metal3 track in each channel it uses
+proc tracks {key side first step} {
+    global nets track_y track_pitch
+    set y $first
+    foreach net $nets($key,$side) {
+        set track_y($key,$side,$net) $y
+        set y [expr {$y + $step * $track_pitch}]
+    }
+    return [expr {[llength $nets($key,$side)] * $track_pitch}]
+}
+
+# Centre each region's ring on the core, as wide as its widest row
+set middle [expr {$core_width / 2.0 + $ring_clearance + $ring_width}]
+foreach {region rows} $regions {
+    set half [expr {$region_width($region) / 2.0 + $ring_clearance + $ring_width}]
+    set left($region) [on_grid [expr {$middle - $half}]]
+    set right($region) [on_grid [expr {$middle + $half}]]
+}
+
+# Stack the regions from the bottom: the PMOS well, the NMOS row, then the pair's well, so that the
+# second stage's nets stay between the PMOS and NMOS rows and the pair's outputs next to their loads
+set cursor 0.0
+foreach {region rows} [list pmos $pmos_rows nmos $nmos_rows pair $pair_rows] {
+    set region_bottom($region) $cursor
+    set cursor [expr {$cursor + $ring_width + 0.3}]
+    set index 0
+    foreach row $rows {
+        set key $region$index
+        set count [llength $nets($key,b)]
+        tracks $key b [expr {$cursor + 0.5 + ($count - 1) * $track_pitch}] -1
+        set bottom [expr {$cursor + 0.8 + $count * $track_pitch}]
+        set row_y($key) [on_grid [expr {$bottom + $row_height($key) / 2.0}]]
+        set top [expr {$bottom + $row_height($key)}]
+        set height [tracks $key a [expr {$top + 1.0}] 1]
+        set cursor [expr {$top + 1.0 + $height - $track_pitch + 0.5}]
+        incr index
+    }
+    set cursor [expr {$cursor + 0.3 + $ring_width}]
+    set region_top($region) $cursor
+    set cursor [expr {$cursor + $region_gap}]
+}
+
+# Place the devices, centred on their row, and note where each terminal meets its channel.
+# Where a source or drain is wired on the same side as the gate of a short device, it jogs outwards
+# on metal2 first, to clear the gate's via.
+set cell_cache [dict create]
+foreach {region rows} $regions {
+    set gap [expr {$region eq "pair" ? $pair_gap : $device_gap}]
+    set index 0
+    foreach row $rows {
+        set key $region$index
+        set y $row_y($key)
+        set x [expr {$middle - $row_width($key) / 2.0}]
+        set terminals($key,a) {}
+        set terminals($key,b) {}
+        foreach {name model w l gate source drain gate_side source_side drain_side} $row {
+            set x [on_grid [expr {$x + [half_width $l]}]]
+            if {![dict exists $cell_cache $model,$w,$l]} {
+                dict set cell_cache $model,$w,$l \
+                    [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0]
+                load disc
+            }
+            box values [at $x] [at $y] [at $x] [at $y]
+            getcell [dict get $cell_cache $model,$w,$l] child 0 0
+            identify $name
+
+            # Widen both gate pads, which alone are under metal1's minimum area on the shortest gates
+            set pad [expr {$w / 2.0 + [pad_offset $model]}]
+            foreach sign {1 -1} {
+                rect metal1 [expr {$x - 0.145}] [expr {$y + $sign * ($pad - 0.115)}] \
+                    [expr {$x + 0.145}] [expr {$y + $sign * ($pad + 0.245)}]
+            }
+
+            # Drop a via on the gate pad and on the chosen end of each strip
+            set sign [expr {$gate_side eq "a" ? 1 : -1}]
+            set gate_y [on_grid [expr {$y + $sign * ($pad + 0.05)}]]
+            via1 $x $gate_y
+            lappend terminals($key,$gate_side) [list $gate $x $gate_y]
+            set strip [strip_offset $l]
+            foreach net [list $source $drain] side [list $source_side $drain_side] direction {-1 1} {
+                set sign [expr {$side eq "a" ? 1 : -1}]
+                set strip_x [expr {$x + $direction * $strip}]
+                set strip_y [on_grid [expr {$y + $sign * ($w / 2.0 - 0.16)}]]
+                via1_strip $strip_x $strip_y
+                if {$side eq $gate_side && $l < 1} {
+                    set end_x [expr {$strip_x + $direction * $jog}]
+                    rect metal2 $strip_x [expr {$strip_y - 0.13}] $end_x [expr {$strip_y + 0.13}]
+                    set strip_x $end_x
+                }
+                lappend terminals($key,$side) [list $net $strip_x $strip_y]
+            }
+            set x [expr {$x + [half_width $l] + $gap}]
+        }
+        incr index
+    }
+}
+
+# Draw the wells: one for the PMOS rows on VDD, one for the pair on tail
+foreach region {pmos pair} {
+    rect nwell [expr {$left($region) - 0.3}] [expr {$region_bottom($region) - 0.3}] \
+        [expr {$right($region) + 0.3}] [expr {$region_top($region) + 0.3}]
+}
+
+# Draw the guard rings: an n+ ring in each well, a p+ ring round the NMOS row and one round the core
+foreach {kind region} {n pmos n pair p nmos} {
+    ring $kind $left($region) $region_bottom($region) $right($region) $region_top($region)
+}
+set outer_left [expr {$middle - $core_width / 2.0 - $ring_clearance - $ring_width - 1.8}]
+set outer_right [expr {$middle + $core_width / 2.0 + $ring_clearance + $ring_width + 1.8}]
+set outer_bottom [expr {$region_bottom(pmos) - 1.8}]
+set outer_top [expr {$region_top(pair) + 1.8}]
+ring p $outer_left $outer_bottom $outer_right $outer_top
+
+# Tie the rings through tracks of their own nets: VDD over the lower PMOS row, VSS under the NMOS
+# row (for its ring and the core's ring) and tail under the middle pair row
+set outer_side [expr {$outer_right - $ring_width / 2.0}]
+lappend terminals(pmos0,a) [list VDD [expr {$right(pmos) - $ring_width / 2.0}] ring]
+lappend terminals(nmos0,b) [list VSS [expr {$right(nmos) - $ring_width / 2.0}] ring]
+lappend terminals(nmos0,b) [list VSS $outer_side ring]
+lappend terminals(pair1,b) [list tail [expr {$right(pair) - $ring_width / 2.0}] ring]
+
+# List the channels of every net, and the places of its terminals
+foreach channel [array names terminals] {
+    foreach terminal $terminals($channel) {
+        set net [lindex $terminal 0]
+        if {![info exists net_channels($net)]} {
+            set net_channels($net) {}
+        }
+        add_once net_channels($net) $channel
+        lappend net_places($net) [lindex $terminal 1]
+    }
+}
+
+# Place a metal4 spine for each net that spans channels, near the mean of its terminals and clear of the
+# spines already placed. The second stage and the pair's outputs go first, to get the shortest wires.
+proc crossing {x low high placed} {
+    global spine_pitch
+    foreach spine $placed {
+        lassign $spine other_x other_low other_high
+        if {abs($x - $other_x) < $spine_pitch - 0.01 && $low < $other_high + 0.6 && $high > $other_low - 0.6} {
+            return 1
+        }
+    }
+    return 0
+}
+set placed {}
+set first {TRIMP TRIMN p3 x y OUT tail hyst_b hyst_on}
+foreach net [concat $first [lsort [array names net_channels]]] {
+    if {[info exists spine_x($net)] || [llength $net_channels($net)] < 2} {
+        continue
+    }
+    set low 1e9
+    set high -1e9
+    foreach channel $net_channels($net) {
+        set y $track_y($channel,$net)
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    set sum 0.0
+    foreach place $net_places($net) {
+        set sum [expr {$sum + $place}]
+    }
+    set target [expr {$sum / [llength $net_places($net)]}]
+    for {set step 0} {$step < 200} {incr step} {
+        set offset [expr {($step + 1) / 2 * $spine_pitch * ($step % 2 ? 1 : -1)}]
+        set x [expr {round(($target + $offset) * 20.0) / 20.0}]
+        if {![crossing $x $low $high $placed]} {
+            break
+        }
+    }
+    lappend placed [list $x $low $high]
+    set spine_x($net) $x
+    set spine_high($net) $high
+    rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+}
+
+# Route every channel: a metal2 drop from each terminal to its net's metal3 track, which runs on to the spine
+foreach channel [array names terminals] {
+    foreach net $nets($channel) {
+        set y [on_grid $track_y($channel,$net)]
+        set low 1e9
+        set high -1e9
+        foreach terminal $terminals($channel) {
+            lassign $terminal terminal_net x terminal_y
+            if {$terminal_net ne $net} {
+                continue
+            }
+            if {$terminal_y eq "ring"} {
+                via1 $x $y
+            } else {
+                rect metal2 [expr {$x - 0.13}] $terminal_y [expr {$x + 0.13}] $y
+            }
+            via2 $x $y
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+        }
+        if {[info exists spine_x($net)]} {
+            via3 $spine_x($net) $y
+            set low [expr {min($low, $spine_x($net))}]
+            set high [expr {max($high, $spine_x($net))}]
+        }
+        set high [expr {max($high, $low + 0.4)}]
+        rect metal3 [expr {$low - 0.22}] [expr {$y - 0.17}] [expr {$high + 0.22}] [expr {$y + 0.17}]
+        set track_end($net) [list $low $y]
+    }
+}
+
+# Label the ports at the top of their spines, or on their track where they have none
+foreach net $ports {
+    if {[info exists spine_x($net)]} {
+        set x $spine_x($net)
+        set y [expr {$spine_high($net) + 0.2}]
+        box values [at [expr {$x - 0.2}]] [at [expr {$y - 0.4}]] [at [expr {$x + 0.2}]] [at $y]
+        label $net c metal4
+    } else {
+        lassign $track_end($net) x y
+        box values [at [expr {$x - 0.22}]] [at [expr {$y - 0.17}]] [at [expr {$x + 0.18}]] [at [expr {$y + 0.17}]]
+        label $net c metal3
+    }
+    port make
+}
+
+# Write the GDS
+select top cell
+gds write disc.gds
+
+# Render the picture in KLayout, because Magic without a display plots the layers without their colours
+set render [open disc_picture.py w]
+puts $render {import pya
+view = pya.LayoutView()
+view.load_layout("disc.gds", True)
+view.max_hier()
+view.zoom_fit()
+view.save_image("disc.png", 400, 1200)}
+close $render
+exec -ignorestderr klayout -b -r disc_picture.py
+exec pngtopnm disc.png > disc.pnm
+quit -noprompt
