@@ -14,31 +14,35 @@ set pmos_rows {
         XM8  pfet_01v8_lvt 12   1    p3     VDD x       a b a
         XM9  pfet_01v8_lvt 1.4  0.5  x      VDD y       a b a
         XM11 pfet_01v8     2    0.15 y      VDD OUT     a b a
-        XMH4 pfet_01v8     0.42 0.15 OUT    VDD hyst_b  a b a
-        XMH3 pfet_01v8     0.42 0.15 HYST   VDD hyst_b  a b a
-        XMH6 pfet_01v8     0.84 0.15 hyst_b VDD hyst_on a b a
+        XMH4 pfet_01v8     0.42 0.15 OUT    VDD hyst_b  a b b
+        XMH3 pfet_01v8     0.42 0.15 HYST   VDD hyst_b  b b b
+        XMH6 pfet_01v8     0.84 0.15 hyst_b VDD hyst_on b b b
     }
 }
 
-# The diode loads sit in the middle with their mirrors outside, mirrored about the axis between XM3 and XM4
+# The diode loads sit in the middle with their mirrors outside, mirrored about the axis between XM3 and XM4.
+# The row's channel b is the PMOS row's channel a: the second stage is wired in one short channel between
+# them, with y kept off OUT's neighbouring track because the inverter's gain would multiply their coupling.
 set nmos_rows {
     {
-        XMH7 nfet_01v8     0.42 3.6  nbias   VSS      hyst_src b b b
-        XMS4 nfet_01v8     2    1    nbias   VSS      nbias    b b b
-        XM5  nfet_01v8     12   0.5  TRIMP   VSS      p3       a b b
-        XM3  nfet_01v8     4    0.5  TRIMP   VSS      TRIMP    a b a
-        XM4  nfet_01v8     4    0.5  TRIMN   TRIMN    VSS      a a b
-        XM6  nfet_01v8     12   0.5  TRIMN   x        VSS      a b b
-        XM13 nfet_01v8_lvt 1    0.15 p3      x        VDD      b b b
-        XM12 nfet_01v8     4    1    nbias   VSS      y        b b b
-        XM10 nfet_01v8     1    0.15 y       VSS      OUT      b b b
-        XMH2 nfet_01v8     0.42 0.15 OUT     VSS      hyst_mid b b b
-        XMH1 nfet_01v8     0.42 0.15 HYST    hyst_mid hyst_b   b b b
-        XMH5 nfet_01v8     0.42 0.15 hyst_b  VSS      hyst_on  b b b
-        XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      b b b
-        XMH8 nfet_01v8     0.42 0.15 hyst_on hyst_src TRIMN    b b a
+        XMH7 nfet_01v8     0.42 3.6  nbias   VSS      hyst_src a a a
+        XMS4 nfet_01v8     2    1    nbias   VSS      nbias    a a a
+        XM5  nfet_01v8     12   0.5  TRIMP   VSS      p3       a a b
+        XM3  nfet_01v8     4    0.5  TRIMP   VSS      TRIMP    a a a
+        XM4  nfet_01v8     4    0.5  TRIMN   TRIMN    VSS      a a a
+        XM6  nfet_01v8     12   0.5  TRIMN   x        VSS      a b a
+        XM13 nfet_01v8_lvt 1    0.15 p3      x        VDD      b b a
+        XM12 nfet_01v8     4    1    nbias   VSS      y        a a b
+        XM10 nfet_01v8     1    0.15 y       VSS      OUT      b a b
+        XMH2 nfet_01v8     0.42 0.15 OUT     VSS      hyst_mid b a a
+        XMH1 nfet_01v8     0.42 0.15 HYST    hyst_mid hyst_b   a a a
+        XMH5 nfet_01v8     0.42 0.15 hyst_b  VSS      hyst_on  a a a
+        XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      a a a
+        XMH8 nfet_01v8     0.42 0.15 hyst_on hyst_src TRIMN    a a a
     }
 }
+array set shared {nmos0,b pmos1,a}
+array set track_order {pmos1,a {y p3 x OUT}}
 
 # The pair is a 3 x 3 grid in which each side sits on a diagonal of its own turned by half a turn, so
 # both sides share the centroid in x and y. The spare places and the row ends hold dummies tied to tail.
@@ -68,6 +72,10 @@ set pair_rows {
 
 set ports {VDD VSS INP INN TRIMP TRIMN IB HYST OUT}
 
+# Strips of these nets keep only their local interconnect, with one contact up at the via: metal1 along
+# a 12 um strip doubles its coupling to the neighbouring strip and gate, and these nodes set the delay.
+set light_nets {p3 x y OUT}
+
 # Spacings (um)
 set pair_gap 0.6
 set device_gap 1.4
@@ -76,7 +84,7 @@ set track_pitch 0.7
 set spine_pitch 1.0
 set ring_width 0.41
 set ring_clearance 0.9
-set region_gap 2.6
+set region_gap 1.0
 
 # Snap to the 5 nm grid and paint a box
 proc on_grid {value} {
@@ -158,11 +166,39 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
+# Channel that a row's side is wired in
+proc channel {key side} {
+    global shared
+    if {[info exists shared($key,$side)]} {
+        return $shared($key,$side)
+    }
+    return $key,$side
+}
+
 # Add a net to a list once
 proc add_once {list_name net} {
     upvar $list_name nets
     if {[lsearch -exact $nets $net] < 0} {
         lappend nets $net
+    }
+}
+
+# Note a terminal in its channel. One that comes from the far side of a shared channel climbs to
+# metal4 where it is and comes down on its track from there, clear of the metal2 drops from the near side.
+proc add_terminal {key side net x y} {
+    global terminals shared track_y placed
+    set channel [channel $key $side]
+    if {[info exists shared($key,$side)]} {
+        set track $track_y($channel,$net)
+        via2 $x $y
+        rect metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}]
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        rect metal4 [expr {$x - 0.2}] $track [expr {$x + 0.2}] $y
+        lappend placed [list $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+        lappend terminals($channel) [list $net $x climb]
+    } else {
+        lappend terminals($channel) [list $net $x $y]
     }
 }
 
@@ -181,14 +217,17 @@ foreach {region rows} $regions {
         set key $region$index
         set width [expr {-$gap}]
         set tallest 0
-        set nets($key,a) {}
-        set nets($key,b) {}
+        foreach side {a b} {
+            if {![info exists nets([channel $key $side])]} {
+                set nets([channel $key $side]) {}
+            }
+        }
         foreach {name model w l gate source drain gate_side source_side drain_side} $row {
             set width [expr {$width + $gap + 2 * [half_width $l]}]
             set tallest [expr {max($tallest, $w)}]
-            add_once nets($key,$gate_side) $gate
-            add_once nets($key,$source_side) $source
-            add_once nets($key,$drain_side) $drain
+            add_once nets([channel $key $gate_side]) $gate
+            add_once nets([channel $key $source_side]) $source
+            add_once nets([channel $key $drain_side]) $drain
         }
         set row_width($key) $width
         set row_height($key) $tallest
@@ -200,7 +239,13 @@ foreach {region rows} $regions {
 
 # Give each net one metal3 track in each channel it uses
 proc tracks {key side first step} {
-    global nets track_y track_pitch
+    global nets track_y track_pitch shared track_order
+    if {[info exists shared($key,$side)]} {
+        return 0
+    }
+    if {[info exists track_order($key,$side)]} {
+        set nets($key,$side) $track_order($key,$side)
+    }
     set y $first
     foreach net $nets($key,$side) {
         set track_y($key,$side,$net) $y
@@ -222,23 +267,33 @@ foreach {region rows} $regions {
 set cursor 0.0
 foreach {region rows} [list pmos $pmos_rows nmos $nmos_rows pair $pair_rows] {
     set region_bottom($region) $cursor
-    set cursor [expr {$cursor + $ring_width + 0.3}]
+    set cursor [expr {$cursor + $ring_width}]
     set index 0
     foreach row $rows {
         set key $region$index
-        set count [llength $nets($key,b)]
-        tracks $key b [expr {$cursor + 0.5 + ($count - 1) * $track_pitch}] -1
-        set bottom [expr {$cursor + 0.8 + $count * $track_pitch}]
+        set count [expr {[info exists shared($key,b)] ? 0 : [llength $nets($key,b)]}]
+        if {$count > 0} {
+            set upper [expr {$cursor + 0.4 + ($count - 1) * $track_pitch}]
+            tracks $key b $upper -1
+            set bottom [expr {$upper + 0.85}]
+        } else {
+            set bottom [expr {$cursor + 0.8}]
+        }
         set row_y($key) [on_grid [expr {$bottom + $row_height($key) / 2.0}]]
         set top [expr {$bottom + $row_height($key)}]
-        set height [tracks $key a [expr {$top + 1.0}] 1]
-        set cursor [expr {$top + 1.0 + $height - $track_pitch + 0.5}]
+        set height [tracks $key a [expr {$top + 0.85}] 1]
+        if {$height > 0} {
+            set cursor [expr {$top + 0.85 + $height - $track_pitch + 0.4}]
+        } else {
+            set cursor [expr {$top + 0.8}]
+        }
         incr index
     }
-    set cursor [expr {$cursor + 0.3 + $ring_width}]
-    set region_top($region) $cursor
-    set cursor [expr {$cursor + $region_gap}]
+    set region_top($region) [expr {$cursor + $ring_width}]
+    set cursor [expr {$region_top($region) + $region_gap}]
 }
+
+set placed {}
 
 # Place the devices, centred on their row, and note where each terminal meets its channel.
 # Where a source or drain is wired on the same side as the gate of a short device, it jogs outwards
@@ -251,17 +306,25 @@ foreach {region rows} $regions {
         set key $region$index
         set y $row_y($key)
         set x [expr {$middle - $row_width($key) / 2.0}]
-        set terminals($key,a) {}
-        set terminals($key,b) {}
+        foreach side {a b} {
+            if {![info exists terminals([channel $key $side])]} {
+                set terminals([channel $key $side]) {}
+            }
+        }
         foreach {name model w l gate source drain gate_side source_side drain_side} $row {
             set x [on_grid [expr {$x + [half_width $l]}]]
-            if {![dict exists $cell_cache $model,$w,$l]} {
-                dict set cell_cache $model,$w,$l \
-                    [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0]
+            set left_light [expr {[lsearch -exact $light_nets $source] >= 0}]
+            set right_light [expr {[lsearch -exact $light_nets $drain] >= 0}]
+            set variant $model,$w,$l,$left_light,$right_light
+            if {![dict exists $cell_cache $variant]} {
+                # The generator's viadrn covers the left strip and viasrc the right one
+                dict set cell_cache $variant [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+                    w $w l $l nf 1 guard 0 \
+                    viadrn [expr {$left_light ? 0 : 100}] viasrc [expr {$right_light ? 0 : 100}]]
                 load disc
             }
             box values [at $x] [at $y] [at $x] [at $y]
-            getcell [dict get $cell_cache $model,$w,$l] child 0 0
+            getcell [dict get $cell_cache $variant] child 0 0
             identify $name
 
             # Widen both gate pads, which alone are under metal1's minimum area on the shortest gates
@@ -275,19 +338,23 @@ foreach {region rows} $regions {
             set sign [expr {$gate_side eq "a" ? 1 : -1}]
             set gate_y [on_grid [expr {$y + $sign * ($pad + 0.05)}]]
             via1 $x $gate_y
-            lappend terminals($key,$gate_side) [list $gate $x $gate_y]
+            add_terminal $key $gate_side $gate $x $gate_y
             set strip [strip_offset $l]
             foreach net [list $source $drain] side [list $source_side $drain_side] direction {-1 1} {
                 set sign [expr {$side eq "a" ? 1 : -1}]
                 set strip_x [expr {$x + $direction * $strip}]
                 set strip_y [on_grid [expr {$y + $sign * ($w / 2.0 - 0.16)}]]
                 via1_strip $strip_x $strip_y
+                if {[lsearch -exact $light_nets $net] >= 0} {
+                    rect mcon [expr {$strip_x - 0.085}] [expr {$strip_y - 0.085}] \
+                        [expr {$strip_x + 0.085}] [expr {$strip_y + 0.085}]
+                }
                 if {$side eq $gate_side && $l < 1} {
                     set end_x [expr {$strip_x + $direction * $jog}]
                     rect metal2 $strip_x [expr {$strip_y - 0.13}] $end_x [expr {$strip_y + 0.13}]
                     set strip_x $end_x
                 }
-                lappend terminals($key,$side) [list $net $strip_x $strip_y]
+                add_terminal $key $side $net $strip_x $strip_y
             }
             set x [expr {$x + [half_width $l] + $gap}]
         }
@@ -311,12 +378,12 @@ set outer_bottom [expr {$region_bottom(pmos) - 1.8}]
 set outer_top [expr {$region_top(pair) + 1.8}]
 ring p $outer_left $outer_bottom $outer_right $outer_top
 
-# Tie the rings through tracks of their own nets: VDD over the lower PMOS row, VSS under the NMOS
+# Tie the rings through tracks of their own nets: VDD over the lower PMOS row, VSS over the NMOS
 # row (for its ring and the core's ring) and tail under the middle pair row
 set outer_side [expr {$outer_right - $ring_width / 2.0}]
 lappend terminals(pmos0,a) [list VDD [expr {$right(pmos) - $ring_width / 2.0}] ring]
-lappend terminals(nmos0,b) [list VSS [expr {$right(nmos) - $ring_width / 2.0}] ring]
-lappend terminals(nmos0,b) [list VSS $outer_side ring]
+lappend terminals(nmos0,a) [list VSS [expr {$right(nmos) - $ring_width / 2.0}] ring]
+lappend terminals(nmos0,a) [list VSS $outer_side ring]
 lappend terminals(pair1,b) [list tail [expr {$right(pair) - $ring_width / 2.0}] ring]
 
 # List the channels of every net, and the places of its terminals
@@ -343,7 +410,6 @@ proc crossing {x low high placed} {
     }
     return 0
 }
-set placed {}
 set first {TRIMP TRIMN p3 x y OUT tail hyst_b hyst_on}
 foreach net [concat $first [lsort [array names net_channels]]] {
     if {[info exists spine_x($net)] || [llength $net_channels($net)] < 2} {
@@ -387,6 +453,11 @@ foreach channel [array names terminals] {
             }
             if {$terminal_y eq "ring"} {
                 via1 $x $y
+            } elseif {$terminal_y eq "climb"} {
+                via3 $x $y
+                set low [expr {min($low, $x)}]
+                set high [expr {max($high, $x)}]
+                continue
             } else {
                 rect metal2 [expr {$x - 0.13}] $terminal_y [expr {$x + 0.13}] $y
             }
