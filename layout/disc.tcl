@@ -42,7 +42,7 @@ set nmos_rows {
     }
 }
 array set shared {nmos0,b pmos1,a}
-array set track_order {pmos1,a {y p3 x OUT}}
+array set track_order {pmos1,a {y p3 OUT x}}
 
 # The pair is a 3 x 3 grid in which each side sits on a diagonal of its own turned by half a turn, so
 # both sides share the centroid in x and y. The spare places and the row ends hold dummies tied to tail.
@@ -78,8 +78,7 @@ set light_nets {p3 x y OUT}
 
 # Spacings (um)
 set pair_gap 0.6
-set device_gap 1.4
-set jog 0.5
+set device_gap 0.8
 set track_pitch 0.7
 set spine_pitch 1.0
 set ring_width 0.41
@@ -202,6 +201,36 @@ proc add_terminal {key side net x y} {
     }
 }
 
+# A source or drain wired on the same side as its gate jogs outwards on metal2 first, to clear the
+# gate's via on a short device, and further where both are delay nodes, to cut their coupling
+proc jog_length {l gate gate_side net side} {
+    global light_nets
+    if {$side ne $gate_side} {
+        return 0
+    }
+    if {[lsearch -exact $light_nets $net] >= 0 && [lsearch -exact $light_nets $gate] >= 0} {
+        return 0.9
+    }
+    if {$l < 1} {
+        return 0.5
+    }
+    return 0
+}
+
+# Gaps between the diffusions of neighbouring devices, wide enough for the jogs that face each other
+proc row_gaps {row least} {
+    set gaps {}
+    set previous 0
+    foreach {name model w l gate source drain gate_side source_side drain_side} $row {
+        set left [jog_length $l $gate $gate_side $source $source_side]
+        set right [jog_length $l $gate $gate_side $drain $drain_side]
+        set reach [expr {($previous > 0 ? $previous + 0.055 : 0) + ($left > 0 ? $left + 0.055 : 0) + 0.4}]
+        lappend gaps [expr {[llength $gaps] == 0 ? 0 : max($least, $reach)}]
+        set previous $right
+    }
+    return $gaps
+}
+
 # Start a new top cell
 load disc
 box values 0 0 0 0
@@ -210,19 +239,20 @@ box values 0 0 0 0
 set regions [list pmos $pmos_rows pair $pair_rows nmos $nmos_rows]
 set core_width 0
 foreach {region rows} $regions {
-    set gap [expr {$region eq "pair" ? $pair_gap : $device_gap}]
+    set least [expr {$region eq "pair" ? $pair_gap : $device_gap}]
     set region_width($region) 0
     set index 0
     foreach row $rows {
         set key $region$index
-        set width [expr {-$gap}]
+        set width 0
         set tallest 0
         foreach side {a b} {
             if {![info exists nets([channel $key $side])]} {
                 set nets([channel $key $side]) {}
             }
         }
-        foreach {name model w l gate source drain gate_side source_side drain_side} $row {
+        foreach {name model w l gate source drain gate_side source_side drain_side} $row \
+                gap [row_gaps $row $least] {
             set width [expr {$width + $gap + 2 * [half_width $l]}]
             set tallest [expr {max($tallest, $w)}]
             add_once nets([channel $key $gate_side]) $gate
@@ -295,12 +325,10 @@ foreach {region rows} [list pmos $pmos_rows nmos $nmos_rows pair $pair_rows] {
 
 set placed {}
 
-# Place the devices, centred on their row, and note where each terminal meets its channel.
-# Where a source or drain is wired on the same side as the gate of a short device, it jogs outwards
-# on metal2 first, to clear the gate's via.
+# Place the devices, centred on their row, and note where each terminal meets its channel
 set cell_cache [dict create]
 foreach {region rows} $regions {
-    set gap [expr {$region eq "pair" ? $pair_gap : $device_gap}]
+    set least [expr {$region eq "pair" ? $pair_gap : $device_gap}]
     set index 0
     foreach row $rows {
         set key $region$index
@@ -311,8 +339,9 @@ foreach {region rows} $regions {
                 set terminals([channel $key $side]) {}
             }
         }
-        foreach {name model w l gate source drain gate_side source_side drain_side} $row {
-            set x [on_grid [expr {$x + [half_width $l]}]]
+        foreach {name model w l gate source drain gate_side source_side drain_side} $row \
+                gap [row_gaps $row $least] {
+            set x [on_grid [expr {$x + $gap + [half_width $l]}]]
             set left_light [expr {[lsearch -exact $light_nets $source] >= 0}]
             set right_light [expr {[lsearch -exact $light_nets $drain] >= 0}]
             set variant $model,$w,$l,$left_light,$right_light
@@ -349,14 +378,15 @@ foreach {region rows} $regions {
                     rect mcon [expr {$strip_x - 0.085}] [expr {$strip_y - 0.085}] \
                         [expr {$strip_x + 0.085}] [expr {$strip_y + 0.085}]
                 }
-                if {$side eq $gate_side && $l < 1} {
+                set jog [jog_length $l $gate $gate_side $net $side]
+                if {$jog > 0} {
                     set end_x [expr {$strip_x + $direction * $jog}]
                     rect metal2 $strip_x [expr {$strip_y - 0.13}] $end_x [expr {$strip_y + 0.13}]
                     set strip_x $end_x
                 }
                 add_terminal $key $side $net $strip_x $strip_y
             }
-            set x [expr {$x + [half_width $l] + $gap}]
+            set x [expr {$x + [half_width $l]}]
         }
         incr index
     }
