@@ -2,13 +2,16 @@
 
 # Rows of devices, each line: instance, model, W and L (um), gate, source and drain nets, then the
 # channel that each of those three terminals is wired in: a above the row, b below it.
-# The bodies follow the region: VDD in the PMOS well, tail in the pair's well, VSS on the substrate.
-set pmos_rows {
+# The bodies follow the region: VDD in the PMOS wells, tail in the pair's well, VSS on the substrate.
+set bias_rows {
     {
         XMB  pfet_01v8     4    1    IB     VDD IB      b a b
         XMS3 pfet_01v8     4    1    IB     VDD nbias   b a b
-        XMT  pfet_01v8     24   1    IB     VDD tail    b a a
+        XMT  pfet_01v8     24   1    IB     VDD tail    b a b
     }
+}
+
+set pmos_rows {
     {
         XM7  pfet_01v8_lvt 12   1    p3     VDD p3      a b a
         XM8  pfet_01v8_lvt 12   1    p3     VDD x       a b a
@@ -41,8 +44,8 @@ set nmos_rows {
         XMH8 nfet_01v8     0.42 0.15 hyst_on hyst_src TRIMN    a a a
     }
 }
-array set shared {nmos0,b pmos1,a}
-array set track_order {pmos1,a {y p3 OUT x}}
+array set shared {nmos0,b pmos0,a}
+array set track_order {pmos0,a {y p3 OUT x}}
 
 # The pair is a 3 x 3 grid in which each side sits on a diagonal of its own turned by half a turn, so
 # both sides share the centroid in x and y. The spare places and the row ends hold dummies tied to tail.
@@ -84,6 +87,7 @@ set spine_pitch 1.0
 set ring_width 0.41
 set ring_clearance 0.9
 set region_gap 1.0
+set well_gap 2.0
 
 # Snap to the 5 nm grid and paint a box
 proc on_grid {value} {
@@ -236,8 +240,7 @@ load disc
 box values 0 0 0 0
 
 # Measure every row, its width and the nets of its two channels
-set regions [list pmos $pmos_rows pair $pair_rows nmos $nmos_rows]
-set core_width 0
+set regions [list pmos $pmos_rows nmos $nmos_rows pair $pair_rows bias $bias_rows]
 foreach {region rows} $regions {
     set least [expr {$region eq "pair" ? $pair_gap : $device_gap}]
     set region_width($region) 0
@@ -262,7 +265,6 @@ foreach {region rows} $regions {
         set row_width($key) $width
         set row_height($key) $tallest
         set region_width($region) [expr {max($region_width($region), $width)}]
-        set core_width [expr {max($core_width, $width)}]
         incr index
     }
 }
@@ -284,43 +286,76 @@ proc tracks {key side first step} {
     return [expr {[llength $nets($key,$side)] * $track_pitch}]
 }
 
-# Centre each region's ring on the core, as wide as its widest row
-set middle [expr {$core_width / 2.0 + $ring_clearance + $ring_width}]
+# Stack the regions in levels from the bottom: the second stage's PMOS well, the NMOS row, then the
+# pair's well beside the bias well. The second stage's nets stay between its two rows, and the pair's
+# outputs and tail run short distances to their loads and source.
+set levels {pmos nmos {pair bias}}
+
+# Set each region's ring side by side in its level, the level centred on the core
 foreach {region rows} $regions {
-    set half [expr {$region_width($region) / 2.0 + $ring_clearance + $ring_width}]
-    set left($region) [on_grid [expr {$middle - $half}]]
-    set right($region) [on_grid [expr {$middle + $half}]]
+    set ring_span($region) [expr {$region_width($region) + 2 * ($ring_clearance + $ring_width)}]
+}
+set core_span 0
+foreach level $levels {
+    set span [expr {-$well_gap}]
+    foreach region $level {
+        set span [expr {$span + $well_gap + $ring_span($region)}]
+    }
+    set level_span($level) $span
+    set core_span [expr {max($core_span, $span)}]
+}
+foreach level $levels {
+    set x [expr {($core_span - $level_span($level)) / 2.0}]
+    foreach region $level {
+        set left($region) [on_grid $x]
+        set right($region) [on_grid [expr {$x + $ring_span($region)}]]
+        set region_middle($region) [expr {$x + $ring_span($region) / 2.0}]
+        set x [expr {$x + $ring_span($region) + $well_gap}]
+    }
 }
 
-# Stack the regions from the bottom: the PMOS well, the NMOS row, then the pair's well, so that the
-# second stage's nets stay between the PMOS and NMOS rows and the pair's outputs next to their loads
-set cursor 0.0
-foreach {region rows} [list pmos $pmos_rows nmos $nmos_rows pair $pair_rows] {
-    set region_bottom($region) $cursor
-    set cursor [expr {$cursor + $ring_width}]
-    set index 0
-    foreach row $rows {
-        set key $region$index
-        set count [expr {[info exists shared($key,b)] ? 0 : [llength $nets($key,b)]}]
-        if {$count > 0} {
-            set upper [expr {$cursor + 0.4 + ($count - 1) * $track_pitch}]
-            tracks $key b $upper -1
-            set bottom [expr {$upper + 0.85}]
-        } else {
-            set bottom [expr {$cursor + 0.8}]
-        }
-        set row_y($key) [on_grid [expr {$bottom + $row_height($key) / 2.0}]]
-        set top [expr {$bottom + $row_height($key)}]
-        set height [tracks $key a [expr {$top + 0.85}] 1]
-        if {$height > 0} {
-            set cursor [expr {$top + 0.85 + $height - $track_pitch + 0.4}]
-        } else {
-            set cursor [expr {$top + 0.8}]
-        }
-        incr index
+# A track may run out of its region only into the gap before a neighbour in the same level
+foreach level $levels {
+    set last [expr {[llength $level] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set region [lindex $level $index]
+        set lowest($region) [expr {$index > 0 ? $right([lindex $level [expr {$index - 1}]]) : -1e9}]
+        set highest($region) [expr {$index < $last ? $left([lindex $level [expr {$index + 1}]]) : 1e9}]
     }
-    set region_top($region) [expr {$cursor + $ring_width}]
-    set cursor [expr {$region_top($region) + $region_gap}]
+}
+
+# Stack the rows of each region with their channels, from the bottom of its level
+set level_bottom 0.0
+foreach level $levels {
+    set level_top $level_bottom
+    foreach region $level {
+        set region_bottom($region) $level_bottom
+        set cursor [expr {$level_bottom + $ring_width}]
+        set index 0
+        foreach row [dict get $regions $region] {
+            set key $region$index
+            set count [expr {[info exists shared($key,b)] ? 0 : [llength $nets($key,b)]}]
+            if {$count > 0} {
+                set upper [expr {$cursor + 0.4 + ($count - 1) * $track_pitch}]
+                tracks $key b $upper -1
+                set bottom [expr {$upper + 0.85}]
+            } else {
+                set bottom [expr {$cursor + 0.8}]
+            }
+            set row_y($key) [on_grid [expr {$bottom + $row_height($key) / 2.0}]]
+            set top [expr {$bottom + $row_height($key)}]
+            set height [tracks $key a [expr {$top + 0.85}] 1]
+            if {$height > 0} {
+                set cursor [expr {$top + 0.85 + $height - $track_pitch + 0.4}]
+            } else {
+                set cursor [expr {$top + 0.8}]
+            }
+            incr index
+        }
+        set region_top($region) [expr {$cursor + $ring_width}]
+        set level_top [expr {max($level_top, $region_top($region))}]
+    }
+    set level_bottom [expr {$level_top + $region_gap}]
 }
 
 set placed {}
@@ -333,7 +368,7 @@ foreach {region rows} $regions {
     foreach row $rows {
         set key $region$index
         set y $row_y($key)
-        set x [expr {$middle - $row_width($key) / 2.0}]
+        set x [expr {$region_middle($region) - $row_width($key) / 2.0}]
         foreach side {a b} {
             if {![info exists terminals([channel $key $side])]} {
                 set terminals([channel $key $side]) {}
@@ -393,25 +428,26 @@ foreach {region rows} $regions {
 }
 
 # Draw the wells: one for the PMOS rows on VDD, one for the pair on tail
-foreach region {pmos pair} {
+foreach region {pmos pair bias} {
     rect nwell [expr {$left($region) - 0.3}] [expr {$region_bottom($region) - 0.3}] \
         [expr {$right($region) + 0.3}] [expr {$region_top($region) + 0.3}]
 }
 
 # Draw the guard rings: an n+ ring in each well, a p+ ring round the NMOS row and one round the core
-foreach {kind region} {n pmos n pair p nmos} {
+foreach {kind region} {n pmos n pair n bias p nmos} {
     ring $kind $left($region) $region_bottom($region) $right($region) $region_top($region)
 }
-set outer_left [expr {$middle - $core_width / 2.0 - $ring_clearance - $ring_width - 1.8}]
-set outer_right [expr {$middle + $core_width / 2.0 + $ring_clearance + $ring_width + 1.8}]
-set outer_bottom [expr {$region_bottom(pmos) - 1.8}]
-set outer_top [expr {$region_top(pair) + 1.8}]
+set outer_left -1.8
+set outer_right [expr {$core_span + 1.8}]
+set outer_bottom -1.8
+set outer_top [expr {$level_top + 1.8}]
 ring p $outer_left $outer_bottom $outer_right $outer_top
 
-# Tie the rings through tracks of their own nets: VDD over the lower PMOS row, VSS over the NMOS
-# row (for its ring and the core's ring) and tail under the middle pair row
+# Tie the rings through tracks of their own nets: VDD under the second stage's PMOS row and over the
+# bias row, VSS over the NMOS row (for its ring and the core's ring) and tail under the middle pair row
 set outer_side [expr {$outer_right - $ring_width / 2.0}]
-lappend terminals(pmos0,a) [list VDD [expr {$right(pmos) - $ring_width / 2.0}] ring]
+lappend terminals(pmos0,b) [list VDD [expr {$right(pmos) - $ring_width / 2.0}] ring]
+lappend terminals(bias0,a) [list VDD [expr {$right(bias) - $ring_width / 2.0}] ring]
 lappend terminals(nmos0,a) [list VSS [expr {$right(nmos) - $ring_width / 2.0}] ring]
 lappend terminals(nmos0,a) [list VSS $outer_side ring]
 lappend terminals(pair1,b) [list tail [expr {$right(pair) - $ring_width / 2.0}] ring]
@@ -457,10 +493,18 @@ foreach net [concat $first [lsort [array names net_channels]]] {
         set sum [expr {$sum + $place}]
     }
     set target [expr {$sum / [llength $net_places($net)]}]
+    set floor -1e9
+    set ceiling 1e9
+    foreach channel $net_channels($net) {
+        regexp {^([a-z]+)} $channel -> region
+        set floor [expr {max($floor, $lowest($region) + 0.5)}]
+        set ceiling [expr {min($ceiling, $highest($region) - 0.5)}]
+    }
+    set target [expr {min(max($target, $floor), $ceiling)}]
     for {set step 0} {$step < 200} {incr step} {
         set offset [expr {($step + 1) / 2 * $spine_pitch * ($step % 2 ? 1 : -1)}]
         set x [expr {round(($target + $offset) * 20.0) / 20.0}]
-        if {![crossing $x $low $high $placed]} {
+        if {$x >= $floor && $x <= $ceiling && ![crossing $x $low $high $placed]} {
             break
         }
     }
