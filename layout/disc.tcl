@@ -23,12 +23,15 @@ set pmos_rows {
     }
 }
 
-# The diode loads sit in the middle with their mirrors outside, mirrored about the axis between XM3 and XM4.
+# The diode loads sit with their mirrors outside, mirrored about the axis between XM3 and XM4. XMH8, XMH9
+# and XMH7 sit together because charge left on hyst_src kicks TRIMN the wrong way when the hysteresis
+# switches, and the output then chatters at the trip point.
 # The row's channel b is the PMOS row's channel a: the second stage is wired in one short channel between
 # them, with y kept off OUT's neighbouring track because the inverter's gain would multiply their coupling.
+# Above the row, quiet tracks separate TRIMP and TRIMN from the hysteresis nets, which would kick TRIMN
+# alone when they switch.
 set nmos_rows {
     {
-        XMH7 nfet_01v8     0.42 3.6  nbias   VSS      hyst_src a a a
         XMS4 nfet_01v8     2    1    nbias   VSS      nbias    a a a
         XM5  nfet_01v8     12   0.5  TRIMP   VSS      p3       a a b
         XM3  nfet_01v8     4    0.5  TRIMP   VSS      TRIMP    a a a
@@ -40,12 +43,13 @@ set nmos_rows {
         XMH2 nfet_01v8     0.42 0.15 OUT     VSS      hyst_mid b a a
         XMH1 nfet_01v8     0.42 0.15 HYST    hyst_mid hyst_b   a a a
         XMH5 nfet_01v8     0.42 0.15 hyst_b  VSS      hyst_on  a a a
+        XMH8 nfet_01v8     0.42 0.15 hyst_on TRIMN    hyst_src a a a
         XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      a a a
-        XMH8 nfet_01v8     0.42 0.15 hyst_on hyst_src TRIMN    a a a
+        XMH7 nfet_01v8     0.42 3.6  nbias   hyst_src VSS      a a a
     }
 }
 array set shared {nmos0,b pmos0,a}
-array set track_order {pmos0,a {y p3 OUT x}}
+array set track_order {pmos0,a {y p3 OUT x} nmos0,a {TRIMP TRIMN VSS VDD nbias}}
 
 # The pair is a 3 x 3 grid in which each side sits on a diagonal of its own turned by half a turn, so
 # both sides share the centroid in x and y. The spare places and the row ends hold dummies tied to tail.
@@ -221,6 +225,17 @@ proc jog_length {l gate gate_side net side} {
     return 0
 }
 
+# Side of its row that a short device is pushed to: the side of its delay nodes, else of most terminals
+proc lean {nets sides} {
+    global light_nets
+    set score 0
+    foreach net $nets side $sides {
+        set weight [expr {[lsearch -exact $light_nets $net] >= 0 ? 10 : 1}]
+        set score [expr {$score + ($side eq "a" ? $weight : -$weight)}]
+    }
+    return [expr {$score > 0 ? 1 : ($score < 0 ? -1 : 0)}]
+}
+
 # Gaps between the diffusions of neighbouring devices, wide enough for the jogs that face each other
 proc row_gaps {row least} {
     set gaps {}
@@ -276,7 +291,13 @@ proc tracks {key side first step} {
         return 0
     }
     if {[info exists track_order($key,$side)]} {
-        set nets($key,$side) $track_order($key,$side)
+        set order {}
+        foreach net [concat $track_order($key,$side) $nets($key,$side)] {
+            if {[lsearch -exact $nets($key,$side) $net] >= 0} {
+                add_once order $net
+            }
+        }
+        set nets($key,$side) $order
     }
     set y $first
     foreach net $nets($key,$side) {
@@ -367,7 +388,6 @@ foreach {region rows} $regions {
     set index 0
     foreach row $rows {
         set key $region$index
-        set y $row_y($key)
         set x [expr {$region_middle($region) - $row_width($key) / 2.0}]
         foreach side {a b} {
             if {![info exists terminals([channel $key $side])]} {
@@ -377,6 +397,8 @@ foreach {region rows} $regions {
         foreach {name model w l gate source drain gate_side source_side drain_side} $row \
                 gap [row_gaps $row $least] {
             set x [on_grid [expr {$x + $gap + [half_width $l]}]]
+            set shift [lean [list $gate $source $drain] [list $gate_side $source_side $drain_side]]
+            set y [on_grid [expr {$row_y($key) + $shift * ($row_height($key) - $w) / 2.0}]]
             set left_light [expr {[lsearch -exact $light_nets $source] >= 0}]
             set right_light [expr {[lsearch -exact $light_nets $drain] >= 0}]
             set variant $model,$w,$l,$left_light,$right_light
@@ -466,7 +488,7 @@ foreach channel [array names terminals] {
 
 # Place a metal4 spine for each net that spans channels, near the mean of its terminals and clear of the
 # spines already placed. The second stage and the pair's outputs go first, to get the shortest wires.
-proc crossing {x low high placed} {
+proc crossing {net x low high placed drops} {
     global spine_pitch
     foreach spine $placed {
         lassign $spine other_x other_low other_high
@@ -474,7 +496,25 @@ proc crossing {x low high placed} {
             return 1
         }
     }
+    foreach drop $drops {
+        lassign $drop other_net other_x other_low other_high
+        if {$other_net ne $net && abs($x - $other_x) < 0.5 && $low < $other_high && $high > $other_low} {
+            return 1
+        }
+    }
     return 0
+}
+
+# Keep the spines off the metal2 drops of other nets, which they would shadow along their length
+set drops {}
+foreach channel [array names terminals] {
+    foreach terminal $terminals($channel) {
+        lassign $terminal net x y
+        if {[string is double -strict $y]} {
+            set track $track_y($channel,$net)
+            lappend drops [list $net $x [expr {min($y, $track)}] [expr {max($y, $track)}]]
+        }
+    }
 }
 set first {TRIMP TRIMN p3 x y OUT tail hyst_b hyst_on}
 foreach net [concat $first [lsort [array names net_channels]]] {
@@ -504,7 +544,7 @@ foreach net [concat $first [lsort [array names net_channels]]] {
     for {set step 0} {$step < 200} {incr step} {
         set offset [expr {($step + 1) / 2 * $spine_pitch * ($step % 2 ? 1 : -1)}]
         set x [expr {round(($target + $offset) * 20.0) / 20.0}]
-        if {$x >= $floor && $x <= $ceiling && ![crossing $x $low $high $placed]} {
+        if {$x >= $floor && $x <= $ceiling && ![crossing $net $x $low $high $placed $drops]} {
             break
         }
     }
