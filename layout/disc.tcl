@@ -108,7 +108,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Device outline from the generator's geometry: diffusion half width, source and drain strip offset,
+# Measure a device as the generator draws it: diffusion half width, source and drain strip offset,
 # and the height of the gate pads' centres over the diffusion's edges
 proc half_width {l} {
     return [expr {$l / 2.0 + 0.29}]
@@ -125,7 +125,7 @@ proc pad_offset {model} {
     return 0.275
 }
 
-# Vias, each with the metal around it that the directional enclosure rules ask for
+# Draw vias, each with the metal around it that the directional enclosure rules ask for
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -150,7 +150,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Tap ring with its contacts up to metal1; kind is p for the substrate, n for a well
+# Draw a tap ring with its contacts up to metal1; kind is p for the substrate, n for a well
 proc ring {kind x1 y1 x2 y2} {
     global ring_width
     set w $ring_width
@@ -173,7 +173,7 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Channel that a row's side is wired in
+# Find the channel that a row's side is wired in
 proc channel {key side} {
     global shared
     if {[info exists shared($key,$side)]} {
@@ -209,8 +209,8 @@ proc add_terminal {key side net x y} {
     }
 }
 
-# A source or drain wired on the same side as its gate jogs outwards on metal2 first, to clear the
-# gate's via on a short device, and further where both are delay nodes, to cut their coupling
+# Size the outward metal2 jog of a source or drain wired on the same side as its gate: enough to clear
+# the gate's via on a short device, and more where both are delay nodes, to cut their coupling
 proc jog_length {l gate gate_side net side} {
     global light_nets
     if {$side ne $gate_side} {
@@ -225,7 +225,8 @@ proc jog_length {l gate gate_side net side} {
     return 0
 }
 
-# Side of its row that a short device is pushed to: the side of its delay nodes, else of most terminals
+# Push a short device to the side of its row where its delay nodes are wired, else where most
+# of its terminals are
 proc lean {nets sides} {
     global light_nets
     set score 0
@@ -236,7 +237,7 @@ proc lean {nets sides} {
     return [expr {$score > 0 ? 1 : ($score < 0 ? -1 : 0)}]
 }
 
-# Gaps between the diffusions of neighbouring devices, wide enough for the jogs that face each other
+# Space neighbouring diffusions wide enough for the jogs that face each other
 proc row_gaps {row least} {
     set gaps {}
     set previous 0
@@ -335,7 +336,7 @@ foreach level $levels {
     }
 }
 
-# A track may run out of its region only into the gap before a neighbour in the same level
+# Bound each region's tracks: they may leave it only into the gap before a neighbour in its level
 foreach level $levels {
     set last [expr {[llength $level] - 1}]
     for {set index 0} {$index <= $last} {incr index} {
@@ -379,9 +380,8 @@ foreach level $levels {
     set level_bottom [expr {$level_top + $region_gap}]
 }
 
+# Place the devices along their rows, and note where each terminal meets its channel
 set placed {}
-
-# Place the devices, centred on their row, and note where each terminal meets its channel
 set cell_cache [dict create]
 foreach {region rows} $regions {
     set least [expr {$region eq "pair" ? $pair_gap : $device_gap}]
@@ -449,7 +449,7 @@ foreach {region rows} $regions {
     }
 }
 
-# Draw the wells: one for the PMOS rows on VDD, one for the pair on tail
+# Draw the wells: the two PMOS wells on VDD and the pair's on tail
 foreach region {pmos pair bias} {
     rect nwell [expr {$left($region) - 0.3}] [expr {$region_bottom($region) - 0.3}] \
         [expr {$right($region) + 0.3}] [expr {$region_top($region) + 0.3}]
@@ -486,13 +486,13 @@ foreach channel [array names terminals] {
     }
 }
 
-# Place a metal4 spine for each net that spans channels, near the mean of its terminals and clear of the
-# spines already placed. The second stage and the pair's outputs go first, to get the shortest wires.
+# Check a spine's place against the metal4 already placed and against other nets' metal2 drops
 proc crossing {net x low high placed drops} {
     global spine_pitch
     foreach spine $placed {
         lassign $spine other_x other_low other_high
-        if {abs($x - $other_x) < $spine_pitch - 0.01 && $low < $other_high + 0.6 && $high > $other_low - 0.6} {
+        if {abs($x - $other_x) < $spine_pitch - 0.01 \
+                && $low < $other_high + 0.6 && $high > $other_low - 0.6} {
             return 1
         }
     }
@@ -505,7 +505,7 @@ proc crossing {net x low high placed drops} {
     return 0
 }
 
-# Keep the spines off the metal2 drops of other nets, which they would shadow along their length
+# Collect the metal2 drops, which a spine of another net must not shadow along their length
 set drops {}
 foreach channel [array names terminals] {
     foreach terminal $terminals($channel) {
@@ -516,6 +516,8 @@ foreach channel [array names terminals] {
         }
     }
 }
+# Place a metal4 spine for each net that spans channels, near the mean of its terminals and clear of
+# the metal already placed. The second stage and the pair's outputs go first, to get the shortest wires.
 set first {TRIMP TRIMN p3 x y OUT tail hyst_b hyst_on}
 foreach net [concat $first [lsort [array names net_channels]]] {
     if {[info exists spine_x($net)] || [llength $net_channels($net)] < 2} {
@@ -599,7 +601,8 @@ foreach net $ports {
         label $net c metal4
     } else {
         lassign $track_end($net) x y
-        box values [at [expr {$x - 0.22}]] [at [expr {$y - 0.17}]] [at [expr {$x + 0.18}]] [at [expr {$y + 0.17}]]
+        box values [at [expr {$x - 0.22}]] [at [expr {$y - 0.17}]] \
+            [at [expr {$x + 0.18}]] [at [expr {$y + 0.17}]]
         label $net c metal3
     }
     port make
