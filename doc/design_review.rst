@@ -184,3 +184,12 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
      - The search clears its votes when it starts; the channel testbench clocks the logic three
        times while RST_N is low.
      - The logic testbench's restart after an abort with votes stored; ``chan.err_fc``.
+   * - Every figure came from the schematic with estimated wire loads, while the specification
+       asks for threshold error and discriminator delay from the extracted core.
+     - serious
+     - The discriminator and the trim DAC are drawn by Magic scripts (common-centroid input pair
+       and unit array with dummies, guard rings, ports on metal), extracted, and every testbench
+       that holds them runs their extraction.
+     - ``signoff/core.toml``: DRC, LVS and one row on each block alone (delay; step and span);
+       ``chan.err_fc`` at every corner and sample on the extracted core; the planted layout fault
+       (one pair part's drain on the wrong load) must fail LVS.
