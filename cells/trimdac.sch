@@ -17,8 +17,8 @@ C {devices/ipin.sym} 20 150 0 0 {name=p3 lab=IB}
 C {devices/iopin.sym} 3740 200 0 0 {name=p39 lab=TRIMP}
 C {devices/iopin.sym} 3740 240 0 0 {name=p40 lab=TRIMN}
 C {devices/ipin.sym} 140 260 0 0 {name=p5 lab=VREF}
-N -40 0 4580 0 {lab=VDD}
-N -40 760 4580 760 {lab=VSS}
+N -40 0 4800 0 {lab=VDD}
+N -40 760 4800 760 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 140 100 0 1 {name=MB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 350 100 0 0 {name=MT L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 120 100 100 100 {lab=VDD}
@@ -189,8 +189,16 @@ N 1820 360 1820 200 {lab=TRIMP}
 N 1800 400 1840 400 {lab=TRIMN}
 N 1840 400 1840 240 {lab=TRIMN}
 C {cells/trimdac_unit.sym} 1740 680 0 0 {name=xu0}
-N 1720 480 1720 630 {lab=s0a}
-N 1760 480 1760 630 {lab=s0b}
+N 1720 480 1720 500 {lab=k0a}
+N 1720 500 1680 500 {lab=k0a}
+N 1680 560 1680 590 {lab=s0a}
+N 1680 590 1720 590 {lab=s0a}
+N 1720 590 1720 630 {lab=s0a}
+N 1760 480 1760 500 {lab=k0b}
+N 1760 500 1800 500 {lab=k0b}
+N 1800 560 1800 590 {lab=s0b}
+N 1800 590 1760 590 {lab=s0b}
+N 1760 590 1760 630 {lab=s0b}
 N 1680 600 1680 680 {lab=nbias}
 N 1740 730 1740 760 {lab=VSS}
 T {1 unit} 1790 660 0 0 0.25 0.25 {}
@@ -205,8 +213,16 @@ N 2170 360 2170 200 {lab=TRIMP}
 N 2150 400 2190 400 {lab=TRIMN}
 N 2190 400 2190 240 {lab=TRIMN}
 C {cells/trimdac_unit.sym} 2090 680 0 0 {name=xu1[1:0]}
-N 2070 480 2070 630 {lab=s1a}
-N 2110 480 2110 630 {lab=s1b}
+N 2070 480 2070 500 {lab=k1a}
+N 2070 500 2030 500 {lab=k1a}
+N 2030 560 2030 590 {lab=s1a}
+N 2030 590 2070 590 {lab=s1a}
+N 2070 590 2070 630 {lab=s1a}
+N 2110 480 2110 500 {lab=k1b}
+N 2110 500 2150 500 {lab=k1b}
+N 2150 560 2150 590 {lab=s1b}
+N 2150 590 2110 590 {lab=s1b}
+N 2110 590 2110 630 {lab=s1b}
 N 2030 600 2030 680 {lab=nbias}
 N 2090 730 2090 760 {lab=VSS}
 T {2 units} 2140 660 0 0 0.25 0.25 {}
@@ -221,8 +237,16 @@ N 2520 360 2520 200 {lab=TRIMP}
 N 2500 400 2540 400 {lab=TRIMN}
 N 2540 400 2540 240 {lab=TRIMN}
 C {cells/trimdac_unit.sym} 2440 680 0 0 {name=xu2[3:0]}
-N 2420 480 2420 630 {lab=s2a}
-N 2460 480 2460 630 {lab=s2b}
+N 2420 480 2420 500 {lab=k2a}
+N 2420 500 2380 500 {lab=k2a}
+N 2380 560 2380 590 {lab=s2a}
+N 2380 590 2420 590 {lab=s2a}
+N 2420 590 2420 630 {lab=s2a}
+N 2460 480 2460 500 {lab=k2b}
+N 2460 500 2500 500 {lab=k2b}
+N 2500 560 2500 590 {lab=s2b}
+N 2500 590 2460 590 {lab=s2b}
+N 2460 590 2460 630 {lab=s2b}
 N 2380 600 2380 680 {lab=nbias}
 N 2440 730 2440 760 {lab=VSS}
 T {4 units} 2490 660 0 0 0.25 0.25 {}
@@ -237,8 +261,16 @@ N 2870 360 2870 200 {lab=TRIMP}
 N 2850 400 2890 400 {lab=TRIMN}
 N 2890 400 2890 240 {lab=TRIMN}
 C {cells/trimdac_unit.sym} 2790 680 0 0 {name=xu3[7:0]}
-N 2770 480 2770 630 {lab=s3a}
-N 2810 480 2810 630 {lab=s3b}
+N 2770 480 2770 500 {lab=k3a}
+N 2770 500 2730 500 {lab=k3a}
+N 2730 560 2730 590 {lab=s3a}
+N 2730 590 2770 590 {lab=s3a}
+N 2770 590 2770 630 {lab=s3a}
+N 2810 480 2810 500 {lab=k3b}
+N 2810 500 2850 500 {lab=k3b}
+N 2850 560 2850 590 {lab=s3b}
+N 2850 590 2810 590 {lab=s3b}
+N 2810 590 2810 630 {lab=s3b}
 N 2730 600 2730 680 {lab=nbias}
 N 2790 730 2790 760 {lab=VSS}
 T {8 units} 2840 660 0 0 0.25 0.25 {}
@@ -253,8 +285,16 @@ N 3220 360 3220 200 {lab=TRIMP}
 N 3200 400 3240 400 {lab=TRIMN}
 N 3240 400 3240 240 {lab=TRIMN}
 C {cells/trimdac_unit.sym} 3140 680 0 0 {name=xu4[15:0]}
-N 3120 480 3120 630 {lab=s4a}
-N 3160 480 3160 630 {lab=s4b}
+N 3120 480 3120 500 {lab=k4a}
+N 3120 500 3080 500 {lab=k4a}
+N 3080 560 3080 590 {lab=s4a}
+N 3080 590 3120 590 {lab=s4a}
+N 3120 590 3120 630 {lab=s4a}
+N 3160 480 3160 500 {lab=k4b}
+N 3160 500 3200 500 {lab=k4b}
+N 3200 560 3200 590 {lab=s4b}
+N 3200 590 3160 590 {lab=s4b}
+N 3160 590 3160 630 {lab=s4b}
 N 3080 600 3080 680 {lab=nbias}
 N 3140 730 3140 760 {lab=VSS}
 T {16 units} 3190 660 0 0 0.25 0.25 {}
@@ -281,13 +321,16 @@ N 3240 240 3520 240 {lab=TRIMN}
 N 3520 240 3670 240 {lab=TRIMN}
 N 3670 240 3740 240 {lab=TRIMN}
 C {devices/lab_pin.sym} 3630 330 0 0 {name=l41 sig_type=std_logic lab=VDD}
-N 3370 360 3370 400 {lab=sah}
-N 3370 400 3410 400 {lab=sah}
-N 3410 400 3520 400 {lab=sah}
-N 3520 400 3520 360 {lab=sah}
+N 3370 360 3370 400 {lab=khah}
+N 3370 400 3410 400 {lab=khah}
+N 3410 400 3520 400 {lab=khah}
+N 3520 400 3520 360 {lab=khah}
 C {cells/trimdac_unit.sym} 3430 680 0 0 {name=xuh}
-N 3410 400 3410 630 {lab=sah}
-N 3670 360 3670 580 {lab=sbh}
+N 3410 400 3410 485 {lab=khah}
+N 3410 545 3410 600 {lab=sah}
+N 3410 600 3410 630 {lab=sah}
+N 3670 360 3670 470 {lab=khbh}
+N 3670 530 3670 580 {lab=sbh}
 N 3670 580 3450 580 {lab=sbh}
 N 3450 580 3450 630 {lab=sbh}
 N 3370 600 3370 680 {lab=nbias}
@@ -300,7 +343,7 @@ N 2030 600 2380 600 {lab=nbias}
 N 2380 600 2730 600 {lab=nbias}
 N 2730 600 3080 600 {lab=nbias}
 N 3080 600 3370 600 {lab=nbias}
-C {devices/lab_wire.sym} 3410 400 0 0 {name=l42 sig_type=std_logic lab=sah}
+C {devices/lab_wire.sym} 3410 600 0 0 {name=l42 sig_type=std_logic lab=sah}
 C {devices/lab_wire.sym} 3670 580 0 0 {name=l43 sig_type=std_logic lab=sbh}
 T {always-on switch,
 equal drops on a and b} 3560 130 0 0 0.25 0.25 {}
@@ -397,3 +440,63 @@ N 3310 330 3330 330 {lab=ah_p}
 N 4460 450 3460 450 {lab=ah_n}
 N 3460 450 3460 330 {lab=ah_n}
 N 3460 330 3480 330 {lab=ah_n}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 530 0 1 {name=MK0A L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 530 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 530 0 0 {name=MK0B L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1800 530 0 1 {name=l102 sig_type=std_logic lab=VSS}
+N 1720 530 1740 530 {lab=vcas}
+N 1740 530 1760 530 {lab=vcas}
+C {devices/lab_pin.sym} 1740 530 1 0 {name=l103 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 530 0 1 {name=MK1A L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2030 530 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2130 530 0 0 {name=MK1B L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2150 530 0 1 {name=l105 sig_type=std_logic lab=VSS}
+N 2070 530 2090 530 {lab=vcas}
+N 2090 530 2110 530 {lab=vcas}
+C {devices/lab_pin.sym} 2090 530 1 0 {name=l106 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 530 0 1 {name=MK2A L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2380 530 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 530 0 0 {name=MK2B L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2500 530 0 1 {name=l108 sig_type=std_logic lab=VSS}
+N 2420 530 2440 530 {lab=vcas}
+N 2440 530 2460 530 {lab=vcas}
+C {devices/lab_pin.sym} 2440 530 1 0 {name=l109 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 530 0 1 {name=MK3A L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2730 530 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2830 530 0 0 {name=MK3B L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2850 530 0 1 {name=l111 sig_type=std_logic lab=VSS}
+N 2770 530 2790 530 {lab=vcas}
+N 2790 530 2810 530 {lab=vcas}
+C {devices/lab_pin.sym} 2790 530 1 0 {name=l112 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 530 0 1 {name=MK4A L=1 W=6.72 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3080 530 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 530 0 0 {name=MK4B L=1 W=6.72 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3200 530 0 1 {name=l114 sig_type=std_logic lab=VSS}
+N 3120 530 3140 530 {lab=vcas}
+N 3140 530 3160 530 {lab=vcas}
+C {devices/lab_pin.sym} 3140 530 1 0 {name=l115 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3390 515 0 0 {name=MKHA L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3370 515 0 0 {name=l116 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 3410 515 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3650 500 0 0 {name=MKHB L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3630 500 0 0 {name=l118 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 3670 500 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4660 100 0 0 {name=MBC L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4640 100 0 0 {name=l120 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 4680 100 0 1 {name=l121 sig_type=std_logic lab=VDD}
+N 4680 70 4680 0 {lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4660 300 0 0 {name=MBD L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4680 300 0 1 {name=l122 sig_type=std_logic lab=VSS}
+N 4680 330 4680 760 {lab=VSS}
+N 4680 130 4680 220 {lab=vcas}
+N 4680 220 4680 270 {lab=vcas}
+N 4640 300 4620 300 {lab=vcas}
+N 4620 300 4620 220 {lab=vcas}
+N 4620 220 4680 220 {lab=vcas}
+C {devices/lab_wire.sym} 4680 220 0 1 {name=l99 sig_type=std_logic lab=vcas}
+T {cascode bias, a copy of IB
+into half the disc load W/L,
+so vcas tracks TRIMP and TRIMN
+and the unit drains sit near 0.3 V} 4600 400 0 0 0.25 0.25 {}
+T {lvt cascodes, W/L 0.42 a unit half,
+keep the long drain wires off TRIMP and TRIMN} 1600 780 0 0 0.25 0.25 {}

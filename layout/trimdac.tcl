@@ -164,6 +164,11 @@ set nfet_narrow [mos nfet_01v8 0.42 0.15]
 set nfet_wide [mos nfet_01v8 0.84 0.15]
 set pfet_narrow [mos pfet_01v8 0.84 0.15]
 set pfet_wide [mos pfet_01v8 1.68 0.15]
+set diode_fet [mos nfet_01v8 0.5 1]
+set cascode_fets {}
+foreach w {0.42 0.84 1.68 3.36} {
+    lappend cascode_fets [mos nfet_01v8_lvt $w 1]
+}
 
 row
 segment substrate
@@ -225,6 +230,7 @@ fet MGAHPB $pfet_narrow VDD HALF ah_p
 fet MHAHPB $pfet_wide ah_n_mid half_b VDD
 fet MHAHPA $pfet_wide ah_n en_b ah_n_mid
 fet MENIP $pfet_narrow en_b EN VDD
+fet MBC $bias_fet VDD IB vcas
 
 row
 segment substrate
@@ -243,10 +249,10 @@ for {set bit 0} {$bit < 5} {incr bit} {
     fet MHBNA.$bit $nfet_wide b_n.$bit EN b_n_mid.$bit
     fet MHBNB.$bit $nfet_wide b_n_mid.$bit $d VSS
     tap
-    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit s${bit}a
-    fet MSAN.$bit $nfet_narrow s${bit}a a_n.$bit TRIMN
-    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit s${bit}b
-    fet MSBN.$bit $nfet_narrow s${bit}b b_n.$bit TRIMN
+    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
+    fet MSAN.$bit $nfet_narrow k${bit}a a_n.$bit TRIMN
+    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit k${bit}b
+    fet MSBN.$bit $nfet_narrow k${bit}b b_n.$bit TRIMN
 }
 skip_to [expr {5 * $slice_pitch}]
 tap
@@ -256,10 +262,32 @@ fet MGAHNB $nfet_wide ah_p_mid HALF VSS
 fet MHAHNA $nfet_narrow ah_n en_b VSS
 fet MHAHNB $nfet_narrow VSS half_b ah_n
 tap
-fet MSAHP $nfet_narrow TRIMP ah_p sah
-fet MSAHN $nfet_narrow sah ah_n TRIMN
-fet MSBHN $nfet_narrow TRIMN VDD sbh
+fet MSAHP $nfet_narrow TRIMP ah_p khah
+fet MSAHN $nfet_narrow khah ah_n TRIMN
+fet MSBHN $nfet_narrow TRIMN VDD khbh
 fet MENIN $nfet_narrow en_b EN VSS
+tap
+
+# Cascodes right above their switches, so that the long wires to the array sit on their
+# sources. Bit 4's cascodes are drawn as two parallel halves of W = 3.36 each.
+row
+segment substrate
+for {set bit 0} {$bit < 5} {incr bit} {
+    skip_to [expr {$bit * $slice_pitch}]
+    tap
+    set key [lindex $cascode_fets [expr {min($bit, 3)}]]
+    set halves [expr {$bit == 4 ? 2 : 1}]
+    foreach side {a b} {
+        for {set k 1} {$k <= $halves} {incr k} {
+            fet MK$bit$side.$k $key k$bit$side vcas s$bit$side
+        }
+    }
+}
+skip_to [expr {5 * $slice_pitch}]
+tap
+fet MKHA [lindex $cascode_fets 0] khah vcas sah
+fet MKHB [lindex $cascode_fets 0] khbh vcas sbh
+fet MBD $diode_fet vcas vcas VSS
 tap
 
 # Unit array: 16 by 5 halves inside a ring of dummies. Each group of halves is placed in
