@@ -204,9 +204,16 @@ fet MT $tail_fet VDD IB ota_tail
 fet MP $copy_fet vr ota_out VDD
 fet MP2 $copy_fet VDD ota_out nbias
 fet MCC $comp_fet VDD ota_out VDD
+fet MBC $bias_fet VDD IB vcas
+
+# Cascode bias diode beside its mirror
+segment substrate
+tap
+fet MBD $diode_fet vcas vcas VSS
+tap
 
 # Bit slices: p-channel gates in one row, n-channel gates and switches in the next
-set slice_pitch 18.5
+set slice_pitch 22
 row
 segment nwell VDD
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -230,7 +237,17 @@ fet MGAHPB $pfet_narrow VDD HALF ah_p
 fet MHAHPB $pfet_wide ah_n_mid half_b VDD
 fet MHAHPA $pfet_wide ah_n en_b ah_n_mid
 fet MENIP $pfet_narrow en_b EN VDD
-fet MBC $bias_fet VDD IB vcas
+
+# Place a bit's cascode beside its switches, so that the long wire to the array sits on its
+# source; bit 4's are drawn as two parallel halves of W = 3.36 each
+proc cascode {bit side} {
+    global cascode_fets
+    set key [lindex $cascode_fets [expr {min($bit, 3)}]]
+    set halves [expr {$bit == 4 ? 2 : 1}]
+    for {set k 1} {$k <= $halves} {incr k} {
+        fet MK$bit$side.$k $key k$bit$side vcas s$bit$side
+    }
+}
 
 row
 segment substrate
@@ -251,6 +268,8 @@ for {set bit 0} {$bit < 5} {incr bit} {
     tap
     fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
     fet MSAN.$bit $nfet_narrow k${bit}a a_n.$bit TRIMN
+    cascode $bit a
+    cascode $bit b
     fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit k${bit}b
     fet MSBN.$bit $nfet_narrow k${bit}b b_n.$bit TRIMN
 }
@@ -264,30 +283,11 @@ fet MHAHNB $nfet_narrow VSS half_b ah_n
 tap
 fet MSAHP $nfet_narrow TRIMP ah_p khah
 fet MSAHN $nfet_narrow khah ah_n TRIMN
-fet MSBHN $nfet_narrow TRIMN VDD khbh
-fet MENIN $nfet_narrow en_b EN VSS
-tap
-
-# Cascodes right above their switches, so that the long wires to the array sit on their
-# sources. Bit 4's cascodes are drawn as two parallel halves of W = 3.36 each.
-row
-segment substrate
-for {set bit 0} {$bit < 5} {incr bit} {
-    skip_to [expr {$bit * $slice_pitch}]
-    tap
-    set key [lindex $cascode_fets [expr {min($bit, 3)}]]
-    set halves [expr {$bit == 4 ? 2 : 1}]
-    foreach side {a b} {
-        for {set k 1} {$k <= $halves} {incr k} {
-            fet MK$bit$side.$k $key k$bit$side vcas s$bit$side
-        }
-    }
-}
-skip_to [expr {5 * $slice_pitch}]
-tap
 fet MKHA [lindex $cascode_fets 0] khah vcas sah
 fet MKHB [lindex $cascode_fets 0] khbh vcas sbh
-fet MBD $diode_fet vcas vcas VSS
+fet MSBHN $nfet_narrow TRIMN VDD khbh
+tap
+fet MENIN $nfet_narrow en_b EN VSS
 tap
 
 # Unit array: 16 by 5 halves inside a ring of dummies. Each group of halves is placed in
@@ -622,31 +622,52 @@ foreach netname [lsort [array names net_stubs]] {
     }
 }
 
-# Pack each slot's tracks left to right
+# Pack each slot's tracks left to right. The discriminator's load nodes and the cascode
+# drains hang on the comparator, so they are packed last, onto the tracks nearest their row,
+# to keep their stubs short, with the cascode drains between TRIMP and TRIMN.
+proc light_rank {netname} {
+    if {$netname eq "TRIMP"} {return 1}
+    if {[regexp {^k} $netname]} {return 2}
+    if {$netname eq "TRIMN"} {return 3}
+    return 0
+}
+
+proc pack {slot tracks first} {
+    global track_of track_space
+    set ends {}
+    foreach t [lsort -real -index 1 $tracks] {
+        lassign $t netname x1 x2
+        set chosen -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + $track_space <= $x1} {
+                set chosen $k
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $chosen $x2
+        }
+        set track_of($slot,$netname) [list [expr {$first + $chosen}] $x1 $x2]
+    }
+    return [llength $ends]
+}
+
 array unset track_of
 array unset slot_count
 for {set slot 0} {$slot <= 2 * $row_count + 1} {incr slot} {
-    set ends {}
     set count 0
     if {[info exists slot_tracks($slot)]} {
-        foreach t [lsort -real -index 1 $slot_tracks($slot)] {
-            lassign $t netname x1 x2
-            set chosen -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + $track_space <= $x1} {
-                    set chosen $k
-                    break
-                }
-            }
-            if {$chosen < 0} {
-                set chosen [llength $ends]
-                lappend ends $x2
-            } else {
-                lset ends $chosen $x2
-            }
-            set track_of($slot,$netname) [list $chosen $x1 $x2]
+        set groups {{} {} {} {}}
+        foreach t $slot_tracks($slot) {
+            set rank [light_rank [lindex $t 0]]
+            lset groups $rank [concat [lindex $groups $rank] [list $t]]
         }
-        set count [llength $ends]
+        foreach group $groups {
+            incr count [pack $slot $group $count]
+        }
     }
     set slot_count($slot) $count
 }
