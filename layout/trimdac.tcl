@@ -213,7 +213,8 @@ fet MBD $diode_fet vcas vcas VSS
 tap
 
 # Bit slices: p-channel gates in one row, n-channel gates and switches in the next
-set slice_pitch 22
+set slice_pitch 16
+set switch_start 31.5
 row
 segment nwell VDD
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -266,12 +267,6 @@ for {set bit 0} {$bit < 5} {incr bit} {
     fet MHBNA.$bit $nfet_wide b_n.$bit EN b_n_mid.$bit
     fet MHBNB.$bit $nfet_wide b_n_mid.$bit $d VSS
     tap
-    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
-    fet MSAN.$bit $nfet_narrow k${bit}a a_n.$bit TRIMN
-    cascode $bit a
-    cascode $bit b
-    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit k${bit}b
-    fet MSBN.$bit $nfet_narrow k${bit}b b_n.$bit TRIMN
 }
 skip_to [expr {5 * $slice_pitch}]
 tap
@@ -281,13 +276,29 @@ fet MGAHNB $nfet_wide ah_p_mid HALF VSS
 fet MHAHNA $nfet_narrow ah_n en_b VSS
 fet MHAHNB $nfet_narrow VSS half_b ah_n
 tap
+fet MENIN $nfet_narrow en_b EN VSS
+tap
+
+# Steering switches and cascodes of every bit gathered in one row, so that TRIMP and
+# TRIMN stay short
+row
+segment substrate
+skip_to $switch_start
+for {set bit 0} {$bit < 5} {incr bit} {
+    tap
+    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
+    fet MSAN.$bit $nfet_narrow k${bit}a a_n.$bit TRIMN
+    cascode $bit a
+    cascode $bit b
+    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit k${bit}b
+    fet MSBN.$bit $nfet_narrow k${bit}b b_n.$bit TRIMN
+}
+tap
 fet MSAHP $nfet_narrow TRIMP ah_p khah
 fet MSAHN $nfet_narrow khah ah_n TRIMN
 fet MKHA [lindex $cascode_fets 0] khah vcas sah
 fet MKHB [lindex $cascode_fets 0] khbh vcas sbh
 fet MSBHN $nfet_narrow TRIMN VDD khbh
-tap
-fet MENIN $nfet_narrow en_b EN VSS
 tap
 
 # Unit array: 16 by 5 halves inside a ring of dummies. Each group of halves is placed in
