@@ -440,45 +440,45 @@ N 3310 330 3330 330 {lab=ah_p}
 N 4460 450 3460 450 {lab=ah_n}
 N 3460 450 3460 330 {lab=ah_n}
 N 3460 330 3480 330 {lab=ah_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 530 0 1 {name=MK0A L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 530 0 1 {name=MK0A L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 530 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 530 0 0 {name=MK0B L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 530 0 0 {name=MK0B L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 530 0 1 {name=l102 sig_type=std_logic lab=VSS}
 N 1720 530 1740 530 {lab=vcas}
 N 1740 530 1760 530 {lab=vcas}
 C {devices/lab_pin.sym} 1740 530 1 0 {name=l103 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 530 0 1 {name=MK1A L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 530 0 1 {name=MK1A L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2030 530 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2130 530 0 0 {name=MK1B L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2130 530 0 0 {name=MK1B L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2150 530 0 1 {name=l105 sig_type=std_logic lab=VSS}
 N 2070 530 2090 530 {lab=vcas}
 N 2090 530 2110 530 {lab=vcas}
 C {devices/lab_pin.sym} 2090 530 1 0 {name=l106 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 530 0 1 {name=MK2A L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 530 0 1 {name=MK2A L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2380 530 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 530 0 0 {name=MK2B L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 530 0 0 {name=MK2B L=1 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2500 530 0 1 {name=l108 sig_type=std_logic lab=VSS}
 N 2420 530 2440 530 {lab=vcas}
 N 2440 530 2460 530 {lab=vcas}
 C {devices/lab_pin.sym} 2440 530 1 0 {name=l109 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 530 0 1 {name=MK3A L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 530 0 1 {name=MK3A L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2730 530 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2830 530 0 0 {name=MK3B L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2830 530 0 0 {name=MK3B L=1 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2850 530 0 1 {name=l111 sig_type=std_logic lab=VSS}
 N 2770 530 2790 530 {lab=vcas}
 N 2790 530 2810 530 {lab=vcas}
 C {devices/lab_pin.sym} 2790 530 1 0 {name=l112 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 530 0 1 {name=MK4A L=1 W=6.72 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 530 0 1 {name=MK4A L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3080 530 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 530 0 0 {name=MK4B L=1 W=6.72 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3180 530 0 0 {name=MK4B L=1 W=3.36 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3200 530 0 1 {name=l114 sig_type=std_logic lab=VSS}
 N 3120 530 3140 530 {lab=vcas}
 N 3140 530 3160 530 {lab=vcas}
 C {devices/lab_pin.sym} 3140 530 1 0 {name=l115 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3390 515 0 0 {name=MKHA L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3390 515 0 0 {name=MKHA L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3370 515 0 0 {name=l116 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 3410 515 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3650 500 0 0 {name=MKHB L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3650 500 0 0 {name=MKHB L=2 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3630 500 0 0 {name=l118 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 3670 500 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4660 100 0 0 {name=MBC L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -498,5 +498,5 @@ T {cascode bias, a copy of IB
 into half the disc load W/L,
 so vcas tracks TRIMP and TRIMN
 and the unit drains sit near 0.3 V} 4600 400 0 0 0.25 0.25 {}
-T {lvt cascodes, W/L 0.42 a unit half,
+T {lvt cascodes, W/L 0.21 a unit half,
 keep the long drain wires off TRIMP and TRIMN} 1600 780 0 0 0.25 0.25 {}

@@ -165,7 +165,7 @@ set nfet_wide [mos nfet_01v8 0.84 0.15]
 set pfet_narrow [mos pfet_01v8 0.84 0.15]
 set pfet_wide [mos pfet_01v8 1.68 0.15]
 set diode_fet [mos nfet_01v8 0.5 1]
-set cascode_fets {}
+set cascode_fets [list [mos nfet_01v8_lvt 0.42 2]]
 foreach w {0.42 0.84 1.68 3.36} {
     lappend cascode_fets [mos nfet_01v8_lvt $w 1]
 }
@@ -240,14 +240,10 @@ fet MHAHPA $pfet_wide ah_n en_b ah_n_mid
 fet MENIP $pfet_narrow en_b EN VDD
 
 # Place a bit's cascode beside its switches, so that the long wire to the array sits on its
-# source; bit 4's are drawn as two parallel halves of W = 3.36 each
+# source
 proc cascode {bit side} {
     global cascode_fets
-    set key [lindex $cascode_fets [expr {min($bit, 3)}]]
-    set halves [expr {$bit == 4 ? 2 : 1}]
-    for {set k 1} {$k <= $halves} {incr k} {
-        fet MK$bit$side.$k $key k$bit$side vcas s$bit$side
-    }
+    fet MK$bit$side [lindex $cascode_fets $bit] k$bit$side vcas s$bit$side
 }
 
 row
