@@ -206,15 +206,14 @@ fet MP2 $copy_fet VDD ota_out nbias
 fet MCC $comp_fet VDD ota_out VDD
 fet MBC $bias_fet VDD IB vcas
 
-# Cascode bias diode beside its mirror
+# Place the cascode bias diode beside its mirror
 segment substrate
 tap
 fet MBD $diode_fet vcas vcas VSS
 tap
 
-# Bit slices: p-channel gates in one row, n-channel gates and switches in the next
+# Bit slices: p-channel gates in one row, n-channel gates in the next
 set slice_pitch 16
-set switch_start 31.5
 row
 segment nwell VDD
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -275,11 +274,11 @@ tap
 fet MENIN $nfet_narrow en_b EN VSS
 tap
 
-# Steering switches and cascodes of every bit gathered in one row, so that TRIMP and
-# TRIMN stay short
+# Gather the steering switches and cascodes of every bit in one row under the middle of the
+# array, so that TRIMP and TRIMN stay short
 row
 segment substrate
-skip_to $switch_start
+skip_to 31.5
 for {set bit 0} {$bit < 5} {incr bit} {
     tap
     fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
