@@ -164,6 +164,11 @@ set nfet_narrow [mos nfet_01v8 0.42 0.15]
 set nfet_wide [mos nfet_01v8 0.84 0.15]
 set pfet_narrow [mos pfet_01v8 0.84 0.15]
 set pfet_wide [mos pfet_01v8 1.68 0.15]
+set diode_fet [mos nfet_01v8 0.5 1]
+set cascode_fets [list [mos nfet_01v8_lvt 0.42 2]]
+foreach w {0.42 0.84 1.68 3.36} {
+    lappend cascode_fets [mos nfet_01v8_lvt $w 1]
+}
 
 row
 segment substrate
@@ -199,9 +204,16 @@ fet MT $tail_fet VDD IB ota_tail
 fet MP $copy_fet vr ota_out VDD
 fet MP2 $copy_fet VDD ota_out nbias
 fet MCC $comp_fet VDD ota_out VDD
+fet MBC $bias_fet VDD IB vcas
 
-# Bit slices: p-channel gates in one row, n-channel gates and switches in the next
-set slice_pitch 18.5
+# Place the cascode bias diode beside its mirror
+segment substrate
+tap
+fet MBD $diode_fet vcas vcas VSS
+tap
+
+# Bit slices: p-channel gates in one row, n-channel gates in the next
+set slice_pitch 16
 row
 segment nwell VDD
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -226,6 +238,13 @@ fet MHAHPB $pfet_wide ah_n_mid half_b VDD
 fet MHAHPA $pfet_wide ah_n en_b ah_n_mid
 fet MENIP $pfet_narrow en_b EN VDD
 
+# Place a bit's cascode beside its switches, so that the long wire to the array sits on its
+# source
+proc cascode {bit side} {
+    global cascode_fets
+    fet MK$bit$side [lindex $cascode_fets $bit] k$bit$side vcas s$bit$side
+}
+
 row
 segment substrate
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -243,10 +262,6 @@ for {set bit 0} {$bit < 5} {incr bit} {
     fet MHBNA.$bit $nfet_wide b_n.$bit EN b_n_mid.$bit
     fet MHBNB.$bit $nfet_wide b_n_mid.$bit $d VSS
     tap
-    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit s${bit}a
-    fet MSAN.$bit $nfet_narrow s${bit}a a_n.$bit TRIMN
-    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit s${bit}b
-    fet MSBN.$bit $nfet_narrow s${bit}b b_n.$bit TRIMN
 }
 skip_to [expr {5 * $slice_pitch}]
 tap
@@ -256,10 +271,29 @@ fet MGAHNB $nfet_wide ah_p_mid HALF VSS
 fet MHAHNA $nfet_narrow ah_n en_b VSS
 fet MHAHNB $nfet_narrow VSS half_b ah_n
 tap
-fet MSAHP $nfet_narrow TRIMP ah_p sah
-fet MSAHN $nfet_narrow sah ah_n TRIMN
-fet MSBHN $nfet_narrow TRIMN VDD sbh
 fet MENIN $nfet_narrow en_b EN VSS
+tap
+
+# Gather the steering switches and cascodes of every bit in one row under the middle of the
+# array, so that TRIMP and TRIMN stay short
+row
+segment substrate
+skip_to 31.5
+for {set bit 0} {$bit < 5} {incr bit} {
+    tap
+    fet MSAP.$bit $nfet_narrow TRIMP a_p.$bit k${bit}a
+    fet MSAN.$bit $nfet_narrow k${bit}a a_n.$bit TRIMN
+    cascode $bit a
+    cascode $bit b
+    fet MSBP.$bit $nfet_narrow TRIMP b_p.$bit k${bit}b
+    fet MSBN.$bit $nfet_narrow k${bit}b b_n.$bit TRIMN
+}
+tap
+fet MSAHP $nfet_narrow TRIMP ah_p khah
+fet MSAHN $nfet_narrow khah ah_n TRIMN
+fet MKHA [lindex $cascode_fets 0] khah vcas sah
+fet MKHB [lindex $cascode_fets 0] khbh vcas sbh
+fet MSBHN $nfet_narrow TRIMN VDD khbh
 tap
 
 # Unit array: 16 by 5 halves inside a ring of dummies. Each group of halves is placed in
@@ -594,31 +628,52 @@ foreach netname [lsort [array names net_stubs]] {
     }
 }
 
-# Pack each slot's tracks left to right
+# Pack each slot's tracks left to right. The discriminator's load nodes and the cascode
+# drains hang on the comparator, so they are packed last, onto the tracks nearest their row,
+# to keep their stubs short, with the cascode drains between TRIMP and TRIMN.
+proc light_rank {netname} {
+    if {$netname eq "TRIMP"} {return 1}
+    if {[regexp {^k} $netname]} {return 2}
+    if {$netname eq "TRIMN"} {return 3}
+    return 0
+}
+
+proc pack {slot tracks first} {
+    global track_of track_space
+    set ends {}
+    foreach t [lsort -real -index 1 $tracks] {
+        lassign $t netname x1 x2
+        set chosen -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + $track_space <= $x1} {
+                set chosen $k
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $chosen $x2
+        }
+        set track_of($slot,$netname) [list [expr {$first + $chosen}] $x1 $x2]
+    }
+    return [llength $ends]
+}
+
 array unset track_of
 array unset slot_count
 for {set slot 0} {$slot <= 2 * $row_count + 1} {incr slot} {
-    set ends {}
     set count 0
     if {[info exists slot_tracks($slot)]} {
-        foreach t [lsort -real -index 1 $slot_tracks($slot)] {
-            lassign $t netname x1 x2
-            set chosen -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + $track_space <= $x1} {
-                    set chosen $k
-                    break
-                }
-            }
-            if {$chosen < 0} {
-                set chosen [llength $ends]
-                lappend ends $x2
-            } else {
-                lset ends $chosen $x2
-            }
-            set track_of($slot,$netname) [list $chosen $x1 $x2]
+        set groups {{} {} {} {}}
+        foreach t $slot_tracks($slot) {
+            set rank [light_rank [lindex $t 0]]
+            lset groups $rank [concat [lindex $groups $rank] [list $t]]
         }
-        set count [llength $ends]
+        foreach group $groups {
+            incr count [pack $slot $group $count]
+        }
     }
     set slot_count($slot) $count
 }
