@@ -232,3 +232,18 @@ sign-off corners move passives and transistors together, so there the codes need
 A wider range (about 0.64 to 1.6 of the base R3a and R7, from larger trim segments) would cover
 both cases; the gain case needs about 2 % more shaper gain as well. Neither is built, and both
 cases stand on the pending list.
+
+Discriminator delay with the drawn trim DAC
+-------------------------------------------
+
+With the trim DAC extracted, the discriminator's delay at 10 mV overdrive rose from 3.33 to 5.37 ns
+at tt (the disc testbench of the drawn core's configuration), over the 5 ns limit. TRIMP and TRIMN
+are the first stage's load nodes, and every bit's unit-drain wire, which must spread over the
+common-centroid array, hung on them through the on switch with 37 to 97 fF of wiring each. Each
+unit-drain net now reaches its switches through an lvt NMOS cascode placed beside them, so the long
+wire sits on the cascode's source. The cascode gates come from a diode fed by a copy of the DAC's
+input current, at a density that keeps every unit drain at least 0.29 V and every cascode's Vds at
+least 0.34 V at tt, ss_cold and ff_hot (``.op`` of the trim testbench's blocks). With the switches
+and cascodes gathered in one row, TRIMP and TRIMN carry 19 and 17 fF of wiring, and the delay with
+the extracted DAC reads 3.43, 3.89 and 2.85 ns at tt, ss_cold and ff_hot (``signoff sim`` of the
+disc testbench with the DAC's layout key and the discriminator's schematic).
