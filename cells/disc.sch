@@ -13,8 +13,8 @@ C {devices/iopin.sym} 1060 600 0 0 {name=p8 lab=TRIMN}
 C {devices/ipin.sym} 20 130 0 0 {name=p3 lab=IB}
 C {devices/ipin.sym} 1960 360 0 0 {name=p16 lab=HYST}
 C {devices/opin.sym} 1950 620 0 0 {name=p14 lab=OUT}
-N -60 0 2720 0 {lab=VDD}
-N -60 900 2720 900 {lab=VSS}
+N -60 0 3020 0 {lab=VDD}
+N -60 900 3020 900 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 140 80 0 1 {name=MB L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MS3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MT L=1 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -246,8 +246,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 2060 200 0 0 {name=MH3 L=0.15 W=0.42 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 2260 200 0 0 {name=MH4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 360 0 0 {name=MH1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 460 0 0 {name=MH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 200 0 0 {name=MH6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 400 0 0 {name=MH5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 200 0 0 {name=MH6 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 400 0 0 {name=MH5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2080 200 2100 200 {lab=VDD}
 N 2100 200 2100 150 {lab=VDD}
 N 2100 150 2080 150 {lab=VDD}
@@ -295,32 +295,48 @@ N 2320 400 2340 400 {lab=hyst_b}
 N 2380 230 2380 300 {lab=hyst_on}
 N 2380 300 2380 370 {lab=hyst_on}
 T {HYST and HIT} 2040 520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 560 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 560 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2570 720 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 560 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 560 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2870 720 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2380 300 2460 300 {lab=hyst_on}
 N 2460 300 2460 560 {lab=hyst_on}
-N 2460 560 2480 560 {lab=hyst_on}
-N 2320 260 2600 260 {lab=hyst_b}
-N 2600 260 2600 560 {lab=hyst_b}
-N 2600 560 2620 560 {lab=hyst_b}
-C {devices/lab_pin.sym} 2520 530 0 1 {name=l17 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 2660 530 0 1 {name=l18 sig_type=std_logic lab=VDD}
-N 2520 590 2520 640 {lab=hyst_src}
-N 2520 640 2590 640 {lab=hyst_src}
-N 2590 640 2660 640 {lab=hyst_src}
-N 2660 640 2660 590 {lab=hyst_src}
-N 2590 640 2590 690 {lab=hyst_src}
-C {devices/lab_pin.sym} 2550 720 0 0 {name=l19 sig_type=std_logic lab=nbias}
-N 2590 720 2610 720 {lab=VSS}
-N 2610 720 2610 770 {lab=VSS}
-N 2610 770 2590 770 {lab=VSS}
-N 2590 750 2590 770 {lab=VSS}
-N 2590 770 2590 900 {lab=VSS}
-C {devices/lab_pin.sym} 2520 560 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2660 560 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 2460 560 2780 560 {lab=hyst_on}
+N 2460 560 2460 760 {lab=hyst_on}
+N 2460 760 2500 760 {lab=hyst_on}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 760 0 0 {name=MH10 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2540 730 2540 710 {lab=VSS}
+N 2540 710 2560 710 {lab=VSS}
+N 2560 710 2560 760 {lab=VSS}
+N 2540 760 2560 760 {lab=VSS}
+N 2560 760 2560 810 {lab=VSS}
+N 2560 810 2540 810 {lab=VSS}
+N 2540 790 2540 810 {lab=VSS}
+N 2540 810 2540 900 {lab=VSS}
+T {MH5, MH6 at L = 1 and 100 fF
+of gate slow the hyst_on edge
+to a few ns, so switching the
+hysteresis on does not kick
+TRIMN back across the trip} 2580 585 0 0 0.25 0.25 {}
+N 2320 260 2900 260 {lab=hyst_b}
+N 2900 260 2900 560 {lab=hyst_b}
+N 2900 560 2920 560 {lab=hyst_b}
+C {devices/lab_pin.sym} 2820 530 0 1 {name=l17 sig_type=std_logic lab=TRIMN}
+C {devices/lab_pin.sym} 2960 530 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 2820 590 2820 640 {lab=hyst_src}
+N 2820 640 2890 640 {lab=hyst_src}
+N 2890 640 2960 640 {lab=hyst_src}
+N 2960 640 2960 590 {lab=hyst_src}
+N 2890 640 2890 690 {lab=hyst_src}
+C {devices/lab_pin.sym} 2850 720 0 0 {name=l19 sig_type=std_logic lab=nbias}
+N 2890 720 2910 720 {lab=VSS}
+N 2910 720 2910 770 {lab=VSS}
+N 2910 770 2890 770 {lab=VSS}
+N 2890 750 2890 770 {lab=VSS}
+N 2890 770 2890 900 {lab=VSS}
+C {devices/lab_pin.sym} 2820 560 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2960 560 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {about 0.7 uA, a 15th of nbias,
-for 2 to 4 mV on the release only} 2470 780 0 0 0.25 0.25 {}
+for 2 to 4 mV on the release only} 2770 780 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 800 330 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_wire.sym} 1320 300 0 0 {name=l23 sig_type=std_logic lab=p3}
 C {devices/lab_wire.sym} 1500 360 0 0 {name=l24 sig_type=std_logic lab=x}
@@ -328,4 +344,4 @@ C {devices/lab_wire.sym} 1680 480 0 0 {name=l25 sig_type=std_logic lab=y}
 C {devices/lab_wire.sym} 2160 260 0 0 {name=l26 sig_type=std_logic lab=hyst_b}
 C {devices/lab_wire.sym} 2160 390 0 0 {name=l27 sig_type=std_logic lab=hyst_mid}
 C {devices/lab_wire.sym} 2380 300 0 0 {name=l28 sig_type=std_logic lab=hyst_on}
-C {devices/lab_wire.sym} 2590 640 0 0 {name=l29 sig_type=std_logic lab=hyst_src}
+C {devices/lab_wire.sym} 2890 640 0 0 {name=l29 sig_type=std_logic lab=hyst_src}

@@ -19,13 +19,14 @@ set pmos_rows {
         XM11 pfet_01v8     2    0.15 y      VDD OUT     a b a
         XMH4 pfet_01v8     0.42 0.15 OUT    VDD hyst_b  a b b
         XMH3 pfet_01v8     0.42 0.15 HYST   VDD hyst_b  b b b
-        XMH6 pfet_01v8     0.84 0.15 hyst_b VDD hyst_on b b b
+        XMH6 pfet_01v8     0.84 1    hyst_b VDD hyst_on b b b
     }
 }
 
 # The diode loads sit with their mirrors outside, mirrored about the axis between XM3 and XM4. XMH8, XMH9
 # and XMH7 sit together because charge left on hyst_src kicks TRIMN the wrong way when the hysteresis
-# switches, and the output then chatters at the trip point.
+# switches, and the output then chatters at the trip point. For the same reason XMH10, a gate capacitor,
+# slows the edge on hyst_on.
 # The row's channel b is the PMOS row's channel a: the second stage is wired in one short channel between
 # them, with y kept off OUT's neighbouring track because the inverter's gain would multiply their coupling.
 # Above the row, quiet tracks separate TRIMP and TRIMN from the hysteresis nets, which would kick TRIMN
@@ -42,7 +43,8 @@ set nmos_rows {
         XM10 nfet_01v8     1    0.15 y       VSS      OUT      b a b
         XMH2 nfet_01v8     0.42 0.15 OUT     VSS      hyst_mid b a a
         XMH1 nfet_01v8     0.42 0.15 HYST    hyst_mid hyst_b   a a a
-        XMH5 nfet_01v8     0.42 0.15 hyst_b  VSS      hyst_on  a a a
+        XMH5 nfet_01v8     0.42 1    hyst_b  VSS      hyst_on  a a a
+        XMH10 nfet_01v8    12   1    hyst_on VSS      VSS      a a a
         XMH8 nfet_01v8     0.42 0.15 hyst_on TRIMN    hyst_src a a a
         XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      a a a
         XMH7 nfet_01v8     0.42 3.6  nbias   hyst_src VSS      a a a
@@ -505,6 +507,39 @@ proc crossing {net x low high placed drops} {
     return 0
 }
 
+# Check a spine of a switching hysteresis net against the tracks of the first stage's inputs and
+# outputs. Crossing one of them would kick it as the hysteresis switches, against the trip.
+proc kicks {net x low high} {
+    global loud_nets quiet_nets terminals track_y spine_x
+    if {[lsearch -exact $loud_nets $net] < 0} {
+        return 0
+    }
+    foreach channel [array names terminals] {
+        foreach quiet $quiet_nets {
+            if {![info exists track_y($channel,$quiet)]} {
+                continue
+            }
+            set y $track_y($channel,$quiet)
+            if {$y < $low - 0.6 || $y > $high + 0.6} {
+                continue
+            }
+            set ends {}
+            foreach terminal $terminals($channel) {
+                if {[lindex $terminal 0] eq $quiet} {
+                    lappend ends [lindex $terminal 1]
+                }
+            }
+            if {[info exists spine_x($quiet)]} {
+                lappend ends $spine_x($quiet)
+            }
+            if {$x > [tcl::mathfunc::min {*}$ends] - 1.0 && $x < [tcl::mathfunc::max {*}$ends] + 1.0} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 # Collect the metal2 drops, which a spine of another net must not shadow along their length
 set drops {}
 foreach channel [array names terminals] {
@@ -517,8 +552,11 @@ foreach channel [array names terminals] {
     }
 }
 # Place a metal4 spine for each net that spans channels, near the mean of its terminals and clear of
-# the metal already placed. The second stage and the pair's outputs go first, to get the shortest wires.
-set first {TRIMP TRIMN p3 x y OUT tail hyst_b hyst_on}
+# the metal already placed. The second stage and the pair's outputs go first, to get the shortest wires,
+# and the quiet nets ahead of the hysteresis nets, which steer clear of their tracks.
+set first {TRIMP TRIMN p3 x y OUT tail INN INP hyst_b hyst_on}
+set quiet_nets {TRIMP TRIMN INP INN}
+set loud_nets {hyst_b hyst_on hyst_src}
 foreach net [concat $first [lsort [array names net_channels]]] {
     if {[info exists spine_x($net)] || [llength $net_channels($net)] < 2} {
         continue
@@ -546,7 +584,8 @@ foreach net [concat $first [lsort [array names net_channels]]] {
     for {set step 0} {$step < 200} {incr step} {
         set offset [expr {($step + 1) / 2 * $spine_pitch * ($step % 2 ? 1 : -1)}]
         set x [expr {round(($target + $offset) * 20.0) / 20.0}]
-        if {$x >= $floor && $x <= $ceiling && ![crossing $net $x $low $high $placed $drops]} {
+        if {$x >= $floor && $x <= $ceiling && ![crossing $net $x $low $high $placed $drops]
+                && ![kicks $net $x $low $high]} {
             break
         }
     }
