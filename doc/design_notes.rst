@@ -247,3 +247,18 @@ least 0.34 V at tt, ss_cold and ff_hot (``.op`` of the trim testbench's blocks).
 and cascodes gathered in one row, TRIMP and TRIMN carry 19 and 17 fF of wiring, and the delay with
 the extracted DAC reads 3.43, 3.89 and 2.85 ns at tt, ss_cold and ff_hot (``signoff sim`` of the
 disc testbench with the DAC's layout key and the discriminator's schematic).
+
+Chatter when the hysteresis switched on
+---------------------------------------
+
+In the first whole-channel run with the extracted core, one of the 1.05 fC pulses gave three HIT
+edges at tt (``chan.near_extra`` 1): HIT rose, fell 3 ns later, rose again and fell 1.7 ns after
+that. When HIT asserts with hysteresis enabled, hyst_on rises and steers 0.7 uA away from TRIMN. Its
+fast edge also kicked TRIMN through the switch's gate overlap and about 0.3 fF of wiring, against the
+hit, so a pulse that had only just crossed the trip point flipped back. The inverter that drives
+hyst_on now has L = 1, and a MOS capacitor of about 100 fF sits on hyst_on, so the edge takes several
+nanoseconds and its coupled current stays well under the hysteresis current that comes with it. The
+same run then gave one clean HIT pulse (``signoff sim signoff/despik.toml chan --corner tt
+--samples 0``: near_extra 0, err_fc -0.106 fC). With both blocks extracted, the disc testbench of
+``signoff run signoff/core.toml`` reads 3.98, 4.51 and 3.32 ns of delay and 2.64, 2.08 and 3.46 mV
+of hysteresis at tt, ss_cold and ff_hot.
