@@ -7,7 +7,7 @@ Despik whole channel from power-up: peaking search, calibration, counting
 .param vref=0.675 vq_per_fc=0.0189 period=20n
 .param t_release=8u t_first=8.5u spacing=0.5u
 .param t_decide={t_first + 7 * spacing + 0.3u}
-.param t_pre=12.6u ramp=2u pre_span=0.045 post_span=0.015
+.param t_pre=12.6u ramp=1.5u pre_span=0.045 post_span=0.015
 .param t_trim={t_pre + 2 * ramp + 0.1u} t_cal={t_pre + 2 * ramp + 0.2u}
 .param t_gain={t_cal + 2.2u} t_post={t_gain + 0.6u}
 .param t_hyst={t_post + 2 * ramp + 0.15u} t_count={t_post + 2 * ramp + 0.4u}

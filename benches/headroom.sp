@@ -9,6 +9,16 @@ vstep step_drive 0 0
 vreset rst_drive 0 {vdd}
 rreset rst_drive rst_n 1k
 
+* Replicas of one part of each discriminator input, held at that part's own terminal voltages:
+* the drawn discriminator's extraction numbers its devices, so its pair has no name to probe
+ereplica_source replica_source 0 xfront.xdisc.tail 0 1
+ereplica_gate_p replica_gate_p 0 xfront.sh 0 1
+ereplica_drain_p replica_drain_p 0 xfront.trimp 0 1
+ereplica_gate_n replica_gate_n 0 vth 0 1
+ereplica_drain_n replica_drain_n 0 xfront.trimn 0 1
+xreplica_p replica_drain_p replica_gate_p replica_source replica_source sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=1
+xreplica_n replica_drain_n replica_gate_n replica_source replica_source sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=1
+
 .control
 op
 
@@ -33,8 +43,8 @@ let csa_pair_margin_mv = 1e3 * min(csa_m1, csa_m2)
 let shaper_m1 = abs(@m.xfront.xshaper.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xshaper.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let shaper_m2 = abs(@m.xfront.xshaper.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xshaper.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let shaper_pair_margin_mv = 1e3 * min(shaper_m1, shaper_m2)
-let disc_m1 = abs(@m.xfront.xdisc.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xdisc.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let disc_m2 = abs(@m.xfront.xdisc.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xdisc.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let disc_m1 = abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let disc_m2 = abs(@m.xreplica_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let disc_pair_margin_mv = 1e3 * min(disc_m1, disc_m2)
 echo "csa_pair_margin_mv = $&csa_pair_margin_mv"
 echo "shaper_pair_margin_mv = $&shaper_pair_margin_mv"

@@ -32,8 +32,10 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
      - serious
      - While RST_N is low the preamplifier closes a switch from IN to OUT and one across the
        reference filter resistor; the search waits 16 cycles after RST_N rises.
-     - The chan bench starts from power-up; the planted fault that removes the reset switch must
-       fail ``function_typical``.
+     - The chan bench starts from power-up. A copy of its tt run with the switch's gate tied low
+       still counted every pulse, but its baseline sat 30 to 60 mV low through the search and no
+       offset could be read, so ``chan.err_fc`` has no figure without the switch. The planted fault
+       drives the switch with the wrong phase of the reset pair and must fail the ``gain`` row.
    * - With a 50 ns CR-RC constant the active parts add about 12 ns and the peak lands near 61.5 ns;
        at the slow corner the needed code falls outside the range.
      - serious
