@@ -71,7 +71,8 @@ $(LOGIC_BENCH): rtl/despik_cal.sv verif/despik_cal_tb.sv
 	iverilog -g2012 -o $@ $^
 
 logic: $(LOGIC_BENCH)
-	vvp -n $(LOGIC_BENCH)
+	vvp -n $(LOGIC_BENCH) | tee build/rtl/logic.log
+	@grep -q '^failures = 0$$' build/rtl/logic.log || { echo "logic testbench: checks did not all pass"; exit 1; }
 
 # Calibration logic through the stock OpenROAD flow; prints violations and slacks
 flow:

@@ -5,6 +5,9 @@ Despik equivalent noise charge from .noise
 .include xhigh_noise_source.spice
 .include ../build/benches/xhigh_noise.inc
 
+* ngspice runs .noise only with its Sparse solver, not with the KLU that the sign-off sets
+.option sparse
+
 * one 4 fC pulse for the gain; the reset is open from the start so that
 * .noise sees the operating point of a counting channel
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=0

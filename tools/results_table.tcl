@@ -91,23 +91,42 @@ proc figure {entries corner} {
     return "$least to $greatest ([llength $found] seeds)"
 }
 
-# row names and their about texts, in the order of the configuration
+# row names, their about texts and their benches, in the order of the configuration
 proc read_rows {paths} {
     set rows {}
     foreach path $paths {
         set name ""
+        set bench ""
         foreach line [read_lines $path] {
             if {[regexp {^\[\[spec\]\]} $line]} {
                 set name ""
+                set bench ""
             } elseif {[regexp {^name\s*=\s*"([^"]+)"} $line - value]} {
                 set name $value
+            } elseif {[regexp {^figure\s*=\s*"([^".]+)\.} $line - value]} {
+                set bench $value
             } elseif {$name ne "" && [regexp {^about\s*=\s*"([^"]+)"} $line - value]} {
-                lappend rows $name $value
+                lappend rows $name $value $bench
                 set name ""
             }
         }
     }
     return $rows
+}
+
+# Cells that a bench ran as Magic's extraction, from the header of its first run's netlist.
+# The sign-off calls a figure schematic while any block of its bench is one.
+proc extracted_cells {folder bench} {
+    set found {}
+    foreach path [lsort [glob -nocomplain [file join $folder spec $bench * cells.spice]]] {
+        foreach line [read_lines $path] {
+            if {[regexp {^\* (\w+), extracted by Magic$} $line - cell]} {
+                lappend found $cell
+            }
+        }
+        break
+    }
+    return [lsort -unique $found]
 }
 
 proc main {folder readme pending run} {
@@ -118,7 +137,7 @@ proc main {folder readme pending run} {
 
     set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
                    "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
-    foreach {name about} [read_rows {signoff/despik.limits.toml signoff/despik.toml}] {
+    foreach {name about bench} [read_rows {signoff/despik.limits.toml signoff/despik.toml}] {
         if {![dict exists $table $about]} {
             error "the sign-off table has no row \"$about\""
         }
@@ -126,6 +145,12 @@ proc main {folder readme pending run} {
         set netlists [lsort -unique [lmap entry $entries {lindex $entry 2}]]
         if {[llength $netlists] == 0} {
             set netlists {none}
+        }
+        set drawn [extracted_cells $folder $bench]
+        if {[llength $drawn] > 0} {
+            set netlists [lmap netlist $netlists {
+                expr {$netlist eq "schematic" ? "schematic, [join $drawn { and }] extracted" : $netlist}
+            }]
         }
         set limit "[dict get $table $about limit] [dict get $table $about unit]"
         set cells [lmap corner $corners {figure $entries $corner}]

@@ -57,7 +57,9 @@ discriminator's offset through a 5-bit current-steering DAC.
 Every figure above is from "signoff run signoff/despik.toml".
 <!-- end of results -->
 
-The netlist column says where each figure comes from. The discriminator and the trim DAC are drawn
+The netlist column says where each figure comes from. The sign-off words a figure "on the schematic"
+while any block of its testbench is a schematic, so the column also names the blocks that ran as
+Magic's extraction (read from the header of each run's netlist). The discriminator and the trim DAC are drawn
 by Magic scripts (layout/) and extracted, so every row measured on the whole channel (threshold error,
 function, calibration) and the discriminator delay run on the extracted core, with the rest of the
 channel as schematics. The drawn core's own configuration, `signoff/core.toml`, holds DRC, LVS and
