@@ -12,9 +12,12 @@ Despik equivalent noise charge from .noise
 * .noise sees the operating point of a counting channel
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=0
 * 18.9 mV of step per fC, as the injection MIM is 53 fF at tt (pulse testbench, 3.71 fC at 70 mV)
+* the post script looks for the step between 0.4 and 0.6 us
 .param vq_per_fc=0.0189 t_search=0.5u
 .param step_4fc={4 * vq_per_fc}
 .csparam t_search = {t_search}
+.csparam gain_start = {t_search - 0.5u}
+.csparam gain_stop = {t_search + 1u}
 .csparam step_4fc = {step_4fc}
 vstep step_drive 0 dc 0 ac 1 pwl(0 0 {t_search} 0 {t_search + 1n} {-step_4fc})
 vreset rst_n 0 {vdd}
@@ -56,7 +59,7 @@ write noise_parts.raw all
 
 * gain from one 4 fC pulse
 save v(step) i(vcharge) v(xfront.sh)
-tran 0.2n 3u 1.5u
+tran 0.2n $&const.gain_stop $&const.gain_start
 set wr_singlescale
 set wr_vecnames
 wrdata noise_pulse.txt v(step) i(vcharge) v(xfront.sh)
