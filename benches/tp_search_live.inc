@@ -18,9 +18,9 @@ stop when time = $&const.t_decide
 * network floats, and an operating point lands on a false solution far outside
 * the res_xhigh_po model's range.
 * The bridges force trtol to 1, so the clock's edges would set the step everywhere:
-* a looser xtrtol and a 5 ns maximum step keep the run short.
+* a looser xtrtol and a 10 ns maximum step keep the run short.
 set xtrtol=7
-tran 0.5n $&const.t_stop 0 5n uic
+tran 0.5n $&const.t_stop 0 10n uic
 
 * set the codes one by one
 foreach code 1 2 3 4 5 6 7
