@@ -12,7 +12,6 @@ Despik equivalent noise charge from .noise
 * .noise sees the operating point of a counting channel
 .param vref=0.675 vth_shift=-0.02 tp=3 code=16 trim_on=0
 * 18.9 mV of step per fC, as the injection MIM is 53 fF at tt (pulse testbench, 3.71 fC at 70 mV)
-* the post script looks for the step between 0.4 and 0.6 us
 .param vq_per_fc=0.0189 t_search=0.5u
 .param step_4fc={4 * vq_per_fc}
 .csparam t_search = {t_search}

@@ -396,14 +396,14 @@ load $cellname
 select top cell
 
 # Place every row's items left to right and collect their stubs
-proc item_width {kind args} {
+proc item_extent {axis kind args} {
     global devices
     switch $kind {
         fet - dummy - res {
             lassign [dict get $devices([lindex $args 0]) outline] x1 y1 x2 y2
-            return [expr {$x2 - $x1}]
+            return [expr {$axis eq "x" ? $x2 - $x1 : $y2 - $y1}]
         }
-        tap {return 0.41}
+        tap {return [expr {$axis eq "x" ? 0.41 : 1.0}]}
     }
     return 0
 }
@@ -432,7 +432,7 @@ foreach row $rows {
                 continue
             }
             set args [lrange $entry 2 end]
-            set width [item_width $kind {*}$args]
+            set width [item_extent x $kind {*}$args]
             lappend items [list $kind $name $x {*}$args]
             set x [expr {$x + $width + $gap}]
         }
@@ -493,17 +493,6 @@ proc terminals {kind x args} {
     return $result
 }
 
-proc item_height {kind args} {
-    global devices
-    switch $kind {
-        fet - dummy - res {
-            lassign [dict get $devices([lindex $args 0]) outline] x1 y1 x2 y2
-            return [expr {$y2 - $y1}]
-        }
-        tap {return 1.0}
-    }
-}
-
 # Find each row's extent in row coordinates, with its n-well rings and their stubs
 set row_stubs {}
 set row_extent {}
@@ -516,7 +505,7 @@ foreach placed $layout {
         foreach entry [dict get $segment items] {
             lassign $entry kind name x
             set args [lrange $entry 3 end]
-            set high [expr {max($high, [item_height $kind {*}$args])}]
+            set high [expr {max($high, [item_extent y $kind {*}$args])}]
             foreach t [terminals $kind $x {*}$args] {
                 lappend stubs $t
                 set ty [lindex $t 3]

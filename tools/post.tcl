@@ -149,8 +149,8 @@ proc noise_breakdown {total parts enc} {
 proc post_noise {} {
     puts "post noise: reading noise_pulse.txt, noise_parts.raw and the printed output noise"
     lassign [load noise_pulse.txt {time v(step) i(vcharge) v(xfront.sh)}] t step current sh
-    # the deck steps its 4 fC at 0.5 us
-    set large [pulse_figures $t $step $current $sh 0.4e-6 0.6e-6]
+    # find the deck's one 4 fC step anywhere in its record
+    set large [pulse_figures $t $step $current $sh [lindex $t 0] [lindex $t end]]
     set noise_uv [printed_figure noise_sh_uv]
     set enc [measure::enc_electrons [expr {$noise_uv * 1e-6}] [dict get $large gain_mv_fc]]
     measure::report noise_gain_mv_fc [dict get $large gain_mv_fc]
