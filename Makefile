@@ -66,7 +66,7 @@ $(PROBED_LOOPS): tools/probe_loops.tcl spice/channel.spice build/cells/csa.spice
 # Calibration logic testbench; prints its failures and unknown-output cycles
 LOGIC_BENCH := build/rtl/despik_cal_tb.vvp
 
-$(LOGIC_BENCH): rtl/despik_cal.sv verif/despik_cal_tb.sv
+$(LOGIC_BENCH): rtl/despik_cal.sv verif/despik_cal_tb.sv model/despik_channel.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

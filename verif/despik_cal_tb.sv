@@ -1,48 +1,199 @@
 // Calibration logic testbench
 `timescale 1ns/1ps
 
+// Searches of one corner's channel from drawn offsets, each checked against the search's known answer
+module calibration_corner #(
+  parameter int KIND = 0,
+  parameter real BASELINE_MV = 676.981,
+  parameter real VOFF_MV = -0.113069,
+  parameter real LSB_MV = 2.26267,
+  parameter real HYST_MV = 2.64084,
+  parameter real HOFF_MV = 0.150675,
+  parameter real DELAY10_NS = 3.9767,
+  parameter real NOISE_MV_RMS = 0.0,
+  parameter real UNIT_SIGMA = 0.0,
+  parameter int SEED = 1,
+  parameter int SEARCHES = 100
+) (
+  input  logic clk,
+  output bit   done,
+  output int   passed,
+  output int   failed,
+  output int   x_cycles,
+  output real  rms_mv,
+  output real  worst_mv
+);
+
+  // A decision closer to the trip than this many noise sigmas may go either way
+  localparam real NOISE_BAND = 5.0;
+  localparam int DONE_LIMIT = 90;
+  // Offsets drawn over the span and 1.5 LSB beyond it
+  localparam real DRAW_LSB = 17.0;
+
+  logic       rst_n = 1'b0;
+  logic       cal_en = 1'b1;
+  logic       hit;
+  logic [4:0] trim;
+  logic       half;
+  logic       cal_done;
+  real        offset_mv = 0.0;
+  real        vth_mv = BASELINE_MV;
+  real        q_fc = 0.0;
+  logic       q_strobe = 1'b0;
+  logic       trim_en = 1'b1;
+  logic [2:0] tp = 3'd4;
+  real        sh_mv, csa_mv;
+  bit         watch_x = 1'b0;
+  int         seed = SEED;
+
+  despik_cal dut (.*);
+
+  // The channel gates HYST_EN with CAL_DONE, so the search runs with hysteresis off
+  despik_channel #(
+    .BASELINE_MV(BASELINE_MV), .VOFF_MV(VOFF_MV), .LSB_MV(LSB_MV), .HYST_MV(HYST_MV), .HOFF_MV(HOFF_MV),
+    .DELAY10_NS(DELAY10_NS), .NOISE_MV_RMS(NOISE_MV_RMS), .UNIT_SIGMA(UNIT_SIGMA), .SEED(SEED), .STEP_NS(2.0)
+  ) channel (.hyst_en(cal_done), .*);
+
+  always @(negedge clk)
+    if (watch_x && ($isunknown(trim) || $isunknown(half) || $isunknown(cal_done))) x_cycles++;
+
+  function automatic real units(input int code);
+    real sum = 0.0;
+    for (int k = 0; k < 5; k++)
+      if (code[k])
+        for (int unit = (1 << k) - 1; unit <= (1 << (k + 1)) - 2; unit++)
+          sum += channel.weight[unit];
+    return sum;
+  endfunction
+
+  // Trip at a code with the half step off: the offset left after calibration
+  function automatic real residual(input int code, input real offset);
+    return offset + (15.5 - units(code)) * LSB_MV;
+  endfunction
+
+  // Every code the search can end on: each trial keeps its bit while the trip (half step on)
+  // is above zero, and a trial within the noise band or the release band may go either way
+  function automatic bit [31:0] allowed_codes(input real offset);
+    bit [31:0] partial = 32'b1;
+    bit [31:0] next;
+    int  trial;
+    real trip;
+    real above = 1e-6 + NOISE_BAND * NOISE_MV_RMS;
+    real below = 1e-6 + NOISE_BAND * NOISE_MV_RMS + HOFF_MV;
+    for (int k = 4; k >= 0; k--) begin
+      next = '0;
+      for (int code = 0; code < 32; code++)
+        if (partial[code]) begin
+          trial = code | (1 << k);
+          trip = offset + (15.5 - units(trial) + 0.5 * channel.weight[31]) * LSB_MV;
+          if (trip >= -below) next[trial] = 1'b1;
+          if (trip <= above) next[code] = 1'b1;
+        end
+      partial = next;
+    end
+    return partial;
+  endfunction
+
+  int    cycles, counted;
+  real   sum, square, offset, error;
+  bit    [31:0] allowed;
+  string name;
+
+  initial begin
+    case (KIND) 0: name = "tt"; 1: name = "ss_cold"; 2: name = "ff_hot"; default: name = "wide"; endcase
+    counted = 0;
+    sum = 0.0;
+    square = 0.0;
+    rms_mv = 0.0;
+    worst_mv = 0.0;
+    for (int n = 0; n < SEARCHES; n++) begin
+      offset_mv = LSB_MV * DRAW_LSB * ($itor($urandom(seed) % 20001) / 10000.0 - 1.0);
+      offset = VOFF_MV + offset_mv;
+      @(negedge clk);
+      rst_n = 1'b0;
+      repeat (2) @(negedge clk);
+      watch_x = 1'b1;
+      rst_n = 1'b1;
+      cycles = 0;
+      while (!cal_done && cycles < 200) begin
+        @(posedge clk);
+        #1.0;
+        cycles++;
+      end
+
+      allowed = allowed_codes(offset);
+      if (cal_done === 1'b1 && !half && cycles <= DONE_LIMIT && allowed[trim]) begin
+        passed++;
+      end else begin
+        failed++;
+        if (failed <= 5)
+          $display("FAIL corner %0s search %0d: offset %.3f mV, code %0d after %0d cycles, allowed %b",
+                   name, n, offset, trim, cycles, allowed);
+      end
+
+      // Residual inside the span
+      if ($abs(offset) <= 15.0 * LSB_MV) begin
+        error = residual(trim, offset);
+        counted++;
+        sum += error;
+        square += error * error;
+        if ($abs(error) > worst_mv) worst_mv = $abs(error);
+      end
+    end
+
+    rms_mv = $sqrt(square / counted);
+    $display("corner %0s: LSB %.2f mV, noise %.2f mV rms, unit sigma %.3f, delay %.2f ns, %0d searches: residual %.3f mV rms, mean %.3f mV, worst %.3f mV, %0d failed",
+             name, LSB_MV, NOISE_MV_RMS, UNIT_SIGMA, DELAY10_NS, SEARCHES, rms_mv, sum / counted, worst_mv, failed);
+
+    // Without the half step the mean residual would be half an LSB
+    if ($abs(sum / counted) < 0.15 * LSB_MV && rms_mv < 0.5 * LSB_MV) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL corner %0s: residual mean %.3f mV, rms %.3f mV", name, sum / counted, rms_mv);
+    end
+    done = 1'b1;
+  end
+
+endmodule
+
 module despik_cal_tb;
 
   localparam real CLOCK_PERIOD = 20.0;
-  localparam real COMPARATOR_DELAY = 25.0;
   localparam int DONE_LIMIT = 90;
   localparam int SEARCH_CYCLES = 72;
-  // Shaped threshold noise: CR-RC of 40 ns, stepped every 2 ns
-  localparam real NOISE_STEP = 2.0;
-  localparam real NOISE_TAU = 40.0;
-  // Unit current spread of the trim DAC, the design's 0.25 LSB DNL at 3 sigma over 31 units
-  localparam real UNIT_SIGMA = 0.015;
-  localparam int NOISY_SEARCHES = 2500;
   // Two-flop reset synchroniser, then the 16-cycle settling wait
   localparam int START_CYCLES = 18;
   // Two-flop enable synchroniser and its edge detector, then the wait
   localparam int ENABLE_START_CYCLES = 19;
 
+  // Channel of the sequence checks: tt figures, exact units, no noise
+  localparam real BASELINE_MV = 676.981;
+  localparam real VOFF_MV = -0.113069;
+  localparam real LSB_MV = 2.26267;
+  localparam real HOFF_MV = 0.150675;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_en = 1'b0;
   logic       hit;
+  logic       channel_hit;
   logic [4:0] trim;
   logic       half;
   logic       cal_done;
 
-  real offset = 0.0;
-  real lsb = 2.6e-3;
-  real noise_rms = 0.0;
-  real noise_v = 0.0;
-  real noise_scale = 1.0;
-  real weight[0:31];
-  int  seed = 4711;
+  real        offset_mv = 0.0;
+  real        vth_mv = BASELINE_MV;
+  real        q_fc = 0.0;
+  logic       q_strobe = 1'b0;
+  logic       trim_en = 1'b1;
+  logic       hyst_pin = 1'b1;
+  logic [2:0] tp = 3'd4;
+  real        sh_mv, csa_mv;
 
-  // Corners of the noisy searches: LSB and rms noise at the disc input
-  real corner_lsb[4] = '{2.6e-3, 2.6e-3, 3.6e-3, 3.6e-3};
-  real corner_noise[4] = '{1.0e-3, 1.35e-3, 1.0e-3, 1.35e-3};
-  real worst_rms = 0.0;
-  real worst_residual = 0.0;
   bit  glitch_on = 1'b0;
   bit  glitch = 1'b0;
   bit  watch_x = 1'b0;
-  bit  ideal_hit = 1'b0;
   int  passed = 0;
   int  failed = 0;
   int  x_cycles = 0;
@@ -50,73 +201,58 @@ module despik_cal_tb;
 
   despik_cal dut (.*);
 
+  despik_channel #(.BASELINE_MV(BASELINE_MV), .VOFF_MV(VOFF_MV), .LSB_MV(LSB_MV), .HOFF_MV(HOFF_MV)) channel (
+    .q_fc, .q_strobe, .vth_mv, .offset_mv, .trim, .half, .trim_en, .hyst_en(hyst_pin & cal_done), .tp,
+    .hit(channel_hit), .sh_mv, .csa_mv
+  );
+
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-  // Trim in units: bit k steers units 2^k - 1 to 2^(k+1) - 2, the half step is unit 31
-  function automatic real trim_units(input logic [4:0] code, input logic half_step);
-    automatic real sum = 0.0;
-    for (int k = 0; k < 5; k++)
-      if (code[k])
-        for (int unit = (1 << k) - 1; unit < (1 << (k + 1)) - 1; unit++)
-          sum += weight[unit];
-    if (half_step) sum -= 0.5 * weight[31];
-    return sum;
+  // Corners: the sign-off's tt, ss_cold and ff_hot trim and disc figures, and a wide LSB with a disc at
+  // the delay limit; each with noise of 1.0 and 1.35 mV rms, and without noise but with its own unit draw
+  localparam int CORNERS = 12;
+
+  function automatic real lsb_of(input int kind);
+    case (kind) 0: return 2.26267; 1: return 2.27958; 2: return 2.28852; default: return 2.8; endcase
   endfunction
 
-  // Threshold error left at a code with the half step off
-  function automatic real residual(input logic [4:0] code, input real offset_v);
-    return (15.5 - trim_units(code, 1'b0)) * lsb + offset_v;
+  function automatic real hyst_of(input int kind);
+    case (kind) 0: return 2.64084; 1: return 2.08232; 2: return 3.456; default: return 2.64084; endcase
   endfunction
 
-  // Behavioural channel: HIT while the threshold error and the noise are positive.
-  // The DAC level follows the code after the comparator delay.
-  real dac_level = 15.5 * 2.6e-3;
-
-  always @(trim, half, lsb)
-    dac_level <= #(COMPARATOR_DELAY) (15.5 - trim_units(trim, half)) * lsb;
-
-  always @(dac_level, offset, noise_v)
-    ideal_hit = (dac_level + offset + noise_v) > 0.0;
-
-  // Shaped noise: a high pass and a low pass of white noise, scaled to noise_rms.
-  // It is stepped in 2 ns sub-steps once a cycle, half a cycle before the synchroniser samples.
-  real low = 0.0;
-  real lower = 0.0;
-  real decay;
-
-  always @(negedge clk)
-    if (noise_rms > 0.0) begin
-      for (int k = 0; k < int'(CLOCK_PERIOD / NOISE_STEP); k++) begin
-        low = decay * low + (1.0 - decay) * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
-        lower = decay * lower + (1.0 - decay) * low;
-      end
-      noise_v = noise_rms * noise_scale * (low - lower);
-    end else if (noise_v != 0.0) begin
-      noise_v = 0.0;
-    end
-
-  // Scale of the shaped noise for unit rms, from a long record of the same filter
-  function automatic real shaped_noise_scale(input int records);
-    automatic real decay = $exp(-NOISE_STEP / NOISE_TAU);
-    automatic real a = 0.0;
-    automatic real b = 0.0;
-    automatic real sum = 0.0;
-    automatic int draw = 1234;
-    for (int k = 0; k < records; k++) begin
-      a = decay * a + (1.0 - decay) * $itor($dist_normal(draw, 0, 1000000)) * 1e-6;
-      b = decay * b + (1.0 - decay) * a;
-      if (k >= 1000) sum += (a - b) * (a - b);
-    end
-    return 1.0 / $sqrt(sum / (records - 1000));
+  function automatic real hoff_of(input int kind);
+    case (kind) 0: return 0.150675; 1: return 0.198011; 2: return 0.104939; default: return 0.2; endcase
   endfunction
 
-  // Unit weights: exact, or drawn with the unit spread
-  task automatic set_weights(input bit spread);
-    for (int unit = 0; unit < 32; unit++)
-      weight[unit] = spread ? 1.0 + UNIT_SIGMA * $itor($dist_normal(seed, 0, 1000000)) * 1e-6 : 1.0;
-  endtask
+  function automatic real delay_of(input int kind);
+    case (kind) 0: return 3.9767; 1: return 4.5102; 2: return 3.3203; default: return 5.0; endcase
+  endfunction
 
-  assign hit = ideal_hit ^ glitch;
+  function automatic real noise_of(input int variant);
+    case (variant) 0: return 1.0; 1: return 1.35; default: return 0.0; endcase
+  endfunction
+
+  bit  corner_done[CORNERS];
+  int  corner_passed[CORNERS];
+  int  corner_failed[CORNERS];
+  int  corner_x[CORNERS];
+  real corner_rms[CORNERS];
+  real corner_worst[CORNERS];
+
+  for (genvar c = 0; c < CORNERS; c++) begin : corner
+    localparam int KIND = c % 4;
+    localparam int VARIANT = c / 4;
+    calibration_corner #(
+      .KIND(KIND), .LSB_MV(lsb_of(KIND)), .HYST_MV(hyst_of(KIND)), .HOFF_MV(hoff_of(KIND)),
+      .DELAY10_NS(delay_of(KIND)), .NOISE_MV_RMS(noise_of(VARIANT)),
+      .UNIT_SIGMA(KIND == 3 && VARIANT == 2 ? 0.03 : 0.015), .SEED(11 + c), .SEARCHES(VARIANT == 2 ? 150 : 600)
+    ) bench (
+      .clk, .done(corner_done[c]), .passed(corner_passed[c]), .failed(corner_failed[c]), .x_cycles(corner_x[c]),
+      .rms_mv(corner_rms[c]), .worst_mv(corner_worst[c])
+    );
+  end
+
+  assign hit = channel_hit ^ glitch;
 
   // Invert HIT for one clock period in every seven, so at most one vote is hit
   initial begin
@@ -151,12 +287,21 @@ module despik_cal_tb;
   endfunction
 
   // Accept either neighbour at an exact half
-  function automatic bit code_ok(input int code, input real offset_v);
-    automatic real target = 15.5 + offset_v / lsb;
+  function automatic bit code_ok(input int code, input real offset);
+    automatic real target = 15.5 + offset / LSB_MV;
     automatic real fraction = target - $floor(target);
     if (fraction > 0.5 - 1e-6 && fraction < 0.5 + 1e-6)
       return code == clip(int'($floor(target))) || code == clip(int'($floor(target)) + 1);
     return code == clip(int'($floor(target + 0.5)));
+  endfunction
+
+  // Set the channel's whole offset at the disc input
+  task automatic set_offset(input real offset);
+    offset_mv = offset - VOFF_MV;
+  endtask
+
+  function automatic real offset();
+    return VOFF_MV + offset_mv;
   endfunction
 
   task automatic apply_reset(input bit enable);
@@ -171,12 +316,13 @@ module despik_cal_tb;
     rst_n = 1'b1;
   endtask
 
-  // Follow one search from its start, checking HALF and the cycle count
+  // Follow one search from its start, checking HALF, the hysteresis and the cycle count
   task automatic follow_search(input string what, input int expected_start = START_CYCLES,
                                input int limit = DONE_LIMIT);
     automatic int cycles = 0;
     automatic int half_cycles = 0;
     automatic bit half_ok = 1'b1;
+    automatic bit hysteresis_off = 1'b1;
     automatic bit seen_half = 1'b0;
     automatic int start_cycles = 0;
     while (!cal_done && cycles < 200) begin
@@ -187,6 +333,7 @@ module despik_cal_tb;
         if (!seen_half) start_cycles = cycles;
         seen_half = 1'b1;
         half_cycles++;
+        if (channel.hyst_en !== 1'b0) hysteresis_off = 1'b0;
       end else if (seen_half && !cal_done) begin
         half_ok = 1'b0;
       end
@@ -197,21 +344,23 @@ module despik_cal_tb;
     check(cal_done === 1'b1, {what, ": cal_done asserted"});
     check(cycles <= limit, $sformatf("%s: cal_done after %0d cycles", what, cycles));
     check(seen_half && half_ok && half_cycles == SEARCH_CYCLES, $sformatf("%s: half held for %0d search cycles", what, half_cycles));
+    check(hysteresis_off, {what, ": hysteresis off during the search"});
     check(half == 1'b0, {what, ": half released at cal_done"});
   endtask
 
   task automatic calibrate(input real offset_v, input bit with_glitch);
     automatic logic [4:0] code;
-    offset = offset_v;
+    set_offset(offset_v);
     glitch_on = with_glitch;
     apply_reset(1'b1);
-    follow_search($sformatf("offset %.3f mV", offset_v * 1e3));
+    follow_search($sformatf("offset %.3f mV", offset_v));
     code = trim;
     check(code_ok(code, offset_v),
-          $sformatf("offset %.3f mV: code %0d, expected round(%.3f)", offset_v * 1e3, code, 15.5 + offset_v / lsb));
+          $sformatf("offset %.3f mV: code %0d, expected round(%.3f)", offset_v, code, 15.5 + offset_v / LSB_MV));
+    check(channel.hyst_en === 1'b1, "hysteresis on after cal_done");
 
     // Hold the code while the comparator moves
-    offset = -offset_v;
+    set_offset(-offset_v);
     repeat (40) @(negedge clk);
     check(trim == code && cal_done && !half, "code held after cal_done");
     glitch_on = 1'b0;
@@ -219,23 +368,23 @@ module despik_cal_tb;
 
   real offsets[$];
   logic [4:0] held;
+  real worst_rms = 0.0;
+  real worst_residual = 0.0;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
     $display("despik_cal_tb: start");
-    decay = $exp(-NOISE_STEP / NOISE_TAU);
-    set_weights(1'b0);
 
-    // Spread, decision points and beyond the span
+    // Spread, both sides of each decision point clear of the release band, and beyond the span
     for (int k = -36; k <= 36; k++) begin
-      offsets.push_back(k * 1.3e-3);
-      offsets.push_back(k * 1.3e-3 + 0.02e-3);
-      offsets.push_back(k * 1.3e-3 - 0.02e-3);
+      offsets.push_back(k * 0.5 * LSB_MV);
+      offsets.push_back(k * 0.5 * LSB_MV + HOFF_MV + 0.02);
+      offsets.push_back(k * 0.5 * LSB_MV - HOFF_MV - 0.02);
     end
-    offsets.push_back(45e-3);
-    offsets.push_back(-45e-3);
-    offsets.push_back(100e-3);
-    offsets.push_back(-100e-3);
+    offsets.push_back(45.0);
+    offsets.push_back(-45.0);
+    offsets.push_back(100.0);
+    offsets.push_back(-100.0);
 
     $display("sweep: %0d offsets", offsets.size());
     foreach (offsets[i]) calibrate(offsets[i], 1'b0);
@@ -248,7 +397,7 @@ module despik_cal_tb;
 
     // No search when cal_en is low at reset release
     $display("idle: cal_en low at reset release");
-    offset = 20e-3;
+    set_offset(20.0);
     apply_reset(1'b0);
     repeat (150) @(negedge clk);
     check(trim == 5'b10000 && !half && !cal_done, "cal_en low: mid-code, no search");
@@ -257,24 +406,24 @@ module despik_cal_tb;
     $display("recalibration: cal_en rises while idle");
     cal_en = 1'b1;
     follow_search("cal_en rise from idle", ENABLE_START_CYCLES, DONE_LIMIT + 1);
-    check(code_ok(trim, offset), $sformatf("idle start: code %0d", trim));
+    check(code_ok(trim, offset()), $sformatf("idle start: code %0d", trim));
 
     // Hold with cal_en low after done, then recalibrate
     $display("recalibration: cal_en low after done, then high");
     held = trim;
     cal_en = 1'b0;
-    offset = -10e-3;
+    set_offset(-10.0);
     repeat (60) @(negedge clk);
     check(trim == held && cal_done && !half, "cal_en low after done holds the code");
     cal_en = 1'b1;
     repeat (4) @(negedge clk);
     check(!cal_done, "cal_done drops on recalibration");
     follow_search("recalibration", 0);
-    check(code_ok(trim, offset), $sformatf("recalibration: code %0d", trim));
+    check(code_ok(trim, offset()), $sformatf("recalibration: code %0d", trim));
 
     // Abort halfway through a search
     $display("abort: cal_en falls mid-search");
-    offset = 12e-3;
+    set_offset(12.0);
     apply_reset(1'b1);
     repeat (50) @(negedge clk);
     check(half == 1'b1, "search under way before abort");
@@ -287,15 +436,15 @@ module despik_cal_tb;
     // Restart after an abort with votes of the first trial stored: every
     // vote of the aborted trial is a hit, every vote after the restart a miss
     $display("abort: restart with votes of the aborted trial stored");
-    offset = 30e-3;
+    set_offset(30.0);
     apply_reset(1'b1);
     repeat (START_CYCLES + 13) @(negedge clk);
     cal_en = 1'b0;
     repeat (4) @(negedge clk);
-    offset = -30e-3;
+    set_offset(-30.0);
     cal_en = 1'b1;
     follow_search("restart after abort", ENABLE_START_CYCLES, DONE_LIMIT + 1);
-    check(code_ok(trim, offset), $sformatf("restart after abort: code %0d", trim));
+    check(code_ok(trim, offset()), $sformatf("restart after abort: code %0d", trim));
     cal_en = 1'b0;
     repeat (4) @(negedge clk);
 
@@ -311,11 +460,11 @@ module despik_cal_tb;
     #20.0;
     rst_n = 1'b1;
     follow_search("after mid-search reset");
-    check(code_ok(trim, offset), $sformatf("after mid-search reset: code %0d", trim));
+    check(code_ok(trim, offset()), $sformatf("after mid-search reset: code %0d", trim));
 
     // Pulse RST_N for one cycle after a finished calibration
     $display("reset: rst_n pulse after calibration");
-    offset = 25e-3;
+    set_offset(25.0);
     apply_reset(1'b1);
     follow_search("before reset pulse");
     held = trim;
@@ -327,7 +476,7 @@ module despik_cal_tb;
     @(negedge clk);
     rst_n = 1'b1;
     follow_search("after reset pulse");
-    check(code_ok(trim, offset), $sformatf("after reset pulse: code %0d", trim));
+    check(code_ok(trim, offset()), $sformatf("after reset pulse: code %0d", trim));
 
     // Pulse RST_N with cal_en low, so the code must stay at mid-code
     cal_en = 1'b0;
@@ -342,51 +491,24 @@ module despik_cal_tb;
 
     check(x_cycles == 0, $sformatf("no X or Z output (%0d bad cycles)", x_cycles));
 
-    // Noisy searches at the corners' LSB and noise, with unit spread and delay
-    noise_scale = shaped_noise_scale(200000);
-    cal_en = 1'b1;
-    foreach (corner_lsb[c]) noisy_searches(corner_lsb[c], corner_noise[c], c);
-    noise_rms = 0.0;
-    $display("residual_rms_mv = %.4f", worst_rms * 1e3);
-    $display("residual_worst_mv = %.4f", worst_residual * 1e3);
+    // Corners run alongside from the start; collect them
+    $display("corners: waiting for the noisy and spread searches");
+    foreach (corner_done[c]) wait (corner_done[c]);
+    foreach (corner_done[c]) begin
+      passed += corner_passed[c];
+      failed += corner_failed[c];
+      x_cycles += corner_x[c];
+      if (corner_rms[c] > worst_rms) worst_rms = corner_rms[c];
+      if (corner_worst[c] > worst_residual) worst_residual = corner_worst[c];
+    end
+    $display("residual_rms_mv = %.4f", worst_rms);
+    $display("residual_worst_mv = %.4f", worst_residual);
 
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
     $display("reset_x = %0d", x_cycles);
     $finish;
   end
-
-  // Search from offsets spread evenly over the span, a new unit draw every 50 searches
-  task automatic noisy_searches(input real lsb_v, input real noise_v_rms, input int index);
-    automatic real sum = 0.0;
-    automatic real worst = 0.0;
-    automatic real error_v;
-    automatic int cycles;
-    lsb = lsb_v;
-    noise_rms = noise_v_rms;
-    for (int n = 0; n < NOISY_SEARCHES; n++) begin
-      if (n % 50 == 0) set_weights(1'b1);
-      offset = lsb * 15.0 * ($itor($urandom(seed) % 20001) / 10000.0 - 1.0);
-      @(negedge clk);
-      rst_n = 1'b0;
-      repeat (2) @(negedge clk);
-      rst_n = 1'b1;
-      cycles = 0;
-      while (!cal_done && cycles < 200) begin
-        @(posedge clk);
-        #1.0;
-        cycles++;
-      end
-      check(cal_done === 1'b1 && !half, $sformatf("noisy search %0d ends with cal_done", n));
-      error_v = residual(trim, offset);
-      sum += error_v * error_v;
-      if ($abs(error_v) > worst) worst = $abs(error_v);
-    end
-    $display("noisy searches: LSB %.1f mV, noise %.2f mV rms, %0d searches: residual %.3f mV rms, worst %.3f mV",
-             lsb * 1e3, noise_rms * 1e3, NOISY_SEARCHES, $sqrt(sum / NOISY_SEARCHES) * 1e3, worst * 1e3);
-    if ($sqrt(sum / NOISY_SEARCHES) > worst_rms) worst_rms = $sqrt(sum / NOISY_SEARCHES);
-    if (worst > worst_residual) worst_residual = worst;
-  endtask
 
   initial begin
     #100ms;
