@@ -243,23 +243,34 @@ module despik_channel #(
 
   always @(posedge q_strobe) inject(q_fc);
 
-  always @(trim, half, trim_en, hyst_en, vth_mv, offset_mv) begin
+  // Trip level of the pins; HIT holds while any of them is unknown
+  task read_pins();
     known = !$isunknown(trim) && !$isunknown(half) && !$isunknown(trim_en) && !$isunknown(hyst_en);
     if (known) trip_now = trip_level();
+  endtask
+
+  always @(trim, half, trim_en, hyst_en, vth_mv, offset_mv) begin
+    read_pins();
     evaluate();
     -> wake;
   end
 
-  always @(tp)
+  task check_tp();
     if (!$isunknown(tp) && tp != 3'(TP_CODE) && !tp_warned) begin
       $display("despik_channel: warning: tp = %0d, but the model is fitted at tp = %0d only; keeping that shape",
                tp, TP_CODE);
       tp_warned = 1'b1;
     end
+  endtask
+
+  always @(tp) check_tp();
 
   // Step while a pulse or the noise is alive, else sleep until the next charge or input
   initial begin
+    // Pins set by initialisers give no event, so read them once
     #0;
+    read_pins();
+    check_tp();
     evaluate();
     forever begin
       if (NOISE_MV_RMS > 0.0 || pulse_time.size() > 0)

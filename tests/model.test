@@ -253,6 +253,24 @@ module trip_probe;
 
   despik_channel channel (.*);
 
+  // Counting channel with every pin static from the start, fed through q_strobe
+  real count_q = 0.0, count_vth = 676.981 - 30.0;
+  logic count_strobe = 1'b0, count_hit;
+  real count_sh, count_csa;
+  int hits = 0;
+  real charges[4] = '{4.0, 1.0, 2.5, 1.5};
+  despik_channel counter (.q_fc(count_q), .q_strobe(count_strobe), .vth_mv(count_vth), .offset_mv(0.0),
+    .trim(5'd16), .half(1'b0), .trim_en(1'b0), .hyst_en(1'b1), .tp(3'd4), .hit(count_hit), .sh_mv(count_sh),
+    .csa_mv(count_csa));
+  always @(posedge count_hit) hits++;
+
+  initial
+    foreach (charges[k]) begin
+      #2000 count_q = charges[k];
+      count_strobe = 1'b1;
+      #10 count_strobe = 1'b0;
+    end
+
   // Trip (SH - VTH at which HIT asserts) or release level, by bisection on VTH
   task automatic find(input bit releasing, output real margin);
     low = sh_mv - 200.0;
@@ -310,6 +328,7 @@ module trip_probe;
     $display("trip_offset7 = %.6f", shift);
     $display("delay10 = %.4f", delay10);
     $display("delay40 = %.4f", delay40);
+    $display("hits = %0d", hits);
     $finish;
   end
 endmodule
@@ -336,7 +355,11 @@ proc probe {} {
     }
     return $figures
 }
-set figures [probe]
+# A probe that cannot run leaves no figures, so its tests fail
+if {[catch {probe} figures]} {
+    puts "model: the discriminator probe failed: $figures"
+    set figures [dict create]
+}
 
 test model-trim-span {code 0 trips 31 LSB above code 31} -body {
     dict with figures {}
@@ -369,6 +392,10 @@ test model-delay {HIT follows steps to 10 and 40 mV overdrive by DELAY10_NS and 
     dict with figures {}
     list [expr {abs($delay10 - $default(DELAY10_NS)) < 0.002}] [expr {abs($delay40 - $default(DELAY40_NS)) < 0.002}]
 } -result {1 1}
+
+test model-counting {a static channel fed through q_strobe counts 4 and 2.5 fC but not 1 and 1.5 fC at 30 mV} -body {
+    dict get $figures hits
+} -result 2
 
 test model-tp-warning {a tp other than TP_CODE warns once} -body {
     dict get $figures warnings
