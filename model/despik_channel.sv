@@ -87,6 +87,7 @@ module despik_channel #(
   real fire_time = 0.0;
   bit  tp_warned = 1'b0;
   bit  known = 1'b0;
+  bit  ready = 1'b0;
   bit  twin = $abs(TAU_F_NS - TPEAK_NS) < 1e-9 * TPEAK_NS;
   real trip_now = 0.0;
 
@@ -151,6 +152,7 @@ module despik_channel #(
     if (NOISE_MV_RMS > 0.0)
       for (int n = 0; n < 20.0 * TPEAK_NS / STEP_NS; n++)
         step_noise();
+    ready = 1'b1;
   end
 
   // Band-pass of white noise: a low pass less its own low pass, like the CR-RC band
@@ -230,10 +232,13 @@ module despik_channel #(
       last_trip = trip_now;
       last_untrip = untrip;
       last_vth = vth_mv;
+    end else begin
+      pending = 1'b0;
     end
   endtask
 
   task inject(input real q);
+    wait (ready);
     evaluate();
     pulse_time.push_back($realtime);
     pulse_amplitude.push_back(amplitude(q));
@@ -249,7 +254,8 @@ module despik_channel #(
     if (known) trip_now = trip_level();
   endtask
 
-  always @(trim, half, trim_en, hyst_en, vth_mv, offset_mv) begin
+  // Pin events before the fit are read again once it is done
+  always @(trim, half, trim_en, hyst_en, vth_mv, offset_mv) if (ready) begin
     read_pins();
     evaluate();
     -> wake;
@@ -268,6 +274,7 @@ module despik_channel #(
   // Step while a pulse or the noise is alive, else sleep until the next charge or input
   initial begin
     // Pins set by initialisers give no event, so read them once
+    wait (ready);
     #0;
     read_pins();
     check_tp();
