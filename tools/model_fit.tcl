@@ -1,0 +1,201 @@
+# Channel model fits
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval model_fit {
+    namespace export *
+}
+
+# Check that a value is a finite number, naming it in the error
+proc model_fit::number {name value} {
+    if {![measure::finite $value]} {
+        error "$name has no number: '$value'"
+    }
+    return $value
+}
+
+# Height of a pulse as the harness reads it: the level just before the step
+# minus the lowest point within 'window' after it, and the time of that point
+proc model_fit::pulse_peak {times values step_time {window 300e-9}} {
+    set before [measure::mean $times $values [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]]
+    lassign [measure::extremum $times $values min $step_time [expr {$step_time + $window}]] peak_time lowest
+    set height [expr {$before - $lowest}]
+    if {!($height > 0)} {
+        error "no falling pulse after [format %.4g $step_time] s"
+    }
+    return [list $height $peak_time]
+}
+
+# Signed mean excursion from 'from' to 'to' after the step, in % of the pulse
+# height, positive in the pulse's own (falling) direction
+proc model_fit::tail_pct {times values step_time baseline height {from 1.0e-6} {to 2.0e-6}} {
+    if {!($height > 0)} {
+        error "the tail needs a positive pulse height"
+    }
+    set level [measure::mean $times $values [expr {$step_time + $from}] [expr {$step_time + $to}]]
+    return [expr {($baseline - $level) / $height * 100.0}]
+}
+
+# Step height and decay time of an output that jumps at 'start' and decays
+# back to 'rest'. The decay time is the area under the excursion over the step
+# height, so it equals Rf Cf however the start of the decay is delayed. The
+# area beyond 'stop' is taken from the log slope over the last 'span'.
+proc model_fit::decay_time {times values rest start stop {span 0.5e-6}} {
+    if {!($stop - $span > $start + 0.3e-6)} {
+        error "the decay window is too short"
+    }
+    set excursion {}
+    foreach value $values {
+        lappend excursion [expr {$value - $rest}]
+    }
+    lassign [measure::extremum $times $excursion max $start [expr {$start + 0.3e-6}]] - high
+    lassign [measure::extremum $times $excursion min $start [expr {$start + 0.3e-6}]] - low
+    set sign [expr {abs($high) >= abs($low) ? 1.0 : -1.0}]
+    set height [expr {$sign > 0 ? $high : -$low}]
+    if {!($height > 0)} {
+        error "no step after [format %.4g $start] s"
+    }
+
+    set late [expr {$sign * [measure::value_at $times $excursion [expr {$stop - $span}]]}]
+    set end [expr {$sign * [measure::value_at $times $excursion $stop]}]
+    if {!($end > 0) || !($late > $end)} {
+        error "the output does not decay towards its rest level by [format %.4g $stop] s"
+    }
+    set remainder [expr {$end * $span / log($late / $end)}]
+    set area [expr {$sign * [measure::integral $times $excursion $start $stop] + $remainder}]
+    return [list $height [expr {$area / $height}]]
+}
+
+# Margin at HIT's first rise after 'from' and at its next fall, both before 'to'
+proc model_fit::trip_points {times margin hit level from to} {
+    set rise [measure::crossing $times $hit $level rise $from]
+    set fall [measure::crossing $times $hit $level fall $rise]
+    if {$fall > $to} {
+        error "HIT does not release before [format %.4g $to] s"
+    }
+    return [list [measure::value_at $times $margin $rise] [measure::value_at $times $margin $fall]]
+}
+
+# Margin at HIT's first rise between 'from' and 'to'
+proc model_fit::trip_point {times margin hit level from to} {
+    set rise [measure::crossing $times $hit $level rise $from]
+    if {$rise > $to} {
+        error "HIT does not assert between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return [measure::value_at $times $margin $rise]
+}
+
+# Trim step from the trip points at codes 0 and 31; code 0 trips highest
+proc model_fit::trim_lsb {trip_first trip_last} {
+    number "the trip point at code 0" $trip_first
+    number "the trip point at code 31" $trip_last
+    set lsb [expr {($trip_first - $trip_last) / 31.0}]
+    if {!($lsb > 0)} {
+        error "the trim step has the wrong sign ([format %.4g $lsb] V)"
+    }
+    return $lsb
+}
+
+# HIT's delay after the margin falls through the trip level past 'after'
+proc model_fit::delay {times margin hit trip level after} {
+    set cross [measure::crossing $times $margin $trip fall $after]
+    if {[measure::value_at $times $hit $cross] > $level} {
+        error "HIT is already high when the margin crosses the trip level"
+    }
+    return [expr {[measure::crossing $times $hit $level rise $cross] - $cross}]
+}
+
+# Worst |model / transistor - 1| in %, over pairs of transistor and model figures
+proc model_fit::peak_error_pct {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no peaks to compare"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "'$pair' is not a transistor and model pair"
+        }
+        lassign $pair transistor model
+        number "a transistor peak" $transistor
+        number "a model peak" $model
+        if {!($transistor > 0)} {
+            error "a transistor peak of $transistor cannot be compared"
+        }
+        set worst [expr {max($worst, abs($model / $transistor - 1.0) * 100.0)}]
+    }
+    return $worst
+}
+
+# Values every 'step' from 'from' to 'to' by linear interpolation, in one pass
+proc model_fit::resample {times values from to step} {
+    measure::check_pair $times $values
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || !($step > 0)} {
+        error "resampling from $from to $to lies outside the waveform"
+    }
+    set result {}
+    set index 1
+    set count [llength $times]
+    for {set n 0} {$from + $n * $step <= $to * (1 + 1e-12)} {incr n} {
+        set t [expr {min($from + $n * $step, $to)}]
+        while {$index < $count - 1 && [lindex $times $index] < $t} {
+            incr index
+        }
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# Lines "pulse INDEX TIME_NS CHARGE_FC PEAK_MV" of the harness, as a list of peaks
+proc model_fit::harness_peaks {text count} {
+    set peaks {}
+    foreach {- index time charge peak} [regexp -all -inline -line {^pulse\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text] {
+        lappend peaks [number "the model peak of pulse $index" $peak]
+    }
+    if {[llength $peaks] != $count} {
+        error "the harness printed [llength $peaks] pulse lines for $count pulses"
+    }
+    return $peaks
+}
+
+# The single "NAME = VALUE" line of a log
+proc model_fit::printed {text name} {
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] != 2} {
+        error "no single line '$name = number' was printed"
+    }
+    return [number $name [lindex $values 1]]
+}
+
+# Rows of a whitespace table with a header line, as a list of number lists
+proc model_fit::read_rows {path columns} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        if {[llength $fields] != $columns} {
+            error "$path line $number: [llength $fields] fields, not $columns"
+        }
+        foreach field $fields {
+            number "$path line $number" $field
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds no table"
+    }
+    return $rows
+}
