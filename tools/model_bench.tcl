@@ -72,7 +72,7 @@ proc simulate {name {extra {}}} {
     set text [read_text $log]
 
     # ngspice often exits 0 after an error, so the log is read as well
-    set broken [regexp -nocase -line {^\s*(error|.*fatal|.*aborted|.*timestep too small|.*simulation interrupted)} $text line]
+    set broken [regexp -nocase -line {^.*(^\s*error\M|^\s*fatal\M|timestep too small|simulation\(s\) aborted|simulation interrupted).*$} $text line]
     if {$failed || $broken} {
         set reason [expr {$broken ? "its log says: [string trim $line]" : "ngspice failed"}]
         error "the simulation of $name failed, $reason (see [file tail $log])"

@@ -18,9 +18,11 @@ proc model_fit::number {name value} {
 # minus the lowest point within 'window' after it, and the time of that point
 proc model_fit::pulse_peak {times values step_time {window 300e-9}} {
     set before [measure::mean $times $values [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]]
-    lassign [measure::extremum $times $values min $step_time [expr {$step_time + $window}]] peak_time lowest
+    set stop [expr {$step_time + $window}]
+    lassign [measure::extremum $times $values min $step_time $stop] peak_time lowest
+    lassign [measure::extremum $times $values max $step_time $stop] - highest
     set height [expr {$before - $lowest}]
-    if {!($height > 0)} {
+    if {!($height > 0) || $highest - $before > $height} {
         error "no falling pulse after [format %.4g $step_time] s"
     }
     return [list $height $peak_time]
@@ -48,17 +50,23 @@ proc model_fit::decay_time {times values rest start stop {span 0.5e-6}} {
     foreach value $values {
         lappend excursion [expr {$value - $rest}]
     }
-    lassign [measure::extremum $times $excursion max $start [expr {$start + 0.3e-6}]] - high
-    lassign [measure::extremum $times $excursion min $start [expr {$start + 0.3e-6}]] - low
-    set sign [expr {abs($high) >= abs($low) ? 1.0 : -1.0}]
-    set height [expr {$sign > 0 ? $high : -$low}]
+
+    # largest sample, since a parabola through a sharp step's corner overshoots
+    set height 0.0
+    set sign 1.0
+    foreach time $times value $excursion {
+        if {$time >= $start && $time <= $start + 0.3e-6 && abs($value) > $height} {
+            set height [expr {abs($value)}]
+            set sign [expr {$value < 0 ? -1.0 : 1.0}]
+        }
+    }
     if {!($height > 0)} {
         error "no step after [format %.4g $start] s"
     }
 
     set late [expr {$sign * [measure::value_at $times $excursion [expr {$stop - $span}]]}]
     set end [expr {$sign * [measure::value_at $times $excursion $stop]}]
-    if {!($end > 0) || !($late > $end)} {
+    if {!($end > 0) || !($late > $end) || $end > 0.8 * $height} {
         error "the output does not decay towards its rest level by [format %.4g $stop] s"
     }
     set remainder [expr {$end * $span / log($late / $end)}]
