@@ -123,6 +123,29 @@ test peak-wrong-way {a pulse going up has no falling height} -body {
     model_fit::pulse_peak $t $v 0.3e-6
 } -returnCodes error -match glob -result {no falling pulse*}
 
+# Peak of the model's compressed amplitude, G0 Q (1 - kappa Q)
+proc compressed {charge {g0 18.0} {kappa 0.001}} {
+    expr {$g0 * $charge * (1.0 - $kappa * $charge)}
+}
+
+test gain-off-charge {pulses of 4.6 and 23 fC give the gain at 4 fC and the ratio at 20 fC} -body {
+    lassign [model_fit::gain_fit 4.6 [compressed 4.6] 23.0 [compressed 23.0]] gain ratio
+    list [near $gain [expr {18.0 * 0.996}] 1e-9] [near $ratio [expr {0.98 / 0.996}] 1e-9]
+} -result {1 1}
+
+test gain-linear {a linear chain has a ratio of exactly 1} -body {
+    lassign [model_fit::gain_fit 3.4 [expr {3.4 * 20}] 17.1 [expr {17.1 * 20}]] gain ratio
+    list [near $gain 20.0 1e-9] [near $ratio 1.0 1e-12]
+} -result {1 1}
+
+test gain-swapped {the large pulse given first fails} -body {
+    model_fit::gain_fit 23.0 [compressed 23.0] 4.6 [compressed 4.6]
+} -returnCodes error -match glob -result {*the larger second*}
+
+test gain-garbled {a missing peak fails} -body {
+    model_fit::gain_fit 4.6 {} 23.0 [compressed 23.0]
+} -returnCodes error -match glob -result {*peak has no number*}
+
 test tail-pedestal {a pedestal 0.7 mV below the baseline is +1 % of a 70 mV pulse} -body {
     lassign [sampled {t {expr {$t > 1e-6 ? 0.6763 : 0.677}}} 4e-6 1e-9] t v
     near [model_fit::tail_pct $t $v 0.5e-6 0.677 0.070] 1.0 1e-6

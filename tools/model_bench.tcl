@@ -13,6 +13,10 @@ set schedule {
     {6.2e-6 20 fit}
 }
 
+# Charges of the model's gain and compression fit
+set fit_charge 4.0
+set big_charge 20.0
+
 # Model parameters in the order of the model's own list
 set parameter_names {
     BASELINE_MV GAIN_MV_FC Q_FIT_FC GAIN20_RATIO Q_BIG_FC TPEAK_NS TP_CODE TAU_F_NS CSA_MV_FC
@@ -66,10 +70,12 @@ proc simulate {name {extra {}}} {
     set deck [prepare_deck $name $extra]
     set log [folder_path [file rootname $name].log]
     puts "model bench: simulating $name"
+    set begin [clock milliseconds]
     set failed [catch {
         exec -ignorestderr ngspice -b $deck > $log 2>@1
     } message]
     set text [read_text $log]
+    puts "model bench: $name took [format %.1f [expr {([clock milliseconds] - $begin) * 1e-3}]] s"
 
     # ngspice often exits 0 after an error, so the log is read as well
     set broken [regexp -nocase -line {^.*(^\s*error\M|^\s*fatal\M|timestep too small|simulation\(s\) aborted|simulation interrupted).*$} $text line]
@@ -80,7 +86,7 @@ proc simulate {name {extra {}}} {
     return $text
 }
 
-# Step time, charge, height, peak time and level before the step of every pulse
+# Step time, charge, height and peak time of every pulse
 proc pulse_table {times step current sh} {
     set result {}
     foreach entry $::schedule {
@@ -112,16 +118,18 @@ proc pulse_parameters {} {
     set next [dict get [lindex $pulses 1] start]
 
     set baseline [measure::mean $times $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    set gain [expr {[dict get $fit height] / [dict get $fit charge]}]
+    # the corner's injection capacitor moves the charges off 4 and 20 fC
+    lassign [model_fit::gain_fit [dict get $fit charge] [dict get $fit height] \
+                 [dict get $big charge] [dict get $big height] $::fit_charge $::big_charge] gain ratio
     set rest [measure::mean $times $csa [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
     lassign [model_fit::decay_time $times $csa $rest $start [expr {$next - 50e-9}]] csa_step tau_f
 
     set parameters [dict create \
         BASELINE_MV [expr {$baseline * 1e3}] \
         GAIN_MV_FC [expr {$gain * 1e3}] \
-        Q_FIT_FC 4.0 \
-        GAIN20_RATIO [expr {[dict get $big height] / ([dict get $big charge] * $gain)}] \
-        Q_BIG_FC 20.0 \
+        Q_FIT_FC $::fit_charge \
+        GAIN20_RATIO $ratio \
+        Q_BIG_FC $::big_charge \
         TPEAK_NS [expr {([dict get $fit peak_time] - $start) * 1e9}] \
         TP_CODE [expr {int($tp_code)}] \
         TAU_F_NS [expr {$tau_f * 1e9}] \
@@ -199,38 +207,23 @@ proc run_harness {program arguments} {
     return $text
 }
 
-proc main {} {
-    cd [setting SIGNOFF_DIR]
-    lassign [pulse_parameters] parameters pulses times sh baseline
-    set parameters [dict merge $parameters [noise_parameters [dict get $parameters TP_CODE]]]
-    set parameters [dict merge $parameters [disc_parameters]]
+# Check every parameter and write them in the model's own form
+proc write_parameters {parameters} {
+    set lines {}
     foreach name $::parameter_names {
         if {![dict exists $parameters $name]} {
             error "no figure for the parameter $name"
         }
-        model_fit::number $name [dict get $parameters $name]
-        dict set parameters $name [format [expr {$name eq "TP_CODE" ? "%d" : "%.6g"}] [dict get $parameters $name]]
-    }
-    set lines {}
-    dict for {name value} $parameters {
-        lappend lines "$name = $value"
+        set value [model_fit::number $name [dict get $parameters $name]]
+        dict set parameters $name [format [expr {$name eq "TP_CODE" ? "%d" : "%.6g"}] $value]
+        lappend lines "$name = [dict get $parameters $name]"
     }
     write_text [folder_path model_params.txt] "[join $lines \n]\n"
+    return $parameters
+}
 
-    # the model driven with the transistor run's steps and charges
-    set program [build_harness $parameters]
-    set lines {}
-    foreach pulse $pulses {
-        lappend lines [format "%.4f %.5f" [expr {[dict get $pulse start] * 1e9}] [dict get $pulse charge]]
-    }
-    write_text [folder_path model_pulses.txt] "[join $lines \n]\n"
-    puts "model bench: running the model on the transistor run's pulses"
-    set text [run_harness $program [list +pulses=[folder_path model_pulses.txt] +trace=[folder_path model_trace.txt]]]
-    set model_peaks [model_fit::harness_peaks $text [llength $pulses]]
-    puts "model bench: running the model's linearity sweep"
-    set linearity [model_fit::printed [run_harness $program +linearity] lin_err_pct]
-
-    # peaks side by side
+# Peaks of the transistor run and the model side by side; returns the compared pairs
+proc write_peaks {pulses model_peaks} {
     set lines [list "charge_fc transistor_mv model_mv error_pct role"]
     set compared {}
     foreach pulse $pulses model $model_peaks {
@@ -242,37 +235,55 @@ proc main {} {
         }
     }
     write_text [folder_path model_peaks.txt] "[join $lines \n]\n"
+    return $compared
+}
 
-    # SH below its baseline every 1 ns, transistors and model
+# SH below its baseline every 1 ns, transistors and model, over the time both cover
+proc write_wave {times sh baseline model_baseline} {
     set rows [model_fit::read_rows [folder_path model_trace.txt] 3]
-    set end [expr {min([lindex $times end] * 1e9, [lindex $rows end 0])}]
-    set transistor [model_fit::resample $times $sh 0.0 [expr {floor($end) * 1e-9}] 1e-9]
-    set model_baseline [dict get $parameters BASELINE_MV]
+    set end [expr {floor(min([lindex $times end] * 1e9, [lindex $rows end 0]))}]
+    set transistor [model_fit::resample $times $sh 0.0 [expr {$end * 1e-9}] 1e-9]
     set lines [list "time_ns transistor_mv model_mv"]
-    set index 0
-    foreach row $rows {
+    foreach row [lrange $rows 0 [expr {int($end)}]] level $transistor {
         lassign $row time model
-        if {$time > floor($end) + 1e-6} {
-            break
+        if {$model eq {} || abs($time - [llength $lines] + 1) > 1e-6} {
+            error "the model trace is not on a 1 ns grid from 0 ns"
         }
-        if {abs($time - round($time)) > 1e-6 || round($time) != $index} {
-            error "the model trace is not on a 1 ns grid from 0 at line [expr {$index + 1}]"
-        }
-        lappend lines [format "%d %.4f %.4f" $index [expr {($baseline - [lindex $transistor $index]) * 1e3}] \
+        lappend lines [format "%d %.4f %.4f" [expr {round($time)}] [expr {($baseline - $level) * 1e3}] \
                            [expr {$model_baseline - $model}]]
-        incr index
-    }
-    if {$index != [llength $transistor]} {
-        error "the model trace ends at $index ns, before the transistor run"
     }
     write_text [folder_path model_wave.txt] "[join $lines \n]\n"
+}
+
+proc main {} {
+    cd [setting SIGNOFF_DIR]
+
+    # block runs at the corner
+    lassign [pulse_parameters] parameters pulses times sh baseline
+    set parameters [dict merge $parameters [noise_parameters [dict get $parameters TP_CODE]]]
+    set parameters [dict merge $parameters [disc_parameters]]
+    set parameters [write_parameters $parameters]
+
+    # the model driven with the transistor run's steps and charges
+    set program [build_harness $parameters]
+    set lines {}
+    foreach pulse $pulses {
+        lappend lines [format "%.4f %.5f" [expr {[dict get $pulse start] * 1e9}] [dict get $pulse charge]]
+    }
+    write_text [folder_path model_pulses.txt] "[join $lines \n]\n"
+    puts "model bench: running the model on the transistor run's pulses"
+    set text [run_harness $program [list +pulses=[folder_path model_pulses.txt] +trace=[folder_path model_trace.txt]]]
+    set compared [write_peaks $pulses [model_fit::harness_peaks $text [llength $pulses]]]
+    write_wave $times $sh $baseline [dict get $parameters BASELINE_MV]
+    puts "model bench: running the model's linearity sweep"
+    set linearity [model_fit::printed [run_harness $program +linearity] lin_err_pct]
 
     # figures
     puts "peak_err_pct = [format %.4g [model_fit::peak_error_pct $compared]] % model against transistors at 1 and 10 fC"
     puts "lin_err_pct = [format %.4g $linearity] % on the model, 1 to 20 fC"
     set sources {
-        BASELINE_MV "mV pulse run" GAIN_MV_FC "mV/fC pulse run, 4 fC" Q_FIT_FC "fC fixed"
-        GAIN20_RATIO "pulse run, 20 fC" Q_BIG_FC "fC fixed" TPEAK_NS "ns pulse run, 4 fC"
+        BASELINE_MV "mV pulse run" GAIN_MV_FC "mV/fC pulse run, at 4 fC" Q_FIT_FC "fC fixed"
+        GAIN20_RATIO "pulse run, at 20 fC" Q_BIG_FC "fC fixed" TPEAK_NS "ns pulse run, 4 fC"
         TP_CODE "pulse run, tp search" TAU_F_NS "ns pulse run, csa_out at 4 fC"
         CSA_MV_FC "mV/fC pulse run, csa_out at 4 fC" TAIL_PCT "% pulse run, 1.0 to 2.0 us after 4 fC"
         VOFF_MV "mV disc run, trim off" LSB_MV "mV disc run, codes 0 and 31" HYST_MV "mV disc run"

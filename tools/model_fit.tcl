@@ -28,6 +28,26 @@ proc model_fit::pulse_peak {times values step_time {window 300e-9}} {
     return [list $height $peak_time]
 }
 
+# Gain per fC at the fitting charge and the ratio at the large charge, from
+# two pulses of nearby charges. The height over the charge is taken as linear
+# in the charge, as the model's A(Q) = G0 Q (1 - kappa Q) has it, so the model
+# meets both pulses exactly.
+proc model_fit::gain_fit {charge peak big_charge big_peak {fit_at 4.0} {big_at 20.0}} {
+    foreach name {charge peak big_charge big_peak fit_at big_at} {
+        number "the gain fit's $name" [set $name]
+    }
+    if {!($charge > 0) || !($big_charge > $charge) || !($peak > 0) || !($big_peak > 0)} {
+        error "the gain fit needs positive peaks at two charges, the larger second"
+    }
+    set slope [expr {($big_peak / $big_charge - $peak / $charge) / ($big_charge - $charge)}]
+    set gain [expr {$peak / $charge + $slope * ($fit_at - $charge)}]
+    set big_gain [expr {$peak / $charge + $slope * ($big_at - $charge)}]
+    if {!($gain > 0) || !($big_gain > 0)} {
+        error "the gain fit gives no positive gain"
+    }
+    return [list $gain [expr {$big_gain / $gain}]]
+}
+
 # Signed mean excursion from 'from' to 'to' after the step, in % of the pulse
 # height, positive in the pulse's own (falling) direction
 proc model_fit::tail_pct {times values step_time baseline height {from 1.0e-6} {to 2.0e-6}} {
