@@ -17,6 +17,23 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
 }
 
+# Count test files that stop with an error, which runAllTests only prints
+namespace eval watch {
+    variable broken 0
+}
+proc watch::transform {command handle args} {
+    switch -- $command {
+        initialize {return {initialize finalize write}}
+        write {
+            incr ::watch::broken [regexp -all {Test file error:} [lindex $args 0]]
+            return [lindex $args 0]
+        }
+    }
+}
+chan push stdout watch::transform
+
 runAllTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+chan pop stdout
+set broken $::watch::broken
+puts "$passed passed, $failed failed[expr {$broken ? ", $broken test files stopped with an error" : ""}]"
+exit [expr {$failed > 0 || $passed == 0 || $broken > 0}]
