@@ -100,6 +100,51 @@ VREF and no charge may arrive. The search takes 90 cycles of CLK: it decides the
 majority of five votes and the other bits by three. Before use, choose the TP code whose 4 fC peaking time lies nearest 50 ns,
 as each testbench here does.
 
+## Channel model
+
+model/despik_channel.sv is a real-number SystemVerilog model of the channel for pixel-matrix
+simulations (Icarus or any simulator with real ports; it is not synthesised). Each hit is an event:
+drive `q_fc` with the charge in fC and raise `q_strobe`, or call the task `inject(q)`. SH is the sum of
+every pulse in closed form, so pile-up adds exactly, and HIT follows SH against `vth_mv` with the trim
+DAC's code, the half step, the hysteresis and the discriminator's delay at the overdrive reached.
+
+| port | type | use |
+|---|---|---|
+| q_fc, q_strobe | real, logic | charge of the next hit (fC, electrons positive); each rising edge of q_strobe injects it |
+| vth_mv | real | VTH in mV, absolute |
+| offset_mv | real | the pixel's own input offset, added to the fitted one; draw it per pixel |
+| trim[4:0], half, trim_en | logic | as the channel's trim pins |
+| hyst_en | logic | hysteresis on; the channel gates HYST_EN with CAL_DONE, so drive it that way |
+| tp[2:0] | logic | the model is fitted at one code, TP_CODE, and warns once at any other |
+| hit | logic | HIT |
+| sh_mv, csa_mv | real | SH (absolute) and the preamplifier's step above its rest level |
+
+A pulse of charge Q peaks at A(Q) = G0 Q (1 - kappa Q) below the baseline, with G0 and kappa from the
+gain at 4 fC and the peak at 20 fC. Its shape is a CR-(RC)^n pulse with a start delay, whose order and
+delay come from the peaking time and the half-height times, plus the pole-zero residual that decays
+with the preamplifier's Rf Cf. The noise at SH is white noise through a band-pass of the same time
+constant, scaled to the fitted rms and drawn from `SEED` (off when NOISE_MV_RMS is 0).
+
+The parameters come from the `model` testbench of the sign-off (tools/model_bench.tcl), which runs
+short pulse, discriminator and noise simulations of the transistor channel at a corner and prints
+each parameter with the run that gave it. Its file model_params.txt in the run folder holds them in
+the model's own names, ready to pass as parameters. The model's defaults are the figures at tt.
+
+| parameter | from |
+|---|---|
+| BASELINE_MV, GAIN_MV_FC, GAIN20_RATIO, TPEAK_NS, RISE50_NS, FALL50_NS, TP_CODE | pulse run at 4 and 20 fC, after the peaking-code search |
+| TAU_F_NS, CSA_MV_FC, TAIL_PCT | pulse run, preamplifier output and SH 1 to 2 us after the 4 fC step |
+| VOFF_MV, LSB_MV, HYST_MV, HOFF_MV | discriminator run: trip with the trim off, codes 0 and 31, hysteresis on and off |
+| DELAY10_NS, DELAY40_NS | discriminator run, steps to 10 and 40 mV overdrive |
+| NOISE_MV_RMS | .noise at SH |
+| UNIT_SIGMA, SEED, STEP_NS | yours: unit current spread of the DAC, seed, evaluation step (0.5 ns) |
+
+The same testbench drives the model with the transistor run's own charges and times and prints
+`model.peak_err_pct`, the worst difference of the peaks at 1 and 10 fC (the row model_agreement, at
+most 5 %), and `model.lin_err_pct`, the linearity over 1 to 20 fC on the model (the stretch row
+linearity). The calibration logic's testbench, verif/despik_cal_tb.sv, runs despik_cal around the
+model at the sign-off's corner figures.
+
 ## Set-up
 
 ```
@@ -117,7 +162,7 @@ doc/crossings.rst. `.ci/run` installs what it needs and runs all of it.
 |---|---|
 | xschem | netlists the leaf schematics with the PDK's xschemrc |
 | ngspice with XSPICE d_cosim | every testbench; the calibration logic runs inside the channel through Icarus |
-| Icarus Verilog | the calibration logic and its testbench |
+| Icarus Verilog | the calibration logic, its testbench and the channel model |
 | Tcl 8.6 with tcltest | measurements, generators and their tests |
 | gnuplot | the channel and pulse plots of `make sim` and `make results` |
 | Magic, netgen, KLayout | layout scripts, extraction, DRC and LVS of the drawn core (through signoff) |
@@ -135,7 +180,8 @@ every failing item stands in `signoff/pending`.
 | cells/ | leaf blocks as drawn xschem schematics, with the sizing reasons beside the devices |
 | layout/ | Magic Tcl scripts of the discriminator and the trim DAC |
 | spice/ | the channel above the leaves |
-| rtl/, verif/ | calibration logic and its testbench |
+| rtl/, verif/ | calibration logic, its testbench around the channel model, and the model's harness |
+| model/ | real-number SystemVerilog model of the channel |
 | benches/ | ngspice testbenches |
 | tools/ | measurements and generators (Tcl) |
 | tests/ | tcltest cases, test decks and planted faults |
