@@ -51,6 +51,8 @@ echo "csa_mirror_pole_mhz = $&csa_mirror_pole_mhz"
 * Integrate the output noise with one summary per device, so that the post
 * script can split it by block
 noise v(xfront.sh) vstep dec 20 1k 10g 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_sh_uv = onoise_total * 1e6
 echo "noise_sh_uv = $&noise_sh_uv"

@@ -1,0 +1,68 @@
+# Analytic account of the shaper peak
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools account.tcl]
+
+# equal time constants of 30 ns and a pole-zero match to a 1 us decay
+set network [dict create r3 100e3 c2 300e-15 r7 200e3 c7 150e-15 r2 [expr {1e-6 / 300e-15 - 100e3}]]
+
+test step-gives-cr-rc-peak {a cancelled 75 mV step peaks at V G_sh / e within 0.5 %} -body {
+    set peak [account::step_peak $network 0.075 1e-6]
+    set closed [expr {0.075 * (200e3 / 100e3 + 200e3 / [dict get $network r2]) / exp(1.0)}]
+    expr {abs($peak / $closed - 1.0) < 0.005}
+} -result 1
+
+test unequal-time-constants {the closed form with unequal CR and RC holds for the integration} -body {
+    set other [dict replace $network c7 100e-15]
+    set peak [account::step_peak $other 0.075 1e-6]
+    expr {abs($peak / [account::cancelled_peak $other 0.075] - 1.0) < 0.005}
+} -result 1
+
+test doubled-r7-caught {a factor of 2 in R7 moves the peak far from the closed form} -body {
+    set wrong [dict replace $network r7 400e3]
+    set peak [account::step_peak $wrong 0.075 1e-6]
+    expr {abs($peak / [account::cancelled_peak $network 0.075] - 1.0) > 0.3}
+} -result 1
+
+test swapped-sign-caught {a step of the other sign has no peak to measure} -body {
+    account::step_peak $network -0.075 1e-6
+} -returnCodes error -match glob -result {*no peak*}
+
+test decay-fit {the fit returns the height and time constant of an exponential} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend times [expr {$k * 10e-9}]
+        lappend values [expr {0.07 * exp(-$k * 10e-9 / 0.9e-6)}]
+    }
+    lassign [account::fit_decay $times $values 0.3e-6 1.3e-6] height tau
+    list [format %.4f $height] [format %.3g $tau]
+} -result {0.0700 9e-07}
+
+test mim-densities {area and edge densities come back from two squares} -body {
+    set kit [dict create mim5 [expr {25 * 2e-15 + 20 * 0.19e-15}] mim20 [expr {400 * 2e-15 + 80 * 0.19e-15}]]
+    lmap value [account::mim_densities $kit] {format %.3g $value}
+} -result {2e-15 1.9e-16}
+
+test tp-code-segments {the tp code leaves in the segments of its high bits} -body {
+    set kit [dict create r3 100 r3s0 1 r3s1 10 r3s2 1000 r7 200 r7s0 2 r7s1 20 r7s2 2000 r2_unit 5 mim5 1]
+    set net [account::network $kit 5]
+    list [dict get $net r3] [dict get $net r7]
+} -result {1101 2202}
+
+test missing-run-log {a pulse folder without its run fails} -body {
+    account::corner [file join [temporaryDirectory] no_such_run] [file join [temporaryDirectory] kit]
+} -returnCodes error -match glob -result {no run log at *}
+
+test missing-run-deck {a deck without its supply line fails} -setup {
+    set deck [makeFile "* run\n.include models.spice\n" run.sp]
+} -body {
+    account::run_header $deck
+} -cleanup {
+    removeFile run.sp
+} -returnCodes error -match glob -result {*no .param vdd line}
+
+cleanupTests
