@@ -3,7 +3,9 @@
 # SH and VTH, HIT and the trim code through the peaking search, calibration
 # and counting, from the chan table of the latest nominal tt run.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools measure.tcl]
+source [file join $tools plot_svg.tcl]
 
 # the nominal typical run only, not a mismatch sample or another corner
 proc newest_table {folder} {
@@ -36,56 +38,45 @@ proc plot {table_path picture} {
         error "HIT never rose"
     }
 
-    # thin the record to one point in four
-    set data [file join [file dirname $picture] chan_plot.dat]
-    set out [open $data w]
-    set n 0
-    foreach time $t value $sh level $threshold pulse $hit h $half b0 [lindex $bits 0] b1 [lindex $bits 1] \
-            b2 [lindex $bits 2] b3 [lindex $bits 3] b4 [lindex $bits 4] {
-        if {$n % 4 == 0} {
-            set code 0
-            foreach bit [list $b4 $b3 $b2 $b1 $b0] {
-                set code [expr {2 * $code + ($bit > $high)}]
-            }
-            set code [expr {$code - 0.5 * ($h > $high)}]
-            puts $out "[expr {$time * 1e6}] $value $level [expr {$pulse > $high}] $code"
+    # trim code with the half-step cell as half a code
+    set times {}
+    set codes {}
+    set hits {}
+    foreach time $t h $half b0 [lindex $bits 0] b1 [lindex $bits 1] b2 [lindex $bits 2] b3 [lindex $bits 3] \
+            b4 [lindex $bits 4] pulse $hit {
+        set code 0
+        foreach bit [list $b4 $b3 $b2 $b1 $b0] {
+            set code [expr {2 * $code + ($bit > $high)}]
         }
-        incr n
+        lappend times [expr {$time * 1e6}]
+        lappend codes [expr {$code - 0.5 * ($h > $high)}]
+        lappend hits [expr {$pulse > $high}]
     }
-    close $out
+    set count 6000
+    lassign [plot::thin $times $sh $count] sh_x sh_y
+    lassign [plot::thin $times $threshold $count] vth_x vth_y
+    lassign [plot::thin $times $hits $count] hit_x hit_y
+    lassign [plot::thin $times $codes $count] code_x code_y
 
     # draw three panels on one time axis
-    set script [file join [file dirname $picture] chan_plot.gp]
-    set handle [open $script w]
-    puts $handle "set terminal pngcairo size 1000,760 font 'sans,10' noenhanced
-set output '$picture'
-set multiplot layout 3,1
-set lmargin 10
-set xrange \[0:*\]
-set grid
-set ylabel 'V'
-set title 'Despik channel at tt: peaking search, untrimmed ramp, calibration, trimmed ramp, counting'
-plot '$data' using 1:2 with lines lw 1 title 'SH', '' using 1:3 with lines lw 1 title 'VTH'
-set title ''
-set ylabel 'HIT'
-set yrange \[-0.2:1.2\]
-plot '$data' using 1:4 with steps lw 1 notitle
-set ylabel 'trim code'
-set xlabel 'time (us)'
-set yrange \[-1:32\]
-plot '$data' using 1:5 with steps lw 1.5 notitle
-unset multiplot"
-    close $handle
-    exec gnuplot $script
-    file delete $data $script
-    puts "plot_chan: $picture from $table_path"
+    set span [list 0 [lindex $times end]]
+    set panels [list \
+        [dict create title "Despik channel at tt: peaking search, untrimmed ramp, calibration, trimmed ramp, counting" \
+             ylabel V xrange $span series [list [dict create x $sh_x y $sh_y label SH] [dict create x $vth_x y $vth_y label VTH]]] \
+        [dict create ylabel HIT xrange $span yrange {-0.2 1.2} series [list [dict create x $hit_x y $hit_y steps 1]]] \
+        [dict create ylabel "trim code" xlabel "time (us)" xrange $span yrange {-1 32} \
+             series [list [dict create x $code_x y $code_y steps 1]]]]
+    set size [plot::chart $picture 1000 720 1 $panels]
+    puts "plot_chan: $picture ($size bytes) from $table_path"
 }
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh tools/plot_chan.tcl RUN_FOLDER PICTURE"
-    exit 2
-}
-if {[catch {plot [newest_table [lindex $argv 0]] [lindex $argv 1]} message]} {
-    puts stderr "plot_chan: $message"
-    exit 1
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc != 2} {
+        puts stderr "usage: tclsh tools/plot_chan.tcl RUN_FOLDER PICTURE"
+        exit 2
+    }
+    if {[catch {plot [newest_table [lindex $argv 0]] [lindex $argv 1]} message]} {
+        puts stderr "plot_chan: $message"
+        exit 1
+    }
 }

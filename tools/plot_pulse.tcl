@@ -1,79 +1,72 @@
 # Pulse-shape picture
 
-# Usage: tclsh tools/plot_pulse.tcl RUN_FOLDER PICTURE
-# Draws SH and the preamplifier output after the 4 fC and 1 fC steps of the
-# pulse testbench at each corner found under RUN_FOLDER.
+# Usage: tclsh tools/plot_pulse.tcl PULSE_FOLDER PICTURE
+# Draws SH after the 1, 4 and 20 fC steps of the pulse testbench, per fC of
+# charge, with one panel for each corner found under PULSE_FOLDER.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools measure.tcl]
+source [file join $tools plot_svg.tcl]
 
-proc corner_tables {folder} {
+proc corner_tables {folder corners} {
     set found {}
-    foreach path [lsort [glob -nocomplain [file join $folder * pulse.txt]]] {
-        lappend found [file tail [file dirname $path]] $path
-    }
-    if {[llength $found] == 0} {
-        error "no pulse.txt under $folder"
+    foreach corner $corners {
+        set path [file join $folder $corner pulse.txt]
+        if {![file readable $path]} {
+            error "no pulse.txt at $path"
+        }
+        lappend found $corner $path
     }
     return $found
 }
 
-# Write the window after one step, in ns from the step and mV from the baseline
-proc write_window {out t step sh csa from to} {
+# SH below its baseline per fC after one step, in ns from the step
+proc pulse_window {t step current sh from to} {
     set start [measure::step_time $t $step $from $to]
-    set base_sh [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    set base_csa [measure::mean $t $csa [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    foreach time $t value $sh output $csa {
-        if {$time >= $start - 50e-9 && $time <= $start + 600e-9} {
-            puts $out "[expr {($time - $start) * 1e9}] [expr {($value - $base_sh) * 1e3}] [expr {($output - $base_csa) * 1e3}]"
+    set charge [expr {abs([measure::charge_fc $t $current $start])}]
+    set base [measure::mean $t $sh [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
+    set xs {}
+    set ys {}
+    foreach time $t value $sh {
+        if {$time >= $start - 20e-9 && $time <= $start + 400e-9} {
+            lappend xs [format %.2f [expr {($time - $start) * 1e9}]]
+            lappend ys [format %.4f [expr {($base - $value) * 1e3 / $charge}]]
         }
     }
-    puts $out "\n"
+    return [list $xs $ys]
 }
 
-proc plot {folder picture} {
-    set data [file join [file dirname $picture] pulse_plot.dat]
-    set out [open $data w]
-    set names {}
-    foreach {corner path} [corner_tables $folder] {
+proc pulse_picture {folder corners picture} {
+    set panels {}
+    foreach {corner path} [corner_tables $folder $corners] {
         set table [measure::read_table $path]
         set t [measure::column $table time]
         set step [measure::column $table v(step)]
+        set current [measure::column $table i(vcharge)]
         set sh [measure::column $table v(xfront.sh)]
-        set csa [measure::column $table v(xfront.csa_out)]
-        write_window $out $t $step $sh $csa 1.9e-6 2.1e-6
-        write_window $out $t $step $sh $csa 7.9e-6 8.1e-6
-        lappend names $corner
+        set series {}
+        foreach {label from to dash} {"1 fC" 5.95e-6 6.05e-6 "6,3" "4 fC" 0.45e-6 0.55e-6 "" "20 fC" 7.45e-6 7.55e-6 "2,2"} {
+            lassign [pulse_window $t $step $current $sh $from $to] xs ys
+            set one [dict create x $xs y $ys label $label]
+            if {$dash ne ""} {
+                dict set one dash $dash
+            }
+            lappend series $one
+        }
+        lappend panels [dict create title "SH at $corner" xlabel "time from the step (ns)" \
+                            ylabel "SH below baseline (mV/fC)" xrange {-20 400} series $series]
     }
-    close $out
-
-    set curves {}
-    set index 0
-    foreach corner $names {
-        set colour [expr {$index / 2 + 1}]
-        lappend curves "'$data' index $index using 1:2 with lines lw 1.5 lc $colour title '$corner, 4 fC'"
-        lappend curves "'$data' index [expr {$index + 1}] using 1:2 with lines lw 1.5 lc $colour dt 2 title '$corner, 1 fC'"
-        incr index 2
-    }
-    set script [file join [file dirname $picture] pulse_plot.gp]
-    set handle [open $script w]
-    puts $handle "set terminal pngcairo size 800,500 font 'sans,10' noenhanced
-set output '$picture'
-set grid
-set xlabel 'time from the step (ns)'
-set ylabel 'SH - baseline (mV)'
-set title 'Shaper output at the chosen tp code'
-plot [join $curves {, }]"
-    close $handle
-    exec gnuplot $script
-    file delete $data $script
-    puts "plot_pulse: $picture from [llength $names] corners under $folder"
+    set size [plot::chart $picture 1100 360 [llength $panels] $panels]
+    puts "plot_pulse: $picture ($size bytes) from [llength $panels] corners under $folder"
 }
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh tools/plot_pulse.tcl RUN_FOLDER PICTURE"
-    exit 2
-}
-if {[catch {plot {*}$argv} message]} {
-    puts stderr "plot_pulse: $message"
-    exit 1
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc != 2} {
+        puts stderr "usage: tclsh tools/plot_pulse.tcl PULSE_FOLDER PICTURE"
+        exit 2
+    }
+    if {[catch {pulse_picture [lindex $argv 0] {tt ss_cold ff_hot} [lindex $argv 1]} message]} {
+        puts stderr "plot_pulse: $message"
+        exit 1
+    }
 }

@@ -129,6 +129,48 @@ proc extracted_cells {folder bench} {
     return [lsort -unique $found]
 }
 
+# The run's identity from its report.json, and the commit whose files match its recorded inputs
+proc run_identity {folder} {
+    package require json
+    set path [file join $folder report.json]
+    set report [json::json2dict [join [read_lines $path] "\n"]]
+    foreach key {name verdict version inputs} {
+        if {![dict exists $report $key]} {
+            error "$path has no $key"
+        }
+    }
+    return [dict create name [dict get $report name] verdict [dict get $report verdict] \
+                version [dict get $report version] folder $folder commit [input_commit [dict get $report inputs]]]
+}
+
+# The commit if every recorded input outside build/ matches its file there, else what differs
+proc input_commit {inputs} {
+    package require sha256
+    if {[catch {exec git rev-parse --short HEAD} head]} {
+        return "no commit (not a git checkout)"
+    }
+    set differ {}
+    dict for {path digest} $inputs {
+        set path [file normalize /$path]
+        set path [string range $path 1 end]
+        if {[string match build/* $path]} {
+            continue
+        }
+        if {[catch {
+            set pipe [open |[list git show HEAD:$path] r]
+            fconfigure $pipe -translation binary
+            set data [read $pipe]
+            close $pipe
+        }] || [sha2::sha256 -hex -- $data] ne $digest} {
+            lappend differ $path
+        }
+    }
+    if {[llength $differ] == 0} {
+        return "commit $head"
+    }
+    return "a tree that differs from commit $head in [join $differ {, }]"
+}
+
 proc main {folder readme pending run} {
     global begin_marker end_marker corners
     set table [read_table [file join $folder spec table.md]]
@@ -160,7 +202,8 @@ proc main {folder readme pending run} {
         }
         lappend lines "| $name | $limit | [join $cells { | }] | [join $netlists {, }] | $status |"
     }
-    lappend lines "" "Every figure above is from \"$run\"." $end_marker
+    set identity [run_identity $folder]
+    lappend lines "" "Every figure above is from \"$run\" (run folder $folder, [dict get $identity commit])." $end_marker
 
     set text [join [read_lines $readme] "\n"]
     set first [string first $begin_marker $text]
@@ -175,8 +218,11 @@ proc main {folder readme pending run} {
     puts "results_table: [expr {[llength $lines] - 7}] rows written to $readme"
 }
 
-if {$argc != 4} {
-    puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME"
-    exit 2
+# Run as a script; sourced by the datasheet, it only defines the procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc != 4} {
+        puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME"
+        exit 2
+    }
+    main {*}$argv
 }
-main {*}$argv
