@@ -9,7 +9,7 @@ NOISE_SOURCES := build/benches/xhigh_noise.inc
 PROBED_LOOPS := build/benches/stab_loops.inc
 CONFIG := signoff/despik.toml
 
-.PHONY: all pictures netlists layout rtl logic flow test sim signoff results crossings clean
+.PHONY: all pictures netlists layout rtl logic flow test sim signoff results datasheet crossings clean
 
 all: netlists rtl $(NOISE_SOURCES) $(PROBED_LOOPS) pictures layout
 
@@ -90,10 +90,13 @@ sim: all
 signoff: all
 	signoff run $(CONFIG)
 
-# README results table and the pulse picture from the last whole sign-off run
-results:
+# README results table and the datasheet from the last whole sign-off run
+results: datasheet
 	tclsh tools/results_table.tcl build/signoff/despik README.md signoff/pending "signoff run $(CONFIG)"
-	tclsh tools/plot_pulse.tcl build/signoff/despik/spec/pulse doc/pulse.png
+
+# Datasheet and its plots from the sign-off runs of the channel and the drawn core
+datasheet:
+	tclsh tools/datasheet.tcl build/signoff/despik build/signoff/core
 
 clean:
 	rm -rf build

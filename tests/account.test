@@ -42,10 +42,10 @@ test decay-fit {the fit returns the height and time constant of an exponential} 
     list [format %.4f $height] [format %.3g $tau]
 } -result {0.0700 9e-07}
 
-test mim-densities {area and edge densities come back from two squares} -body {
-    set kit [dict create mim5 [expr {25 * 2e-15 + 20 * 0.19e-15}] mim20 [expr {400 * 2e-15 + 80 * 0.19e-15}]]
-    lmap value [account::mim_densities $kit] {format %.3g $value}
-} -result {2e-15 1.9e-16}
+test mim-model {area density and edge growth come back from two squares} -body {
+    set kit [dict create mim5 [expr {2e-15 * 5.1 ** 2}] mim20 [expr {2e-15 * 20.1 ** 2}]]
+    lmap value [account::mim_model $kit] {format %.3g $value}
+} -result {2e-15 0.1}
 
 test tp-code-segments {the tp code leaves in the segments of its high bits} -body {
     set kit [dict create r3 100 r3s0 1 r3s1 10 r3s2 1000 r7 200 r7s0 2 r7s1 20 r7s2 2000 r2_unit 5 mim5 1]
@@ -64,5 +64,28 @@ test missing-run-deck {a deck without its supply line fails} -setup {
 } -cleanup {
     removeFile run.sp
 } -returnCodes error -match glob -result {*no .param vdd line}
+
+# Datasheet inputs from the model bench
+source [file join $root tools datasheet.tcl]
+
+test model-files-missing {a run without the model bench's files fails plainly} -body {
+    model_table [file join [temporaryDirectory] no_run] tt model_peaks.txt {charge_fc transistor_mv model_mv error_pct role}
+} -returnCodes error -match glob -result {the model bench left no *model_peaks.txt}
+
+test model-file-garbled {a model table with another header fails} -setup {
+    file mkdir [file join [temporaryDirectory] run spec model tt]
+    set path [file join [temporaryDirectory] run spec model tt model_wave.txt]
+    set handle [open $path w]
+    puts $handle "time_ns model_mv transistor_mv\n1 2 3"
+    close $handle
+} -body {
+    model_table [file join [temporaryDirectory] run] tt model_wave.txt {time_ns transistor_mv model_mv}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] run]
+} -returnCodes error -match glob -result {*does not start with*}
+
+test run-folder-missing {the datasheet fails on a run folder that is not there} -body {
+    main [file join [temporaryDirectory] no_run] [file join [temporaryDirectory] no_core]
+} -returnCodes error -match glob -result {the run lacks *report.json}
 
 cleanupTests

@@ -246,13 +246,12 @@ proc account::network {kit tp} {
                 c2 [expr {8 * $unit}] c7 [expr {3 * $unit}]]
 }
 
-# MIM area and edge densities from the 5 and 20 um squares
-proc account::mim_densities {kit} {
-    set small [dict get $kit mim5]
-    set large [dict get $kit mim20]
-    set edge [expr {(16.0 * $small - $large) / (16.0 * 20 - 80)}]
-    set area [expr {($small - 20 * $edge) / 25.0}]
-    return [list $area $edge]
+# The kit's MIM is ca (W + dw) (L + dw): ca and dw from the 5 and 20 um squares
+proc account::mim_model {kit} {
+    set small [expr {sqrt([dict get $kit mim5])}]
+    set large [expr {sqrt([dict get $kit mim20])}]
+    set root [expr {($large - $small) / 15.0}]
+    return [list [expr {$root * $root}] [expr {$small / $root - 5.0}]]
 }
 
 # The gap between the 4 fC peak and (Q/Cf) G_sh/e, split into factors that multiply to it
@@ -273,7 +272,7 @@ proc account::corner {pulse_folder kit_folder} {
     set r2_string [expr {8 * [dict get $kit r2_unit]}]
     dict set net r2 [expr {$r2_string / 8.0}]
     set rf [expr {8 * [dict get $kit rf_unit]}]
-    lassign [mim_densities $kit] area_density edge_density
+    lassign [mim_model $kit] area_density mim_growth
     set cf_kit [dict get $kit mim5]
     set cf_area [expr {25.0 * $area_density}]
 
@@ -327,7 +326,7 @@ proc account::corner {pulse_folder kit_folder} {
                 line_effect $line_effect csa_peak [expr {[lindex [lsort -real $csa_step] end]}] \
                 factors $factors network $net rf $rf cf_kit $cf_kit cf_area $cf_area \
                 tau_f $tau_f tau_pz $tau_pz fit_tau $fit_tau fit_height $fit_height \
-                gain $g line_c $line_c area_density $area_density edge_density $edge_density]
+                gain $g line_c $line_c area_density $area_density mim_growth $mim_growth]
 }
 
 # Ideal preamplifier and shaper with Rf and each R2a string as RC lines of n sections

@@ -27,7 +27,14 @@ proc plot::ticks {low high {count 6}} {
     return $ticks
 }
 
-proc plot::label {value} {
+proc plot::label {value {log 0}} {
+    if {$log} {
+        foreach {scale suffix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n} {
+            if {$value >= $scale * 0.999} {
+                return "[format %.6g [expr {$value / $scale}]]$suffix"
+            }
+        }
+    }
     set text [format %.6g $value]
     if {[string match *e* $text]} {
         set text [format %.0e $value]
@@ -36,13 +43,16 @@ proc plot::label {value} {
 }
 
 # Range of every series on one axis, with a margin on a linear axis
-proc plot::range {series key log given} {
+proc plot::range {series key log given {window {}}} {
     if {[llength $given] == 2} {
         return $given
     }
     set values {}
     foreach one $series {
-        foreach value [dict get $one $key] {
+        foreach value [dict get $one $key] x [dict get $one x] {
+            if {[llength $window] == 2 && ($x < [lindex $window 0] || $x > [lindex $window 1])} {
+                continue
+            }
             if {!$log || $value > 0} {
                 lappend values $value
             }
@@ -75,7 +85,7 @@ proc plot::panel {left top width height spec} {
     set xlog [expr {[dict exists $spec xlog] && [dict get $spec xlog]}]
     set ylog [expr {[dict exists $spec ylog] && [dict get $spec ylog]}]
     set xrange [range $series x $xlog [expr {[dict exists $spec xrange] ? [dict get $spec xrange] : {}}]]
-    set yrange [range $series y $ylog [expr {[dict exists $spec yrange] ? [dict get $spec yrange] : {}}]]
+    set yrange [range $series y $ylog [expr {[dict exists $spec yrange] ? [dict get $spec yrange] : {}}] $xrange]
     set x0 [expr {$left + 62}]
     set y0 [expr {$top + 24}]
     set w [expr {$width - 62 - 14}]
@@ -101,10 +111,10 @@ proc plot::panel {left top width height spec} {
                          [expr {$axis eq "y" ? $tick : [lindex $yrange 0]}]] px py
             if {$axis eq "x"} {
                 lappend out "<line x1=\"$px\" y1=\"$y0\" x2=\"$px\" y2=\"[expr {$y0 + $h}]\" stroke=\"#ccc\" stroke-width=\"0.6\"/>"
-                lappend out "<text x=\"$px\" y=\"[expr {$y0 + $h + 14}]\" font-size=\"11\" $font text-anchor=\"middle\">[label $tick]</text>"
+                lappend out "<text x=\"$px\" y=\"[expr {$y0 + $h + 14}]\" font-size=\"11\" $font text-anchor=\"middle\">[label $tick $log]</text>"
             } else {
                 lappend out "<line x1=\"$x0\" y1=\"$py\" x2=\"[expr {$x0 + $w}]\" y2=\"$py\" stroke=\"#ccc\" stroke-width=\"0.6\"/>"
-                lappend out "<text x=\"[expr {$x0 - 5}]\" y=\"[expr {$py + 4}]\" font-size=\"11\" $font text-anchor=\"end\">[label $tick]</text>"
+                lappend out "<text x=\"[expr {$x0 - 5}]\" y=\"[expr {$py + 4}]\" font-size=\"11\" $font text-anchor=\"end\">[label $tick $log]</text>"
             }
         }
     }

@@ -171,14 +171,9 @@ proc input_commit {inputs} {
     return "a tree that differs from commit $head in [join $differ {, }]"
 }
 
-proc main {folder readme pending run} {
-    global begin_marker end_marker corners
-    set table [read_table [file join $folder spec table.md]]
-    set values [read_values [file join $folder spec values.csv]]
-    set open [pending_rows $pending]
-
-    set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
-                   "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
+# Each row of the configuration with its limit, status, netlists and figures
+proc row_summaries {folder table values open} {
+    set summaries {}
     foreach {name about bench} [read_rows {signoff/despik.limits.toml signoff/despik.toml}] {
         if {![dict exists $table $about]} {
             error "the sign-off table has no row \"$about\""
@@ -194,13 +189,29 @@ proc main {folder readme pending run} {
                 expr {$netlist eq "schematic" ? "schematic, [join $drawn { and }] extracted" : $netlist}
             }]
         }
-        set limit "[dict get $table $about limit] [dict get $table $about unit]"
-        set cells [lmap corner $corners {figure $entries $corner}]
         set status [dict get $table $about status]
         if {$name in $open} {
             set status "pending: $status"
         }
-        lappend lines "| $name | $limit | [join $cells { | }] | [join $netlists {, }] | $status |"
+        lappend summaries [dict create name $name about $about entries $entries \
+                               limit "[dict get $table $about limit] [dict get $table $about unit]" \
+                               unit [dict get $table $about unit] netlist [join $netlists {, }] status $status]
+    }
+    return $summaries
+}
+
+proc main {folder readme pending run} {
+    global begin_marker end_marker corners
+    set table [read_table [file join $folder spec table.md]]
+    set values [read_values [file join $folder spec values.csv]]
+    set open [pending_rows $pending]
+
+    set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
+                   "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
+    foreach summary [row_summaries $folder $table $values $open] {
+        dict with summary {}
+        set cells [lmap corner $corners {figure $entries $corner}]
+        lappend lines "| $name | $limit | [join $cells { | }] | $netlist | $status |"
     }
     set identity [run_identity $folder]
     lappend lines "" "Every figure above is from \"$run\" (run folder $folder, [dict get $identity commit])." $end_marker

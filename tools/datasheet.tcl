@@ -1,0 +1,486 @@
+# Datasheet from a sign-off run
+
+# Usage: tclsh tools/datasheet.tcl [RUN_FOLDER [CORE_FOLDER]]
+# Fills doc/datasheet.rst.in into doc/datasheet.rst and draws its pictures in doc/.
+
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools results_table.tcl]
+source [file join $tools account.tcl]
+source [file join $tools plot_svg.tcl]
+source [file join $tools plot_pulse.tcl]
+source [file join $tools plot_chan.tcl]
+
+# Corner names in the order of the locked limits
+proc limit_corners {path} {
+    set names {}
+    set inside 0
+    foreach line [read_lines $path] {
+        if {[regexp {^\[\[corner\]\]} $line]} {
+            set inside 1
+        } elseif {[regexp {^\[} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line - name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "$path names no corner"
+    }
+    return $names
+}
+
+proc need {path} {
+    if {![file readable $path]} {
+        error "the run lacks $path"
+    }
+    return $path
+}
+
+# Figures that a post script printed as "name = value"
+proc printed {path} {
+    set figures [dict create]
+    foreach line [read_lines [need $path]] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value] && [measure::finite $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc printed_one {path name} {
+    set figures [printed $path]
+    if {![dict exists $figures $name]} {
+        error "$path has no $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc tp_code {folder} {
+    set path [need [file join $folder run.log]]
+    foreach line [read_lines $path] {
+        if {[regexp {^tp_code = (\d+)$} $line - code]} {
+            return $code
+        }
+    }
+    error "$path names no tp code"
+}
+
+proc number {value {digits 3}} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.${digits}g $value]
+}
+
+# reStructuredText list-table from a header and rows
+proc table {header rows {widths {}}} {
+    set lines [list ".. list-table::" "   :header-rows: 1"]
+    if {$widths ne {}} {
+        lappend lines "   :widths: $widths"
+    }
+    lappend lines ""
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach cell $row {
+            lappend lines "   [expr {$first ? "*" : " "}] - $cell"
+            set first 0
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Sampled figures of one row at one corner, from read_values
+proc row_values {values row corner} {
+    if {![dict exists $values $row]} {
+        return {}
+    }
+    set found {}
+    foreach entry [dict get $values $row] {
+        lassign $entry where value
+        if {$where eq $corner && [string is double -strict $value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+proc span {found {digits 3}} {
+    if {[llength $found] == 0} {
+        return "not run"
+    }
+    set sorted [lsort -real $found]
+    if {[llength $sorted] == 1} {
+        return [number [lindex $sorted 0] $digits]
+    }
+    return "[number [lindex $sorted 0] $digits] to [number [lindex $sorted end] $digits]"
+}
+
+# Results: least, typical (tt, or the mean of its samples) and greatest over every corner
+proc results_rows {folder values table corners} {
+    set rows {}
+    foreach summary [row_summaries $folder $table $values [pending_rows signoff/pending]] {
+        dict with summary {}
+        set all {}
+        foreach corner $corners {
+            lappend all {*}[row_values $values $name $corner]
+        }
+        set typical [row_values $values $name [lindex $corners 0]]
+        if {[llength $all] == 0} {
+            lappend rows [list $about "not run" "not run" "not run" $unit $limit $netlist $status]
+            continue
+        }
+        set sorted [lsort -real $all]
+        set mean [expr {[llength $typical] ? [tcl::mathop::+ {*}$typical] / double([llength $typical]) : "not run"}]
+        lappend rows [list $about [number [lindex $sorted 0] 4] [number $mean 4] [number [lindex $sorted end] 4] \
+                          $unit $limit $netlist $status]
+    }
+    return $rows
+}
+
+# Model bench tables of one corner; the model bench must have run
+proc model_table {folder corner name header} {
+    set path [file join $folder spec model $corner $name]
+    if {![file readable $path]} {
+        error "the model bench left no $path"
+    }
+    set lines [read_lines $path]
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
+        error "$path does not start with \"$header\""
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+proc model_peak {rows charge column} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $charge) < 1e-6} {
+            return [lindex $row $column]
+        }
+    }
+    return "not run"
+}
+
+# Pictures
+proc noise_picture {folder corners picture} {
+    set series {}
+    foreach corner $corners {
+        set path [file join $folder spec noise $corner noise_spectrum.txt]
+        if {![file readable $path]} {
+            error "the noise bench left no $path"
+        }
+        set xs {}
+        set ys {}
+        foreach line [read_lines $path] {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 2 || ![measure::finite [lindex $fields 0]] || ![measure::finite [lindex $fields 1]]} {
+                error "unparsed line in $path: $line"
+            }
+            lappend xs [lindex $fields 0]
+            lappend ys [expr {[lindex $fields 1] * 1e9}]
+        }
+        lappend series [dict create x $xs y $ys label $corner]
+    }
+    return [plot::chart $picture 800 420 1 [list [dict create title "Output noise density at SH" \
+        xlabel "frequency (Hz)" ylabel "nV/sqrt(Hz)" xlog 1 ylog 1 series $series]]]
+}
+
+proc threshold_picture {values corners picture} {
+    set panels {}
+    foreach {row title} {threshold_error_untrimmed "Before trim" threshold_error "After trim"} {
+        set series {}
+        set offset -0.2
+        foreach corner $corners {
+            set found [row_values $values $row $corner]
+            if {[llength $found] == 0} {
+                error "values.csv has no $row at $corner"
+            }
+            set xs {}
+            for {set k 1} {$k <= [llength $found]} {incr k} {
+                lappend xs [expr {$k + $offset}]
+            }
+            lappend series [dict create x $xs y $found label $corner marks 1]
+            set offset [expr {$offset + 0.2}]
+        }
+        lappend panels [dict create title "$title (extracted core)" xlabel "mismatch sample" \
+                            ylabel "threshold error (fC)" xrange {0 11} yrange {-0.8 0.8} series $series]
+    }
+    return [plot::chart $picture 1000 380 2 $panels]
+}
+
+proc model_picture {folder corners picture} {
+    set panels {}
+    foreach corner $corners {
+        set rows [model_table $folder $corner model_wave.txt {time_ns transistor_mv model_mv}]
+        set t {}
+        set transistor {}
+        set model {}
+        foreach row $rows {
+            lassign $row time a b
+            lappend t $time
+            lappend transistor $a
+            lappend model $b
+        }
+        # window on the first pulse of the sequence
+        set first {}
+        foreach time $t value $transistor {
+            if {$value > 5.0} {
+                set first $time
+                break
+            }
+        }
+        if {$first eq {}} {
+            error "model_wave.txt at $corner holds no pulse"
+        }
+        set window [list [expr {$first - 50}] [expr {$first + 550}]]
+        lassign [plot::thin $t $transistor 3000] tx ty
+        lassign [plot::thin $t $model 3000] mx my
+        lappend panels [dict create title "Model against transistors at $corner" xlabel "time (ns)" xrange $window \
+                            ylabel "SH below baseline (mV)" \
+                            series [list [dict create x $tx y $ty label transistors] \
+                                        [dict create x $mx y $my label model dash "5,3"]]]
+    }
+    return [plot::chart $picture 1100 380 [llength $panels] $panels]
+}
+
+# Analytic account, one column per corner
+proc account_text {folder corners} {
+    set results {}
+    foreach corner $corners {
+        puts "datasheet: account at $corner"
+        lappend results [account::corner [file join $folder spec pulse $corner] [file join build datasheet kit $corner]]
+    }
+    set rows {}
+    foreach {label key scale digits} {
+        "tp code" tp 1 3 "Charge of the step (fC)" charge 1e15 4 "Cf, area term alone (fF)" cf_area 1e15 4
+        "Cf, the kit's value with its edge (fF)" cf_kit 1e15 4 "Rf, eight 339 um segments (MOhm)" rf 1e-6 4
+        "Preamplifier decay fitted 0.3 to 1.3 us after the step (us)" fit_tau 1e6 3
+        "Rf Cf (us)" tau_f 1e6 4 "C2 (R2a + R3a) (us)" tau_pz 1e6 4 "G_sh = R7/R3a + R7/R2a" gain 1 4
+        "(Q/Cf) G_sh/e, Cf by its area (mV)" hand 1e3 4 "Transistor peak (mV)" measured 1e3 4} {
+        set row [list $label]
+        foreach result $results {
+            lappend row [number [expr {$scale == 1 ? [dict get $result $key] : [dict get $result $key] * $scale}] $digits]
+        }
+        lappend rows $row
+    }
+    foreach {label key} {"R3a (kOhm)" r3 "R7 (kOhm)" r7 "R2a (kOhm)" r2} {
+        set row [list $label]
+        foreach result $results {
+            lappend row [number [expr {[dict get [dict get $result network] $key] * 1e-3}] 4]
+        }
+        lappend rows $row
+    }
+    foreach {label key} {"R3a C2 (ns)" {r3 c2} "R7 C7 (ns)" {r7 c7}} {
+        set row [list $label]
+        foreach result $results {
+            set net [dict get $result network]
+            lappend row [number [expr {[dict get $net [lindex $key 0]] * [dict get $net [lindex $key 1]] * 1e9}] 4]
+        }
+        lappend rows $row
+    }
+    set figures [table [concat {Figure} $corners] $rows]
+
+    # the factors, in % and in dB, which add to the gap
+    set names {
+        mim_edge "MIM edge capacitance on Cf (area value over the kit's)"
+        time_constants "R3a C2 unequal to R7 C7 (cancelled step against the equal-constant formula)"
+        pole_zero "Pole-zero residual (step decaying with Rf Cf against one with C2 (R2a + R3a))"
+        preamplifier "Preamplifier height, rise and overshoot (measured csa_out against the ideal step)"
+        opamp "Shaper op-amp bandwidth (transistor peak against the ideal shaper fed by csa_out)"
+    }
+    set rows {}
+    foreach {key label} $names {
+        set row [list $label]
+        foreach result $results {
+            set factor [dict get [dict get $result factors] $key]
+            lappend row "[format %+.2f [expr {($factor - 1) * 100}]] % ([format %+.3f [expr {20 * log10($factor)}]] dB)"
+        }
+        lappend rows $row
+    }
+    set row [list "Sum of the causes (dB)"]
+    foreach result $results {
+        set sum 0.0
+        foreach {key label} $names {
+            set sum [expr {$sum + 20 * log10([dict get [dict get $result factors] $key])}]
+        }
+        lappend row [format %+.3f $sum]
+    }
+    lappend rows $row
+    set row [list "Gap, transistor peak over (Q/Cf) G_sh/e"]
+    foreach result $results {
+        set gap [dict get $result gap]
+        lappend row "[format %+.2f [expr {($gap - 1) * 100}]] % ([format %+.3f [expr {20 * log10($gap)}]] dB)"
+    }
+    lappend rows $row
+    set factors [table [concat {Cause} $corners] $rows]
+
+    set row [list "Rf and R2a as RC lines (not in the sum)"]
+    foreach result $results {
+        lappend row "[format %+.2f [expr {([dict get $result line_effect] - 1) * 100}]] % with [number [expr {[dict get $result line_c] * 1e15}] 3] fF on Rf"
+    }
+    set line [table [concat [list "Silicon effect"] $corners] [list $row]]
+    return [list $figures $factors $line $results]
+}
+
+proc main {folder core} {
+    set corners [limit_corners signoff/despik.limits.toml]
+    set ::corners $corners
+    foreach path [list [file join $folder report.json] [file join $folder spec values.csv] \
+                      [file join $folder spec table.md] [file join $core report.json] [file join $core spec values.csv]] {
+        need $path
+    }
+    set run [run_identity $folder]
+    set core_run [run_identity $core]
+    set values [read_values [file join $folder spec values.csv]]
+    set core_values [read_values [file join $core spec values.csv]]
+    set table [read_table [file join $folder spec table.md]]
+    set run_name "signoff run signoff/[dict get $run name].toml"
+    set core_name "signoff run signoff/[dict get $core_run name].toml"
+    set keys [dict create @RUN@ "``$run_name`` (run folder ``$folder``, [dict get $run commit], verdict [dict get $run verdict], signoff [dict get $run version])" \
+                  @CORE_RUN@ "``$core_name`` (run folder ``$core``, [dict get $core_run commit], verdict [dict get $core_run verdict])" \
+                  @CORNERS@ [join $corners ", "]]
+
+    # threshold setting per corner
+    set rows {}
+    foreach {label what} {"tp code" tp "SH baseline (mV)" baseline "Gain at 4 fC (mV/fC)" gain
+        "VTH for Qth = 1 fC (mV)" 1.0 "VTH for Qth = 2.5 fC (mV)" 2.5} {
+        set row [list $label]
+        foreach corner $corners {
+            set pulse [file join $folder spec pulse $corner]
+            set post [printed [file join $pulse post.log]]
+            foreach name {baseline_mv gain_mv_fc} {
+                if {![dict exists $post $name]} {
+                    error "[file join $pulse post.log] has no $name"
+                }
+            }
+            set base [dict get $post baseline_mv]
+            set gain [dict get $post gain_mv_fc]
+            switch -- $what {
+                tp {lappend row [tp_code $pulse]}
+                baseline {lappend row [format %.1f $base]}
+                gain {lappend row [format %.2f $gain]}
+                default {lappend row [format %.1f [expr {$base - $what * $gain}]]}
+            }
+        }
+        lappend rows $row
+    }
+    dict set keys @THRESHOLD_TABLE@ [table [concat {Figure} $corners] $rows]
+
+    # results over the corners
+    dict set keys @RESULTS_TABLE@ [table {Row Least Typical Greatest Unit Limit Netlist Status} \
+        [results_rows $folder $values $table $corners] {28 8 8 8 7 14 14 13}]
+
+    # figures from more than one source
+    set summaries [row_summaries $folder $table $values [pending_rows signoff/pending]]
+    set rows {}
+    foreach {label row drawn} {"Discriminator delay at 10 mV overdrive (ns)" disc_delay disc_delay_drawn
+        "Trim DAC step (mV)" trim_lsb trim_lsb_drawn "Trim span, the smaller side (mV)" trim_span trim_span_drawn} {
+        set netlist "not run"
+        foreach summary $summaries {
+            if {[dict get $summary name] eq $row} {
+                set netlist [dict get $summary netlist]
+            }
+        }
+        lappend rows [concat [list $label "despik run, $netlist"] \
+                          [lmap corner $corners {span [row_values $values $row $corner] 4}]]
+        lappend rows [concat [list $label "core run, disc and trimdac extracted alone"] \
+                          [lmap corner $corners {span [row_values $core_values $drawn $corner] 4}]]
+    }
+    foreach {charge} {1.0 4.0 20.0} {
+        set label "SH peak at [format %g $charge] fC (mV)"
+        set transistor {}
+        set model {}
+        foreach corner $corners {
+            set peaks [model_table $folder $corner model_peaks.txt {charge_fc transistor_mv model_mv error_pct role}]
+            lappend transistor [number [model_peak $peaks $charge 1] 4]
+            lappend model [number [model_peak $peaks $charge 2] 4]
+        }
+        lappend rows [concat [list $label "despik run, model bench, schematic transistors"] $transistor]
+        lappend rows [concat [list $label "despik run, model bench, real-number model"] $model]
+    }
+    dict set keys @SOURCES_TABLE@ [table [concat {Figure Source} $corners] $rows]
+
+    # noise by block
+    set rows {}
+    foreach {label name} {Preamplifier enc_csa_e "Shaper op-amp" enc_shaper_e "R2a, R3a and R7" enc_passives_e
+        Rf enc_rf_e VREF enc_vref_e Bias enc_bias_e Discriminator enc_disc_e "Total ENC" enc_e} {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [format %.0f [printed_one [file join $folder spec noise $corner post.log] $name]]
+        }
+        lappend rows $row
+    }
+    dict set keys @NOISE_TABLE@ [table [concat {{Electrons rms}} $corners] $rows]
+
+    # model agreement rows
+    set rows {}
+    foreach corner $corners {
+        foreach peak [model_table $folder $corner model_peaks.txt {charge_fc transistor_mv model_mv error_pct role}] {
+            lassign $peak charge transistor model error role
+            lappend rows [list $corner $charge $transistor $model $error $role]
+        }
+    }
+    dict set keys @MODEL_TABLE@ [table {Corner {Charge (fC)} {Transistors (mV)} {Model (mV)} {Error (%)} Use} $rows]
+
+    # threshold error per sample
+    set rows {}
+    foreach {label row} {"Before trim" threshold_error_untrimmed "After trim" threshold_error} {
+        lappend rows [concat [list $label] [lmap corner $corners {span [row_values $values $row $corner]}]]
+    }
+    dict set keys @ERROR_TABLE@ [table [concat {{Error (fC)}} $corners] $rows]
+
+    # account
+    lassign [account_text $folder $corners] figures factors line results
+    dict set keys @ACCOUNT_FIGURES@ $figures
+    dict set keys @ACCOUNT_FACTORS@ $factors
+    dict set keys @ACCOUNT_LINE@ $line
+
+    # pictures
+    set sizes {}
+    pulse_picture [file join $folder spec pulse] $corners doc/pulse.png
+    lappend sizes pulse.png [file size doc/pulse.png]
+    lappend sizes noise.png [noise_picture $folder $corners doc/noise.png]
+    lappend sizes threshold.png [threshold_picture $values $corners doc/threshold.png]
+    plot [need [file join $folder spec chan [lindex $corners 0] chan.txt]] doc/chan_tt.png
+    lappend sizes chan_tt.png [file size doc/chan_tt.png]
+    lappend sizes model.png [model_picture $folder $corners doc/model.png]
+    foreach picture {bias_sch csa_sch shaper_sch disc_sch trimdac_sch disc_layout trimdac_layout} {
+        need doc/$picture.png
+    }
+
+    set template [join [read_lines doc/datasheet.rst.in] "\n"]
+    set text [string map $keys $template]
+    if {[regexp {@[A-Z_]+@} $text missing]} {
+        error "the template's $missing has no value"
+    }
+    set handle [open doc/datasheet.rst w]
+    puts $handle $text
+    close $handle
+    foreach {name size} $sizes {
+        puts "datasheet: doc/$name, $size bytes"
+    }
+    puts "datasheet: doc/datasheet.rst from $folder and $core"
+    return $results
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc > 2} {
+        puts stderr "usage: tclsh tools/datasheet.tcl \[RUN_FOLDER \[CORE_FOLDER\]\]"
+        exit 2
+    }
+    set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/despik"}]
+    set core [expr {$argc > 1 ? [lindex $argv 1] : "build/signoff/core"}]
+    if {[catch {main $folder $core} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
