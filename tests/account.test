@@ -86,6 +86,6 @@ test model-file-garbled {a model table with another header fails} -setup {
 
 test run-folder-missing {the datasheet fails on a run folder that is not there} -body {
     main [file join [temporaryDirectory] no_run] [file join [temporaryDirectory] no_core]
-} -returnCodes error -match glob -result {the run lacks *report.json}
+} -returnCodes error -match glob -result {the run lacks *report.json*model_wave.txt}
 
 cleanupTests

@@ -1,7 +1,8 @@
 # Datasheet from a sign-off run
 
-# Usage: tclsh tools/datasheet.tcl [RUN_FOLDER [CORE_FOLDER]]
-# Fills doc/datasheet.rst.in into doc/datasheet.rst and draws its pictures in doc/.
+# Usage: tclsh tools/datasheet.tcl [RUN_FOLDER [CORE_FOLDER [OUTPUT_FOLDER]]]
+# Fills doc/datasheet.rst.in into OUTPUT_FOLDER/datasheet.rst (doc/ unless given)
+# and draws its pictures beside it.
 
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools results_table.tcl]
@@ -331,12 +332,28 @@ proc account_text {folder corners} {
     return [list $figures $factors $line $results]
 }
 
-proc main {folder core} {
+proc main {folder core {output doc}} {
     set corners [limit_corners signoff/despik.limits.toml]
     set ::corners $corners
-    foreach path [list [file join $folder report.json] [file join $folder spec values.csv] \
-                      [file join $folder spec table.md] [file join $core report.json] [file join $core spec values.csv]] {
-        need $path
+
+    # every input first, so that a short run fails before any work
+    set paths [list [file join $folder report.json] [file join $folder spec values.csv] \
+                   [file join $folder spec table.md] [file join $core report.json] [file join $core spec values.csv] \
+                   [file join $folder spec chan [lindex $corners 0] chan.txt]]
+    foreach corner $corners {
+        foreach name {pulse.txt run.log run.sp post.log} {
+            lappend paths [file join $folder spec pulse $corner $name]
+        }
+        foreach name {post.log noise_spectrum.txt} {
+            lappend paths [file join $folder spec noise $corner $name]
+        }
+        foreach name {model_peaks.txt model_wave.txt} {
+            lappend paths [file join $folder spec model $corner $name]
+        }
+    }
+    set missing [lmap path $paths {expr {[file readable $path] ? [continue] : $path}}]
+    if {[llength $missing] > 0} {
+        error "the run lacks [join $missing {, }]"
     }
     set run [run_identity $folder]
     set core_run [run_identity $core]
@@ -445,14 +462,15 @@ proc main {folder core} {
     dict set keys @ACCOUNT_LINE@ $line
 
     # pictures
+    file mkdir $output
     set sizes {}
-    pulse_picture [file join $folder spec pulse] $corners doc/pulse.png
-    lappend sizes pulse.png [file size doc/pulse.png]
-    lappend sizes noise.png [noise_picture $folder $corners doc/noise.png]
-    lappend sizes threshold.png [threshold_picture $values $corners doc/threshold.png]
-    plot [need [file join $folder spec chan [lindex $corners 0] chan.txt]] doc/chan_tt.png
-    lappend sizes chan_tt.png [file size doc/chan_tt.png]
-    lappend sizes model.png [model_picture $folder $corners doc/model.png]
+    pulse_picture [file join $folder spec pulse] $corners [file join $output pulse.png]
+    lappend sizes pulse.png [file size [file join $output pulse.png]]
+    lappend sizes noise.png [noise_picture $folder $corners [file join $output noise.png]]
+    lappend sizes threshold.png [threshold_picture $values $corners [file join $output threshold.png]]
+    plot [need [file join $folder spec chan [lindex $corners 0] chan.txt]] [file join $output chan_tt.png]
+    lappend sizes chan_tt.png [file size [file join $output chan_tt.png]]
+    lappend sizes model.png [model_picture $folder $corners [file join $output model.png]]
     foreach picture {bias_sch csa_sch shaper_sch disc_sch trimdac_sch disc_layout trimdac_layout} {
         need doc/$picture.png
     }
@@ -462,24 +480,26 @@ proc main {folder core} {
     if {[regexp {@[A-Z_]+@} $text missing]} {
         error "the template's $missing has no value"
     }
-    set handle [open doc/datasheet.rst w]
+    file mkdir $output
+    set handle [open [file join $output datasheet.rst] w]
     puts $handle $text
     close $handle
     foreach {name size} $sizes {
-        puts "datasheet: doc/$name, $size bytes"
+        puts "datasheet: [file join $output $name], $size bytes"
     }
-    puts "datasheet: doc/datasheet.rst from $folder and $core"
+    puts "datasheet: [file join $output datasheet.rst] from $folder and $core"
     return $results
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {$argc > 2} {
-        puts stderr "usage: tclsh tools/datasheet.tcl \[RUN_FOLDER \[CORE_FOLDER\]\]"
+    if {$argc > 3} {
+        puts stderr "usage: tclsh tools/datasheet.tcl \[RUN_FOLDER \[CORE_FOLDER \[OUTPUT_FOLDER\]\]\]"
         exit 2
     }
     set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/despik"}]
     set core [expr {$argc > 1 ? [lindex $argv 1] : "build/signoff/core"}]
-    if {[catch {main $folder $core} message]} {
+    set output [expr {$argc > 2 ? [lindex $argv 2] : "doc"}]
+    if {[catch {main $folder $core $output} message]} {
         puts stderr "datasheet: $message"
         exit 1
     }
