@@ -261,36 +261,35 @@ proc account_text {folder corners} {
         lappend results [account::corner [file join $folder spec pulse $corner] [file join build datasheet kit $corner]]
     }
     set rows {}
-    foreach {label key scale digits} {
-        "tp code" tp 1 3 "Charge of the step (fC)" charge 1e15 4 "Cf, area term alone (fF)" cf_area 1e15 4
-        "Cf, the kit's value with its edge (fF)" cf_kit 1e15 4 "Rf, eight 339 um segments (MOhm)" rf 1e-6 4
-        "Preamplifier decay fitted 0.3 to 1.3 us after the step (us)" fit_tau 1e6 3
-        "Rf Cf (us)" tau_f 1e6 4 "C2 (R2a + R3a) (us)" tau_pz 1e6 4 "G_sh = R7/R3a + R7/R2a" gain 1 4
-        "(Q/Cf) G_sh/e, Cf by its area (mV)" hand 1e3 4 "Transistor peak (mV)" measured 1e3 4} {
-        set row [list $label]
-        foreach result $results {
-            lappend row [number [expr {$scale == 1 ? [dict get $result $key] : [dict get $result $key] * $scale}] $digits]
-        }
-        lappend rows $row
-    }
-    foreach {label key} {"R3a (kOhm)" r3 "R7 (kOhm)" r7 "R2a (kOhm)" r2} {
-        set row [list $label]
-        foreach result $results {
-            lappend row [number [expr {[dict get [dict get $result network] $key] * 1e-3}] 4]
-        }
-        lappend rows $row
-    }
-    foreach {label key} {"R3a C2 (ns)" {r3 c2} "R7 C7 (ns)" {r7 c7}} {
+    foreach {label script} {
+        "tp code" {dict get $result tp}
+        "Charge of the step (fC)" {expr {[dict get $result charge] * 1e15}}
+        "Cf, area term alone (fF)" {expr {[dict get $result cf_area] * 1e15}}
+        "Cf, the kit's value with its edge (fF)" {expr {[dict get $result cf_kit] * 1e15}}
+        "Rf, eight 339 um segments (MOhm)" {expr {[dict get $result rf] * 1e-6}}
+        "R3a (kOhm)" {expr {[dict get $net r3] * 1e-3}}
+        "R7 (kOhm)" {expr {[dict get $net r7] * 1e-3}}
+        "R2a, eight strings in parallel (kOhm)" {expr {[dict get $net r2] * 1e-3}}
+        "C2, eight MIM units (fF)" {expr {[dict get $net c2] * 1e15}}
+        "C7, three MIM units (fF)" {expr {[dict get $net c7] * 1e15}}
+        "R3a C2 (ns)" {expr {[dict get $net r3] * [dict get $net c2] * 1e9}}
+        "R7 C7 (ns)" {expr {[dict get $net r7] * [dict get $net c7] * 1e9}}
+        "Rf Cf (us)" {expr {[dict get $result tau_f] * 1e6}}
+        "C2 (R2a + R3a) (us)" {expr {[dict get $result tau_pz] * 1e6}}
+        "Preamplifier decay fitted 0.3 to 1.3 us after the step (us)" {expr {[dict get $result fit_tau] * 1e6}}
+        "G_sh = R7/R3a + R7/R2a" {dict get $result gain}
+        "(Q/Cf) G_sh/e with Cf by its area (mV)" {expr {[dict get $result hand] * 1e3}}
+        "Transistor peak (mV)" {expr {[dict get $result measured] * 1e3}}} {
         set row [list $label]
         foreach result $results {
             set net [dict get $result network]
-            lappend row [number [expr {[dict get $net [lindex $key 0]] * [dict get $net [lindex $key 1]] * 1e9}] 4]
+            lappend row [number [eval $script] 4]
         }
         lappend rows $row
     }
     set figures [table [concat {Figure} $corners] $rows]
 
-    # the factors, in % and in dB, which add to the gap
+    # express the causes in % and in dB, which add to the gap
     set names {
         mim_edge "MIM edge capacitance on Cf (area value over the kit's)"
         time_constants "R3a C2 unequal to R7 C7 (cancelled step against the equal-constant formula)"
@@ -336,7 +335,7 @@ proc main {folder core {output doc}} {
     set corners [limit_corners signoff/despik.limits.toml]
     set ::corners $corners
 
-    # every input first, so that a short run fails before any work
+    # check every input first, so that a short run fails before any work
     set paths [list [file join $folder report.json] [file join $folder spec values.csv] \
                    [file join $folder spec table.md] [file join $core report.json] [file join $core spec values.csv] \
                    [file join $folder spec chan [lindex $corners 0] chan.txt]]
@@ -366,7 +365,7 @@ proc main {folder core {output doc}} {
                   @CORE_RUN@ "``$core_name`` (run folder ``$core``, [dict get $core_run commit], verdict [dict get $core_run verdict])" \
                   @CORNERS@ [join $corners ", "]]
 
-    # threshold setting per corner
+    # work out VTH at each corner
     set rows {}
     foreach {label what} {"tp code" tp "SH baseline (mV)" baseline "Gain at 4 fC (mV/fC)" gain
         "VTH for Qth = 1 fC (mV)" 1.0 "VTH for Qth = 2.5 fC (mV)" 2.5} {
@@ -392,11 +391,11 @@ proc main {folder core {output doc}} {
     }
     dict set keys @THRESHOLD_TABLE@ [table [concat {Figure} $corners] $rows]
 
-    # results over the corners
+    # sum up each row over the corners
     dict set keys @RESULTS_TABLE@ [table {Row Least Typical Greatest Unit Limit Netlist Status} \
         [results_rows $folder $values $table $corners] {28 8 8 8 7 14 14 13}]
 
-    # figures from more than one source
+    # set the sources of one figure side by side
     set summaries [row_summaries $folder $table $values [pending_rows signoff/pending]]
     set rows {}
     foreach {label row drawn} {"Discriminator delay at 10 mV overdrive (ns)" disc_delay disc_delay_drawn
@@ -426,7 +425,7 @@ proc main {folder core {output doc}} {
     }
     dict set keys @SOURCES_TABLE@ [table [concat {Figure Source} $corners] $rows]
 
-    # noise by block
+    # split the ENC by block
     set rows {}
     foreach {label name} {Preamplifier enc_csa_e "Shaper op-amp" enc_shaper_e "R2a, R3a and R7" enc_passives_e
         Rf enc_rf_e VREF enc_vref_e Bias enc_bias_e Discriminator enc_disc_e "Total ENC" enc_e} {
@@ -438,7 +437,7 @@ proc main {folder core {output doc}} {
     }
     dict set keys @NOISE_TABLE@ [table [concat {{Electrons rms}} $corners] $rows]
 
-    # model agreement rows
+    # list the model bench peaks
     set rows {}
     foreach corner $corners {
         foreach peak [model_table $folder $corner model_peaks.txt {charge_fc transistor_mv model_mv error_pct role}] {
@@ -448,20 +447,20 @@ proc main {folder core {output doc}} {
     }
     dict set keys @MODEL_TABLE@ [table {Corner {Charge (fC)} {Transistors (mV)} {Model (mV)} {Error (%)} Use} $rows]
 
-    # threshold error per sample
+    # span the threshold error of the samples
     set rows {}
     foreach {label row} {"Before trim" threshold_error_untrimmed "After trim" threshold_error} {
         lappend rows [concat [list $label] [lmap corner $corners {span [row_values $values $row $corner]}]]
     }
     dict set keys @ERROR_TABLE@ [table [concat {{Error (fC)}} $corners] $rows]
 
-    # account
+    # account for the gain
     lassign [account_text $folder $corners] figures factors line results
     dict set keys @ACCOUNT_FIGURES@ $figures
     dict set keys @ACCOUNT_FACTORS@ $factors
     dict set keys @ACCOUNT_LINE@ $line
 
-    # pictures
+    # draw the pictures
     file mkdir $output
     set sizes {}
     pulse_picture [file join $folder spec pulse] $corners [file join $output pulse.png]
