@@ -91,8 +91,9 @@ signoff: all
 	signoff run $(CONFIG)
 
 # README results table and the datasheet from the last whole sign-off run
-results: datasheet
+results:
 	tclsh tools/results_table.tcl build/signoff/despik README.md signoff/pending "signoff run $(CONFIG)"
+	tclsh tools/datasheet.tcl build/signoff/despik build/signoff/core
 
 # Datasheet and its plots from the sign-off runs of the channel and the drawn core
 datasheet:
