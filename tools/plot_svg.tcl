@@ -28,7 +28,7 @@ proc plot::ticks {low high {count 6}} {
 }
 
 proc plot::label {value {log 0}} {
-    if {$log} {
+    if {$log && ($value >= 1e4 || $value < 1e-2)} {
         foreach {scale suffix} {1e12 T 1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n} {
             if {$value >= $scale * 0.999} {
                 return "[format %.6g [expr {$value / $scale}]]$suffix"
