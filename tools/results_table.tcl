@@ -129,14 +129,51 @@ proc extracted_cells {folder bench} {
     return [lsort -unique $found]
 }
 
-proc main {folder readme pending run} {
-    global begin_marker end_marker corners
-    set table [read_table [file join $folder spec table.md]]
-    set values [read_values [file join $folder spec values.csv]]
-    set open [pending_rows $pending]
+# The run's identity from its report.json, and the commit whose files match its recorded inputs
+proc run_identity {folder} {
+    package require json
+    set path [file join $folder report.json]
+    set report [json::json2dict [join [read_lines $path] "\n"]]
+    foreach key {name verdict version inputs} {
+        if {![dict exists $report $key]} {
+            error "$path has no $key"
+        }
+    }
+    return [dict create name [dict get $report name] verdict [dict get $report verdict] \
+                version [dict get $report version] folder $folder commit [input_commit [dict get $report inputs]]]
+}
 
-    set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
-                   "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
+# The commit if every recorded input outside build/ matches its file there, else what differs
+proc input_commit {inputs} {
+    package require sha256
+    if {[catch {exec git rev-parse --short HEAD} head]} {
+        return "no commit (not a git checkout)"
+    }
+    set differ {}
+    dict for {path digest} $inputs {
+        set path [file normalize /$path]
+        set path [string range $path 1 end]
+        if {[string match build/* $path]} {
+            continue
+        }
+        if {[catch {
+            set pipe [open |[list git show HEAD:$path] r]
+            fconfigure $pipe -translation binary
+            set data [read $pipe]
+            close $pipe
+        }] || [sha2::sha256 -hex -- $data] ne $digest} {
+            lappend differ $path
+        }
+    }
+    if {[llength $differ] == 0} {
+        return "commit $head"
+    }
+    return "a tree that differs from commit $head in [join $differ {, }]"
+}
+
+# Each row of the configuration with its limit, status, netlists and figures
+proc row_summaries {folder table values open} {
+    set summaries {}
     foreach {name about bench} [read_rows {signoff/despik.limits.toml signoff/despik.toml}] {
         if {![dict exists $table $about]} {
             error "the sign-off table has no row \"$about\""
@@ -152,15 +189,32 @@ proc main {folder readme pending run} {
                 expr {$netlist eq "schematic" ? "schematic, [join $drawn { and }] extracted" : $netlist}
             }]
         }
-        set limit "[dict get $table $about limit] [dict get $table $about unit]"
-        set cells [lmap corner $corners {figure $entries $corner}]
         set status [dict get $table $about status]
         if {$name in $open} {
             set status "pending: $status"
         }
-        lappend lines "| $name | $limit | [join $cells { | }] | [join $netlists {, }] | $status |"
+        lappend summaries [dict create name $name about $about entries $entries \
+                               limit "[dict get $table $about limit] [dict get $table $about unit]" \
+                               unit [dict get $table $about unit] netlist [join $netlists {, }] status $status]
     }
-    lappend lines "" "Every figure above is from \"$run\"." $end_marker
+    return $summaries
+}
+
+proc main {folder readme pending run} {
+    global begin_marker end_marker corners
+    set table [read_table [file join $folder spec table.md]]
+    set values [read_values [file join $folder spec values.csv]]
+    set open [pending_rows $pending]
+
+    set lines [list $begin_marker "" "| row | limit | [join $corners { | }] | netlist | status |" \
+                   "|---|---|[string repeat {---|} [llength $corners]]---|---|"]
+    foreach summary [row_summaries $folder $table $values $open] {
+        dict with summary {}
+        set cells [lmap corner $corners {figure $entries $corner}]
+        lappend lines "| $name | $limit | [join $cells { | }] | $netlist | $status |"
+    }
+    set identity [run_identity $folder]
+    lappend lines "" "Every figure above is from \"$run\" (run folder $folder, [dict get $identity commit])." $end_marker
 
     set text [join [read_lines $readme] "\n"]
     set first [string first $begin_marker $text]
@@ -175,8 +229,11 @@ proc main {folder readme pending run} {
     puts "results_table: [expr {[llength $lines] - 7}] rows written to $readme"
 }
 
-if {$argc != 4} {
-    puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME"
-    exit 2
+# Run as a script; sourced by the datasheet, it only defines the procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {$argc != 4} {
+        puts stderr "usage: tclsh tools/results_table.tcl RUN_FOLDER README PENDING RUN_NAME"
+        exit 2
+    }
+    main {*}$argv
 }
-main {*}$argv
