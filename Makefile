@@ -34,7 +34,7 @@ pictures: $(PICTURES)
 doc/%_sch.png: cells/%.sch
 	@mkdir -p build/pictures $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --svg --plotfile $(CURDIR)/build/pictures/$*.svg $<
-	rsvg-convert -w 1000 -b white build/pictures/$*.svg -o $@
+	rsvg-convert -w 1000 -b white build/pictures/$*.svg | pngtopnm | pnmquant 16 | pnmtopng > $@
 
 # Draw the core with Magic's device generators; each script writes its GDS and a PNM picture
 DRAWN := disc trimdac

@@ -164,9 +164,8 @@ doc/crossings.rst. `.ci/run` installs what it needs and runs all of it.
 | ngspice with XSPICE d_cosim | every testbench; the calibration logic runs inside the channel through Icarus |
 | Icarus Verilog | the calibration logic, its testbench and the channel model |
 | Tcl 8.6 with tcltest | measurements, generators and their tests |
-| gnuplot | the channel and pulse plots of `make sim` and `make results` |
 | Magic, netgen, KLayout | layout scripts, extraction, DRC and LVS of the drawn core (through signoff) |
-| rsvg-convert (librsvg2-bin), pnmtopng (netpbm) | the schematic and layout pictures in doc/ |
+| rsvg-convert (librsvg2-bin), netpbm | the schematic, layout and datasheet pictures in doc/ (the plots are drawn as SVG by tools/plot_svg.tcl) |
 | Yosys and OpenROAD-flow-scripts | the calibration logic through the stock sky130hd flow (`make flow`) |
 | signoff | the project's sign-off, which the project needs: it runs every testbench at every corner, holds each figure to its limit, and checks the drawn core's DRC and LVS |
 
