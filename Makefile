@@ -1,5 +1,9 @@
 # Despik build, tests and sign-off
 
+# A picture pipeline must fail when any of its tools does
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS := bias csa shaper disc trimdac
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
