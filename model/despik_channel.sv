@@ -14,6 +14,9 @@ module despik_channel #(
   parameter real Q_BIG_FC = 20.0,
   // pulse run, 4 fC step
   parameter real TPEAK_NS = 51.0543,
+  // pulse run, half height of the 4 fC step on the rise and on the fall
+  parameter real RISE50_NS = 24.2145,
+  parameter real FALL50_NS = 102.402,
   // pulse run, tp search
   parameter int TP_CODE = 4,
   // pulse run, csa_out after the 4 fC step
@@ -63,6 +66,7 @@ module despik_channel #(
 
   real weight[0:31];
   real kappa, g0, rho;
+  real order, width, lag, integrator, peak;
   real delay_a, delay_b;
 
   real pulse_time[$];
@@ -88,20 +92,146 @@ module despik_channel #(
   bit  tp_warned = 1'b0;
   bit  known = 1'b0;
   bit  ready = 1'b0;
-  bit  twin = $abs(TAU_F_NS - TPEAK_NS) < 1e-9 * TPEAK_NS;
+  bit  twin = 1'b0;
   real trip_now = 0.0;
 
   event wake, arm;
 
   initial hit = 1'b0;
 
-  // Integral of the residual from 0 to t
-  function automatic real residual_area(input real t);
-    if ($abs(TAU_F_NS - TPEAK_NS) < 1e-9 * TPEAK_NS)
-      return TPEAK_NS - (t + TPEAK_NS) * $exp(-t / TPEAK_NS);
-    return TAU_F_NS / (TAU_F_NS - TPEAK_NS)
-         * (TAU_F_NS * (1.0 - $exp(-t / TAU_F_NS)) - TPEAK_NS * (1.0 - $exp(-t / TPEAK_NS)));
+  // Half-height point of x^n exp(n (1 - x)), x_r < 1 or x_f > 1, where ln x + 1 - x = -ln 2 / n
+  function automatic real half_point(input real n, input bit falling);
+    real low, high, middle, target;
+    target = -$ln(2.0) / n;
+    low = falling ? 1.0 : 0.0;
+    high = falling ? 2.0 : 1.0;
+    while (falling && $ln(high) + 1.0 - high > target) high *= 2.0;
+    repeat (64) begin
+      middle = 0.5 * (low + high);
+      if ((middle > 0.0 && $ln(middle) + 1.0 - middle > target) == falling) low = middle; else high = middle;
+    end
+    return 0.5 * (low + high);
   endfunction
+
+  // Rise over fall of the half-height points about the peak, a function of n alone
+  function automatic real skew(input real n);
+    return (1.0 - half_point(n, 1'b0)) / (half_point(n, 1'b1) - 1.0);
+  endfunction
+
+  // Residual through the integrator: g(s) = tau_f / (tau_f - tau_i) (exp(-s/tau_f) - exp(-s/tau_i)), s = t - t0
+  function automatic real residual(input real t);
+    real s = t - lag;
+    if (s <= 0.0) return 0.0;
+    if (twin) return s / integrator * $exp(-s / integrator);
+    return TAU_F_NS / (TAU_F_NS - integrator) * ($exp(-s / TAU_F_NS) - $exp(-s / integrator));
+  endfunction
+
+  // Integral of the residual from the step to t
+  function automatic real residual_area(input real t);
+    real s = t - lag;
+    if (s <= 0.0) return 0.0;
+    if (twin) return integrator - (s + integrator) * $exp(-s / integrator);
+    return TAU_F_NS / (TAU_F_NS - integrator)
+         * (TAU_F_NS * (1.0 - $exp(-s / TAU_F_NS)) - integrator * (1.0 - $exp(-s / integrator)));
+  endfunction
+
+  // CR-(RC)^n body h(t) = x^n exp(n (1 - x)), x = (t - t0) / T, unit peak at TPEAK_NS
+  function automatic real body(input real t);
+    real x = (t - lag) / width;
+    if (x <= 0.0) return 0.0;
+    return $exp(order * ($ln(x) + 1.0 - x));
+  endfunction
+
+  // Unnormalised pulse h + rho g
+  function automatic real pulse(input real t);
+    return body(t) + rho * residual(t);
+  endfunction
+
+  // Highest point of the pulse: a scan, then golden sections around the best sample
+  task automatic find_peak(output real value, output real at);
+    real step, best, low, high, a, b, golden;
+    int  index;
+    step = 10.0 * width / 500.0;
+    best = -1.0e30;
+    index = 1;
+    for (int k = 1; k <= 500; k++)
+      if (pulse(lag + k * step) > best) begin
+        best = pulse(lag + k * step);
+        index = k;
+      end
+    low = lag + (index - 1) * step;
+    high = lag + (index + 1) * step;
+    golden = 0.5 * ($sqrt(5.0) - 1.0);
+    repeat (60) begin
+      a = high - golden * (high - low);
+      b = low + golden * (high - low);
+      if (pulse(a) > pulse(b)) high = b; else low = a;
+    end
+    at = 0.5 * (low + high);
+    value = pulse(at);
+  endtask
+
+  // Time at which the pulse crosses 'level' between two times that straddle it
+  function automatic real crossing(input real level, input real from, input real to);
+    bit  rising = pulse(from) < level;
+    real middle;
+    repeat (100) begin
+      middle = 0.5 * (from + to);
+      if ((pulse(middle) < level) == rising) from = middle; else to = middle;
+    end
+    return 0.5 * (from + to);
+  endfunction
+
+  // Order, width, start, residual and peak of a pulse whose h crosses half height at
+  // 'rise_at' and 'fall_at' and peaks at 'peak_at'
+  task automatic fit_shape(input real rise_at, input real peak_at, input real fall_at);
+    real wanted, low, high, rise, fall, mean_residual, previous, at;
+
+    // Order n from the skew of the half-height points, by bisection
+    if (!(rise_at > 0.0 && rise_at < peak_at && fall_at > peak_at))
+      $fatal(1, "despik_channel: the half-height times %g and %g ns do not lie either side of the peak at %g ns",
+             RISE50_NS, FALL50_NS, TPEAK_NS);
+    wanted = (peak_at - rise_at) / (fall_at - peak_at);
+    low = 0.3;
+    high = 12.0;
+    if (wanted < skew(low) || wanted > skew(high))
+      $fatal(1, "despik_channel: no pulse order from %g to %g fits the half-height times %g and %g ns",
+             low, high, RISE50_NS, FALL50_NS);
+    repeat (60) begin
+      order = 0.5 * (low + high);
+      if (skew(order) < wanted) low = order; else high = order;
+    end
+    order = 0.5 * (low + high);
+
+    // T = (FALL50 - RISE50) / (x_f - x_r), t0 = TPEAK - T
+    rise = half_point(order, 1'b0);
+    fall = half_point(order, 1'b1);
+    width = (fall_at - rise_at) / (fall - rise);
+    lag = peak_at - width;
+
+    // Take a start within 0.1 % of TPEAK before the step as the step itself, because
+    // rounding of the measured times alone puts a first-order pulse a few ps early
+    if (lag < 0.0 && lag > -1e-3 * TPEAK_NS) begin
+      lag = 0.0;
+      width = peak_at;
+    end
+    if (lag < 0.0)
+      $fatal(1, "despik_channel: the half-height times %g and %g ns need the pulse to start %g ns before its step",
+             RISE50_NS, FALL50_NS, -lag);
+    integrator = width / order;
+    twin = $abs(TAU_F_NS - integrator) < 1e-9 * integrator;
+
+    // Residual scaled to the tail of the 4 fC pulse, whose peak the residual itself lifts
+    mean_residual = (residual_area(2000.0) - residual_area(1000.0)) / 1000.0;
+    peak = 1.0;
+    rho = 0.0;
+    for (int k = 0; k < 50; k++) begin
+      previous = peak;
+      rho = TAIL_PCT / 100.0 * peak / mean_residual;
+      find_peak(peak, at);
+      if ($abs(peak - previous) < 1e-12) break;
+    end
+  endtask
 
   function automatic real amplitude(input real q);
     return g0 * q * (1.0 - kappa * q);
@@ -126,11 +256,32 @@ module despik_channel #(
 
   // Fit the shape and draw the units
   initial begin
-    real mean_residual, power, response;
+    real power, response;
+    real rise_at, peak_at, fall_at, top, top_time, end_time, shift_rise, shift_peak, shift_fall;
     kappa = (1.0 - GAIN20_RATIO) / (Q_BIG_FC - GAIN20_RATIO * Q_FIT_FC);
     g0 = GAIN_MV_FC / (1.0 - kappa * Q_FIT_FC);
-    mean_residual = (residual_area(2000.0) - residual_area(1000.0)) / 1000.0;
-    rho = TAIL_PCT / 100.0 / mean_residual;
+
+    // Fit h to the measured times less the shift of its crossings and peak that the
+    // residual brings, because at a tail of 0.2 % the fall alone moves by 0.4 ns
+    rise_at = RISE50_NS;
+    peak_at = TPEAK_NS;
+    fall_at = FALL50_NS;
+    for (int k = 0; k < 30; k++) begin
+      fit_shape(rise_at, peak_at, fall_at);
+      find_peak(top, top_time);
+      end_time = top_time;
+      while (pulse(end_time) > 0.5 * top && end_time < lag + 100.0 * width) end_time += 0.1 * width;
+      if (pulse(end_time) > 0.5 * top)
+        $fatal(1, "despik_channel: a tail of %g %% keeps the pulse above half its height", TAIL_PCT);
+      shift_rise = crossing(0.5 * top, lag, top_time) - lag - width * half_point(order, 1'b0);
+      shift_peak = top_time - lag - width;
+      shift_fall = crossing(0.5 * top, top_time, end_time) - lag - width * half_point(order, 1'b1);
+      if ($abs(RISE50_NS - shift_rise - rise_at) + $abs(TPEAK_NS - shift_peak - peak_at)
+          + $abs(FALL50_NS - shift_fall - fall_at) < 1e-6) break;
+      rise_at = RISE50_NS - shift_rise;
+      peak_at = TPEAK_NS - shift_peak;
+      fall_at = FALL50_NS - shift_fall;
+    end
 
     // Delay a + b / sqrt(od) through the 10 and 40 mV points
     delay_b = (DELAY10_NS - DELAY40_NS) / (1.0 / $sqrt(10.0) - 1.0 / $sqrt(40.0));
@@ -164,7 +315,7 @@ module despik_channel #(
 
   // One static task with the shape written out, because Icarus calls are slow; it never waits
   task evaluate();
-    real now, sh, csa, age, tail, preamp;
+    real now, sh, csa, age, shifted, x, body_mv, tail, preamp;
     real untrip, distance, level;
     bit  same;
     now = $realtime;
@@ -180,15 +331,23 @@ module despik_channel #(
     // Superpose every live pulse in closed form, so pile-up adds exactly
     for (int k = pulse_time.size() - 1; k >= 0; k--) begin
       age = now - pulse_time[k];
-      tail = pulse_amplitude[k] * rho * (twin ? age / TPEAK_NS * $exp(-age / TPEAK_NS)
-             : TAU_F_NS / (TAU_F_NS - TPEAK_NS) * ($exp(-age / TAU_F_NS) - $exp(-age / TPEAK_NS)));
+      shifted = age - lag;
       preamp = CSA_MV_FC * pulse_charge[k] * $exp(-age / TAU_F_NS);
+      if (shifted > 0.0) begin
+        tail = pulse_amplitude[k] * rho * (twin ? shifted / integrator * $exp(-shifted / integrator)
+               : TAU_F_NS / (TAU_F_NS - integrator) * ($exp(-shifted / TAU_F_NS) - $exp(-shifted / integrator)));
+        x = shifted / width;
+        body_mv = pulse_amplitude[k] * $exp(order * ($ln(x) + 1.0 - x));
+      end else begin
+        tail = 0.0;
+        body_mv = 0.0;
+      end
       if (age > LIFE_NS && $abs(tail) < RESIDUE_MV && $abs(preamp) < RESIDUE_MV) begin
         pulse_time.delete(k);
         pulse_amplitude.delete(k);
         pulse_charge.delete(k);
       end else begin
-        sh -= pulse_amplitude[k] * (age / TPEAK_NS) * $exp(1.0 - age / TPEAK_NS) + tail;
+        sh -= body_mv + tail;
         csa += preamp;
       end
     end
@@ -241,7 +400,8 @@ module despik_channel #(
     wait (ready);
     evaluate();
     pulse_time.push_back($realtime);
-    pulse_amplitude.push_back(amplitude(q));
+    // Divide by the peak of h + rho g, so that A(Q) stays the peak height
+    pulse_amplitude.push_back(amplitude(q) / peak);
     pulse_charge.push_back(q);
     -> wake;
   endtask

@@ -10,7 +10,7 @@ file mkdir $folder
 # Defaults of the model, for the known answers
 array set default {
     BASELINE_MV 676.981 GAIN_MV_FC 17.7105 Q_FIT_FC 4.0 GAIN20_RATIO 0.985842 Q_BIG_FC 20.0
-    TPEAK_NS 51.0543 TAU_F_NS 1061.0 TAIL_PCT 0.191249 VOFF_MV -0.113069 LSB_MV 2.26267
+    TPEAK_NS 51.0543 RISE50_NS 24.2145 FALL50_NS 102.402 TAU_F_NS 1061.0 TAIL_PCT 0.191249 VOFF_MV -0.113069 LSB_MV 2.26267
     HYST_MV 2.64084 HOFF_MV 0.150675 DELAY10_NS 3.9767 DELAY40_NS 2.5
 }
 
@@ -96,6 +96,28 @@ proc mean_depth {rows from to baseline} {
     return [expr {$sum / $count}]
 }
 
+# Times after 'start' at which SH crosses half of 'height' below the baseline, down then up
+proc half_times {rows start height baseline} {
+    set level [expr {$baseline - 0.5 * $height}]
+    set found {}
+    set previous {}
+    foreach row $rows {
+        lassign $row t sh
+        if {$t > $start && $previous ne {}} {
+            lassign $previous t0 sh0
+            set down [expr {[llength $found] == 0}]
+            if {$down ? ($sh0 > $level && $sh <= $level) : ($sh0 < $level && $sh >= $level)} {
+                lappend found [expr {$t0 + ($level - $sh0) / ($sh - $sh0) * ($t - $t0) - $start}]
+                if {[llength $found] == 2} {
+                    return $found
+                }
+            }
+        }
+        set previous $row
+    }
+    error "SH does not cross half its height twice after $start ns"
+}
+
 proc relative {value expected} {
     expr {abs($value / $expected - 1.0)}
 }
@@ -117,15 +139,68 @@ test model-peak-time {an isolated pulse peaks TPEAK_NS after it} -body {
 } -result 1
 
 test model-peak-time-moved {a peaking time of 80 ns moves the peak to 80 ns} -body {
-    lassign [run_pulses {500 4.0} TAIL_PCT 0.0 TPEAK_NS 80.0] peaks rows
+    set scale [expr {80.0 / $default(TPEAK_NS)}]
+    lassign [run_pulses {500 4.0} TAIL_PCT 0.0 TPEAK_NS 80.0 RISE50_NS [expr {$scale * $default(RISE50_NS)}] \
+                 FALL50_NS [expr {$scale * $default(FALL50_NS)}]] peaks rows
     set delay [expr {[lowest_time $rows 500 800] - 500.0}]
     expr {abs($delay - 80.0) < 0.05}
 } -result 1
 
+test model-half-height {SH crosses half its height RISE50_NS and FALL50_NS after the step} -body {
+    set result {}
+    foreach tail {0.0 0.191249} {
+        lassign [run_pulses {500 4.0} TAIL_PCT $tail] peaks rows
+        lassign [half_times $rows 500 [lindex $peaks 0 3] $default(BASELINE_MV)] rise fall
+        lappend result [expr {abs($rise - $default(RISE50_NS)) < 0.1}] [expr {abs($fall - $default(FALL50_NS)) < 0.1}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test model-half-height-moved {other half-height times move the crossings with them} -body {
+    lassign [run_pulses {500 4.0} TAIL_PCT 0.0 RISE50_NS 29.19 FALL50_NS 85.44] peaks rows
+    lassign [half_times $rows 500 [lindex $peaks 0 3] $default(BASELINE_MV)] rise fall
+    list [expr {abs($rise - 29.19) < 0.1}] [expr {abs($fall - 85.44) < 0.1}]
+} -result {1 1}
+
+test model-peak-normalised {the residual leaves the 4 fC peak at exactly GAIN_MV_FC times 4} -body {
+    set result {}
+    foreach tail {0.191249 2.0 -2.0} {
+        lassign [run_pulses {500 4.0} TAIL_PCT $tail] peaks
+        lappend result [expr {[relative [lindex $peaks 0 3] [expr {4.0 * $default(GAIN_MV_FC)}]] < 1e-4}]
+    }
+    set result
+} -result {1 1 1}
+
+test model-first-order {half-height times of 0.2319 and 2.678 TPEAK_NS give the first-order CR-RC} -body {
+    set tau $default(TPEAK_NS)
+    lassign [run_pulses {500 4.0} TAIL_PCT 0.0 RISE50_NS [expr {0.2319 * $tau}] FALL50_NS [expr {2.678 * $tau}]] - rows
+    set height [height 4.0 $default(GAIN20_RATIO)]
+    set worst 0.0
+    foreach row [lrange $rows 500 1500] {
+        lassign $row t sh
+        set x [expr {($t - 500.0) / $tau}]
+        set expected [expr {$default(BASELINE_MV) - $height * $x * exp(1.0 - $x)}]
+        set worst [expr {max($worst, abs($sh - $expected))}]
+    }
+    expr {$worst / $height < 1e-3}
+} -result 1
+
+test model-impossible-times {half-height times that no pulse order fits fail} -body {
+    exec vvp -n [harness RISE50_NS 30.0 FALL50_NS 60.0] +pulses=[file join $folder no_such_pulses.txt]
+} -returnCodes error -match glob -result {*no pulse order*}
+
+test model-early-start {half-height times that need the pulse to start before its step fail} -body {
+    exec vvp -n [harness RISE50_NS 5.0 FALL50_NS 130.0] +pulses=[file join $folder no_such_pulses.txt]
+} -returnCodes error -match glob -result {*before its step*}
+
+test model-swapped-times {a rise after the peak fails} -body {
+    exec vvp -n [harness RISE50_NS 102.402 FALL50_NS 24.2145] +pulses=[file join $folder no_such_pulses.txt]
+} -returnCodes error -match glob -result {*either side of the peak*}
+
 test model-superposition {two pulses add exactly to the two single runs} -body {
-    lassign [run_pulses {500 4.0 590 0.0}] - first
-    lassign [run_pulses {500 0.0 590 7.0}] - second
-    lassign [run_pulses {500 4.0 590 7.0}] - both
+    lassign [run_pulses {500 4.0 530 0.0}] - first
+    lassign [run_pulses {500 0.0 530 7.0}] - second
+    lassign [run_pulses {500 4.0 530 7.0}] - both
     set scale 0.0
     set worst 0.0
     foreach a $first b $second c $both {
@@ -134,7 +209,7 @@ test model-superposition {two pulses add exactly to the two single runs} -body {
         set worst [expr {max($worst, abs([lindex $c 1] - $sum))}]
     }
     list [llength $both] [expr {$scale > 150.0}] [expr {$worst / $scale < 1e-6}]
-} -result {5591 1 1}
+} -result {5531 1 1}
 
 test model-preamplifier {csa_mv steps by CSA_MV_FC Q and decays with TAU_F_NS} -body {
     lassign [run_pulses {500 4.0}] - rows

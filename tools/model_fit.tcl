@@ -227,3 +227,26 @@ proc model_fit::read_rows {path columns} {
     }
     return $rows
 }
+
+# Times after the step at which a falling pulse crosses half its height, first
+# on the way down and then on the way back, from the same level and lowest point
+# as pulse_peak
+proc model_fit::half_times {times values step_time {window 300e-9}} {
+    measure::check_pair $times $values
+    foreach value $values {
+        number "a pulse sample" $value
+    }
+    lassign [pulse_peak $times $values $step_time $window] height peak_time
+    set before [measure::mean $times $values [expr {$step_time - 20e-9}] [expr {$step_time - 2e-9}]]
+    set level [expr {$before - 0.5 * $height}]
+
+    set rise [measure::crossing $times $values $level fall $step_time]
+    if {$rise > $peak_time} {
+        error "the pulse after [format %.4g $step_time] s reaches half its height only after its peak"
+    }
+    set fall [measure::crossing $times $values $level rise $peak_time]
+    if {$fall > $step_time + $window} {
+        error "the pulse after [format %.4g $step_time] s is still above half its height [format %.4g $window] s later"
+    }
+    return [list [expr {$rise - $step_time}] [expr {$fall - $step_time}]]
+}

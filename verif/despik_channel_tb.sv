@@ -8,6 +8,8 @@ module despik_channel_tb #(
   parameter real GAIN20_RATIO = 0.985842,
   parameter real Q_BIG_FC = 20.0,
   parameter real TPEAK_NS = 51.0543,
+  parameter real RISE50_NS = 24.2145,
+  parameter real FALL50_NS = 102.402,
   parameter int TP_CODE = 4,
   parameter real TAU_F_NS = 1061.0,
   parameter real CSA_MV_FC = 18.85,
@@ -27,8 +29,9 @@ module despik_channel_tb #(
   // Peak window after each pulse, and the run's length after the last one
   localparam real WINDOW_NS = 300.0;
   localparam real AFTER_NS = 5000.0;
-  // Linearity pulses are this far apart, so each starts from a settled baseline
-  localparam real SPACING_NS = 20000.0;
+  // Linearity pulses are this far apart. Each peak is read against SH just before
+  // its pulse, so the residue of the one before needs only to be flat over the window.
+  localparam real SPACING_NS = 8000.0;
 
   real        q_fc = 0.0;
   logic       q_strobe = 1'b0;
@@ -44,7 +47,8 @@ module despik_channel_tb #(
 
   despik_channel #(
     .BASELINE_MV(BASELINE_MV), .GAIN_MV_FC(GAIN_MV_FC), .Q_FIT_FC(Q_FIT_FC), .GAIN20_RATIO(GAIN20_RATIO),
-    .Q_BIG_FC(Q_BIG_FC), .TPEAK_NS(TPEAK_NS), .TP_CODE(TP_CODE), .TAU_F_NS(TAU_F_NS), .CSA_MV_FC(CSA_MV_FC),
+    .Q_BIG_FC(Q_BIG_FC), .TPEAK_NS(TPEAK_NS), .RISE50_NS(RISE50_NS),
+    .FALL50_NS(FALL50_NS), .TP_CODE(TP_CODE), .TAU_F_NS(TAU_F_NS), .CSA_MV_FC(CSA_MV_FC),
     .TAIL_PCT(TAIL_PCT), .VOFF_MV(VOFF_MV), .LSB_MV(LSB_MV), .HYST_MV(HYST_MV), .HOFF_MV(HOFF_MV),
     .DELAY10_NS(DELAY10_NS), .DELAY40_NS(DELAY40_NS), .NOISE_MV_RMS(NOISE_MV_RMS), .UNIT_SIGMA(UNIT_SIGMA),
     .SEED(SEED), .STEP_NS(STEP_NS)
