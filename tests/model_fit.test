@@ -123,6 +123,46 @@ test peak-wrong-way {a pulse going up has no falling height} -body {
     model_fit::pulse_peak $t $v 0.3e-6
 } -returnCodes error -match glob -result {no falling pulse*}
 
+# CR-(RC)^n pulse of height h starting 'lag' after 'start', x = (t - start - lag) / width
+proc shaped {start lag width order height base} {
+    sampled [list t [string map [list @S $start @L $lag @W $width @N $order @H $height @B $base] {
+        set x [expr {($t - @S - @L) / @W}]
+        expr {@B - ($x > 0 ? @H * exp(@N * (log($x) + 1.0 - $x)) : 0.0)}
+    }]] 1e-6 0.5e-9
+}
+
+test half-order-two {a second-order pulse starting 10 ns late crosses half height at 25.22 and 93.12 ns} -body {
+    lassign [shaped 0.3e-6 10e-9 40e-9 2.0 0.070 0.677] t v
+    lassign [model_fit::half_times $t $v 0.3e-6] rise fall
+    list [near $rise 25.2248e-9 0.05e-9] [near $fall 93.1184e-9 0.05e-9]
+} -result {1 1}
+
+test half-first-order {a 50 ns CR-RC crosses at 0.2320 and 2.6783 of its peaking time} -body {
+    lassign [crrc 0.3e-6 50e-9 0.070 0.677] t v
+    lassign [model_fit::half_times $t $v 0.3e-6] rise fall
+    list [near $rise 11.598e-9 0.05e-9] [near $fall 133.917e-9 0.05e-9]
+} -result {1 1}
+
+test half-upward {a pulse going up has no half-height times} -body {
+    lassign [shaped 0.3e-6 10e-9 40e-9 2.0 -0.070 0.677] t v
+    model_fit::half_times $t $v 0.3e-6
+} -returnCodes error -match glob -result {no falling pulse*}
+
+test half-step {a step that stays down is refused} -body {
+    lassign [sampled {t {expr {$t > 0.31e-6 ? 0.607 : 0.677}}} 1e-6 0.5e-9] t v
+    model_fit::half_times $t $v 0.3e-6
+} -returnCodes error -match glob -result {*still above half its height*}
+
+test half-garbled {a sample that is not a number fails} -body {
+    lassign [shaped 0.3e-6 10e-9 40e-9 2.0 0.070 0.677] t v
+    model_fit::half_times $t [lreplace $v 700 700 x] 0.3e-6
+} -returnCodes error -match glob -result {*has no number*}
+
+test half-short {a value list shorter than the times fails} -body {
+    lassign [shaped 0.3e-6 10e-9 40e-9 2.0 0.070 0.677] t v
+    model_fit::half_times $t [lrange $v 0 end-1] 0.3e-6
+} -returnCodes error -match glob -result {*equal time and value lists*}
+
 # Peak of the model's compressed amplitude, G0 Q (1 - kappa Q)
 proc compressed {charge {g0 18.0} {kappa 0.001}} {
     expr {$g0 * $charge * (1.0 - $kappa * $charge)}

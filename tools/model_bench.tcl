@@ -19,7 +19,7 @@ set big_charge 20.0
 
 # Model parameters in the order of the model's own list
 set parameter_names {
-    BASELINE_MV GAIN_MV_FC Q_FIT_FC GAIN20_RATIO Q_BIG_FC TPEAK_NS TP_CODE TAU_F_NS CSA_MV_FC
+    BASELINE_MV GAIN_MV_FC Q_FIT_FC GAIN20_RATIO Q_BIG_FC TPEAK_NS RISE50_NS FALL50_NS TP_CODE TAU_F_NS CSA_MV_FC
     TAIL_PCT VOFF_MV LSB_MV HYST_MV HOFF_MV DELAY10_NS DELAY40_NS NOISE_MV_RMS
 }
 
@@ -121,6 +121,7 @@ proc pulse_parameters {} {
     # the corner's injection capacitor moves the charges off 4 and 20 fC
     lassign [model_fit::gain_fit [dict get $fit charge] [dict get $fit height] \
                  [dict get $big charge] [dict get $big height] $::fit_charge $::big_charge] gain ratio
+    lassign [model_fit::half_times $times $sh $start] rise50 fall50
     set rest [measure::mean $times $csa [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
     lassign [model_fit::decay_time $times $csa $rest $start [expr {$next - 50e-9}]] csa_step tau_f
 
@@ -131,6 +132,8 @@ proc pulse_parameters {} {
         GAIN20_RATIO $ratio \
         Q_BIG_FC $::big_charge \
         TPEAK_NS [expr {([dict get $fit peak_time] - $start) * 1e9}] \
+        RISE50_NS [expr {$rise50 * 1e9}] \
+        FALL50_NS [expr {$fall50 * 1e9}] \
         TP_CODE [expr {int($tp_code)}] \
         TAU_F_NS [expr {$tau_f * 1e9}] \
         CSA_MV_FC [expr {$csa_step * 1e3 / [dict get $fit charge]}] \
@@ -284,6 +287,8 @@ proc main {} {
     set sources {
         BASELINE_MV "mV pulse run" GAIN_MV_FC "mV/fC pulse run, at 4 fC" Q_FIT_FC "fC fixed"
         GAIN20_RATIO "pulse run, at 20 fC" Q_BIG_FC "fC fixed" TPEAK_NS "ns pulse run, 4 fC"
+        RISE50_NS "ns pulse run, half height on the rise at 4 fC"
+        FALL50_NS "ns pulse run, half height on the fall at 4 fC"
         TP_CODE "pulse run, tp search" TAU_F_NS "ns pulse run, csa_out at 4 fC"
         CSA_MV_FC "mV/fC pulse run, csa_out at 4 fC" TAIL_PCT "% pulse run, 1.0 to 2.0 us after 4 fC"
         VOFF_MV "mV disc run, trim off" LSB_MV "mV disc run, codes 0 and 31" HYST_MV "mV disc run"

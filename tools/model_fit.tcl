@@ -244,8 +244,7 @@ proc model_fit::half_times {times values step_time {window 300e-9}} {
     if {$rise > $peak_time} {
         error "the pulse after [format %.4g $step_time] s reaches half its height only after its peak"
     }
-    set fall [measure::crossing $times $values $level rise $peak_time]
-    if {$fall > $step_time + $window} {
+    if {[catch {measure::crossing $times $values $level rise $peak_time} fall] || $fall > $step_time + $window} {
         error "the pulse after [format %.4g $step_time] s is still above half its height [format %.4g $window] s later"
     }
     return [list [expr {$rise - $step_time}] [expr {$fall - $step_time}]]
