@@ -10,8 +10,8 @@ file mkdir $folder
 # Defaults of the model, for the known answers
 array set default {
     BASELINE_MV 676.981 GAIN_MV_FC 17.7105 Q_FIT_FC 4.0 GAIN20_RATIO 0.985842 Q_BIG_FC 20.0
-    TPEAK_NS 51.0543 RISE50_NS 24.2145 FALL50_NS 102.402 TAU_F_NS 1061.0 TAIL_PCT 0.191249 VOFF_MV -0.113069 LSB_MV 2.26267
-    HYST_MV 2.64084 HOFF_MV 0.150675 DELAY10_NS 3.9767 DELAY40_NS 2.5
+    TPEAK_NS 51.0543 RISE50_NS 24.2145 FALL50_NS 102.402 TAU_F_NS 1061.0 TAIL_PCT 0.191249
+    VOFF_MV -0.113069 LSB_MV 2.26267 HYST_MV 2.64084 HOFF_MV 0.150675 DELAY10_NS 3.9767 DELAY40_NS 2.5
 }
 
 # Compile the harness with some parameters overridden; one image per parameter set
@@ -146,15 +146,15 @@ test model-peak-time-moved {a peaking time of 80 ns moves the peak to 80 ns} -bo
     expr {abs($delay - 80.0) < 0.05}
 } -result 1
 
-test model-half-height {SH crosses half its height RISE50_NS and FALL50_NS after the step} -body {
+test model-half-height {SH crosses half its height RISE50_NS and FALL50_NS after the step, tail or not} -body {
     set result {}
-    foreach tail {0.0 0.191249} {
+    foreach tail {0.0 0.191249 2.0} {
         lassign [run_pulses {500 4.0} TAIL_PCT $tail] peaks rows
         lassign [half_times $rows 500 [lindex $peaks 0 3] $default(BASELINE_MV)] rise fall
         lappend result [expr {abs($rise - $default(RISE50_NS)) < 0.1}] [expr {abs($fall - $default(FALL50_NS)) < 0.1}]
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test model-half-height-moved {other half-height times move the crossings with them} -body {
     lassign [run_pulses {500 4.0} TAIL_PCT 0.0 RISE50_NS 29.19 FALL50_NS 85.44] peaks rows
