@@ -4,39 +4,41 @@
 `ifndef SYNTHESIS
 
 module despik_channel #(
+  // Defaults are the model testbench's figures at tt, the noise excepted
+
   // pulse run, mean of SH before the first step
   parameter real BASELINE_MV = 676.981,
   // pulse run, 4 fC step
-  parameter real GAIN_MV_FC = 17.7105,
+  parameter real GAIN_MV_FC = 17.7034,
   parameter real Q_FIT_FC = 4.0,
   // pulse run, 20 fC step
-  parameter real GAIN20_RATIO = 0.985842,
+  parameter real GAIN20_RATIO = 0.984778,
   parameter real Q_BIG_FC = 20.0,
   // pulse run, 4 fC step
-  parameter real TPEAK_NS = 51.0543,
+  parameter real TPEAK_NS = 51.766,
   // pulse run, half height of the 4 fC step on the rise and on the fall
-  parameter real RISE50_NS = 24.2145,
-  parameter real FALL50_NS = 102.402,
+  parameter real RISE50_NS = 24.2158,
+  parameter real FALL50_NS = 102.383,
   // pulse run, tp search
   parameter int TP_CODE = 4,
   // pulse run, csa_out after the 4 fC step
-  parameter real TAU_F_NS = 1061.0,
+  parameter real TAU_F_NS = 1124.14,
   // pulse run, csa_out at 4 fC
-  parameter real CSA_MV_FC = 18.85,
+  parameter real CSA_MV_FC = 17.8333,
   // pulse run, SH from 1.0 to 2.0 us after the 4 fC step
-  parameter real TAIL_PCT = 0.191249,
+  parameter real TAIL_PCT = 0.0128454,
   // disc run, trim_en low
-  parameter real VOFF_MV = -0.113069,
+  parameter real VOFF_MV = -0.216827,
   // disc run, codes 0 and 31
-  parameter real LSB_MV = 2.26267,
+  parameter real LSB_MV = 2.26226,
   // disc run, hysteresis on
-  parameter real HYST_MV = 2.64084,
+  parameter real HYST_MV = 2.79621,
   // disc run, hysteresis off
-  parameter real HOFF_MV = 0.150675,
+  parameter real HOFF_MV = 0.288351,
   // disc run, 10 mV overdrive
-  parameter real DELAY10_NS = 3.9767,
+  parameter real DELAY10_NS = 3.95993,
   // disc run, 40 mV overdrive
-  parameter real DELAY40_NS = 2.5,
+  parameter real DELAY40_NS = 2.37538,
   // noise run (.noise at SH)
   parameter real NOISE_MV_RMS = 0.0,
   // set by the testbench

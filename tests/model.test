@@ -7,23 +7,28 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build tests model]
 file mkdir $folder
 
-# Defaults of the model, for the known answers
+# Parameter set of the known answers, passed whole so that the model's own defaults can move
 array set default {
     BASELINE_MV 676.981 GAIN_MV_FC 17.7105 Q_FIT_FC 4.0 GAIN20_RATIO 0.985842 Q_BIG_FC 20.0
     TPEAK_NS 51.0543 RISE50_NS 24.2145 FALL50_NS 102.402 TAU_F_NS 1061.0 TAIL_PCT 0.191249
     VOFF_MV -0.113069 LSB_MV 2.26267 HYST_MV 2.64084 HOFF_MV 0.150675 DELAY10_NS 3.9767 DELAY40_NS 2.5
+    CSA_MV_FC 18.85
 }
 
 # Compile the harness with some parameters overridden; one image per parameter set
 set images [dict create]
 proc harness {args} {
-    global root folder images
+    global root folder images default
     if {[dict exists $images $args]} {
         return [dict get $images $args]
     }
     set image [file join $folder harness_[dict size $images].vvp]
-    set overrides {}
+    set parameters [array get default]
     foreach {name value} $args {
+        dict set parameters $name $value
+    }
+    set overrides {}
+    dict for {name value} $parameters {
         lappend overrides -P despik_channel_tb.$name=$value
     }
     puts "model: compiling the harness with {$args}"
@@ -326,7 +331,7 @@ module trip_probe;
   real sh_mv, csa_mv;
   real low, high, level, start;
 
-  despik_channel channel (.*);
+  despik_channel @PARAMETERS@ channel (.*);
 
   // Counting channel with every pin static from the start, fed through q_strobe
   real count_q = 0.0, count_vth = 676.981 - 30.0;
@@ -334,7 +339,7 @@ module trip_probe;
   real count_sh, count_csa;
   int hits = 0;
   real charges[4] = '{4.0, 1.0, 2.5, 1.5};
-  despik_channel counter (.q_fc(count_q), .q_strobe(count_strobe), .vth_mv(count_vth), .offset_mv(0.0),
+  despik_channel @PARAMETERS@ counter (.q_fc(count_q), .q_strobe(count_strobe), .vth_mv(count_vth), .offset_mv(0.0),
     .trim(5'd16), .half(1'b0), .trim_en(1'b0), .hyst_en(1'b1), .tp(3'd4), .hit(count_hit), .sh_mv(count_sh),
     .csa_mv(count_csa));
   always @(posedge count_hit) hits++;
@@ -410,10 +415,11 @@ endmodule
 }
 
 proc probe {} {
-    global root folder probe_source
+    global root folder probe_source default
     set source [file join $folder trip_probe.sv]
     set file [open $source w]
-    puts $file $probe_source
+    set overrides [lmap {name value} [array get default] {string cat ".$name" "($value)"}]
+    puts $file [string map [list @PARAMETERS@ "#([join $overrides {, }])"] $probe_source]
     close $file
     set image [file join $folder trip_probe.vvp]
     puts "model: running the discriminator probe"
