@@ -262,3 +262,45 @@ same run then gave one clean HIT pulse (``signoff sim signoff/despik.toml chan -
 --samples 0``: near_extra 0, err_fc -0.106 fC). With both blocks extracted, the disc testbench of
 ``signoff run signoff/core.toml`` reads 3.98, 4.51 and 3.32 ns of delay and 2.64, 2.08 and 3.46 mV
 of hysteresis at tt, ss_cold and ff_hot.
+
+Model pulse wider than the transistors'
+---------------------------------------
+
+The first channel model shaped every pulse as a first-order CR-RC with its peak at the measured
+peaking time. Its peaks met the transistors' within 0.25 %, but its pulse was about 125 ns wide at
+half height where the transistors' is about 78 ns, and it started rising at the step where the
+transistors' starts about 10 ns later. In the model testbench at tt the two differed by 30.4 mV
+on a 71 mV pulse 14 ns after the step, and the model still held 16 mV of a 4 fC pulse 200 ns after
+it, so pile-up and HIT timing in a chip simulation would have been wrong. The preamplifier's rise and
+the op-amps' poles make the pulse of a higher order than the CR-RC network alone. The model's pulse
+is now a CR-(RC)^n pulse with a start delay, whose order and delay are fitted to the times at which
+the transistors' 4 fC pulse crosses half its height on the rise and the fall. The same testbench
+then gives n = 1.47, a delay of 11.9 ns, and at most 3.5 mV between the two pulses, on the rise
+(``signoff sim signoff/despik.toml model --corner tt --samples 0``).
+
+Model peak off its own fitting point
+------------------------------------
+
+The pole-zero residual was added to the unit CR-RC pulse after the pulse's height had been set, so
+the model's 4 fC peak stood 0.2 to 0.4 % above the 4 fC peak that it had been fitted to. Each pulse is
+now divided by the peak of the whole shape, found at start-up, so the fitting point is met to
+0.003 % in the model testbench at tt.
+
+Charge read after a corner of the step
+--------------------------------------
+
+The model testbench reads each pulse's charge as the integral of the injection capacitor's current.
+With the step driven straight from a PWL corner, ngspice's restart at the corner put the 20 fC
+integral 1.7 % off, which showed as compression that the transistors did not have. The step now
+passes through a 2 ns RC filter before the injection capacitor. This moves the peaking time by
+about 0.7 ns against the pulse testbench (51.77 against 51.05 ns at tt), and the chosen tp codes
+are the same at every corner.
+
+Compression fitted at the corner's charges
+------------------------------------------
+
+The injection capacitor follows the MIM corner, so the pulses meant as 4 and 20 fC carry 4.62 and
+23.1 fC at ss_cold. Taking the measured gains as if they were at 4 and 20 fC set the model's
+compression at the wrong charges, and the model missed the transistors by 0.94 % at ss_cold. The
+gain and the 20 fC ratio are now interpolated to 4.0 and 20.0 fC with the model's own gain law, and
+the same run gave 0.58 % (``signoff sim signoff/despik.toml model --corner ss_cold --samples 0``).

@@ -121,7 +121,11 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
        preamplifier saturated before 20 fC at ss_cold (12.8 against 16.5 mV/fC).
      - moderate
      - The follower sits in its own p-well with its body at OUT and a load of Vdsat at most 0.1 V.
-     - ``pulse.gain20_ratio`` at every corner; the crossings run.
+     - ``pulse.gain20_ratio`` at every corner (printed, no row); the crossings run; the planted
+       fault that places the follower as a standard-Vt device in the substrate must fail the
+       ``model_agreement`` row, because the model's compression, fitted at 4 and 20 fC, then
+       misses the transistors' 1 fC peak (5.9 % at ss_cold in ``signoff sim`` of the model
+       testbench with the patch applied).
    * - Rf of 437 um was 3.22 MOhm a unit at tt, not 2.5, and eight R2a strings beside four C2 units
        put the zero at 0.54 us against Rf Cf of 1 us, a same-sign tail of about 9.6 %.
      - serious
@@ -195,3 +199,42 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
      - ``signoff/core.toml``: DRC, LVS and one row on each block alone (delay; step and span);
        ``chan.err_fc`` at every corner and sample on the extracted core; the planted layout fault
        (one pair part's drain on the wrong load) must fail LVS.
+
+Channel model
+-------------
+
+The real-number model and its testbench were read against the specification and run against the
+transistors. Each row is a fault shown by a run, with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A first-order CR-RC pulse about 125 ns wide at half height against the transistors' 78 ns,
+       starting at the step, put pile-up and HIT timing of a chip simulation far off while the
+       peaks still agreed.
+     - serious
+     - A CR-(RC)^n pulse with a start delay, fitted to the half-height times of the 4 fC pulse;
+       each pulse normalised to its peak.
+     - ``model.rise50_ns`` and ``model.fall50_ns`` printed at every corner; the model tests place
+       the model's own half-height crossings within 0.1 ns of them.
+   * - The model's compression law, a gain falling in proportion to the charge, can follow only a
+       smooth compression. Slips inside a feedback loop (a tenfold Miller capacitor or a tenfold
+       smaller tail in the shaper op-amp, a tenfold smaller mirror in the preamplifier, a tenfold
+       smaller pull-down in the shaper) compressed 20 fC by 4 to 12 % in the pulse testbench. The
+       model testbench met the mirror slip within 2.1 % at ss_cold; for the others only the pulse
+       testbench ran, and their 1 fC gains lay within 0.9 % of their 4 fC gains. The agreement row
+       cannot see such slips.
+     - Agreement is judged at 1 and 10 fC, away from both fitting charges, and the linearity of the
+       model is printed beside it.
+     - ``model.peak_err_pct`` (row ``model_agreement``) and ``model.lin_err_pct`` (stretch row
+       ``linearity``) at every corner; the pulse testbench's ``gain20_ratio``.
+   * - A test file that stopped with an error while it loaded was counted as passed by the test
+       runner.
+     - moderate
+     - The runner counts every file that stops and fails the run.
+     - ``make test``, whose summary line names such files.
