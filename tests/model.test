@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools model_fit.tcl]
 set folder [file join $root build tests model]
 file mkdir $folder
 
@@ -27,13 +28,8 @@ proc harness {args} {
     foreach {name value} $args {
         dict set parameters $name $value
     }
-    set overrides {}
-    dict for {name value} $parameters {
-        lappend overrides -P despik_channel_tb.$name=$value
-    }
     puts "model: compiling the harness with {$args}"
-    exec iverilog -g2012 -o $image {*}$overrides \
-        [file join $root model despik_channel.sv] [file join $root verif despik_channel_tb.sv]
+    model_fit::build_harness $image $parameters $root
     dict set images $args $image
     return $image
 }

@@ -324,4 +324,28 @@ test rows-missing {a missing trace fails} -body {
     model_fit::read_rows /nonexistent/trace.txt 3
 } -returnCodes error -match glob -result {no table*}
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+set folder [file join $root build tests model_fit]
+file mkdir $folder
+
+test harness-parameter-reaches {a parameter set by the written defparam reaches the model} -body {
+    set program [file join $folder harness_gain.vvp]
+    model_fit::build_harness $program {GAIN_MV_FC 10.0 TAIL_PCT 0.0} $root
+    set path [makeFile "300 4.0\n" pulses.txt]
+    regexp -line {^pulse 1 \S+ \S+ (\S+)$} [exec vvp -n $program +pulses=$path] - height
+    expr {abs($height - 40.0) < 0.01}
+} -result 1
+
+test harness-parameter-name {a name that is no parameter's fails} -body {
+    model_fit::build_harness [file join $folder harness_bad.vvp] {gain 10.0} $root
+} -returnCodes error -match glob -result {*not a parameter name*}
+
+test harness-parameter-value {a value that is no number fails} -body {
+    model_fit::build_harness [file join $folder harness_bad.vvp] {GAIN_MV_FC nan} $root
+} -returnCodes error -match glob -result {*no number*}
+
+test harness-parameter-unknown {a name the model does not have fails to compile} -body {
+    model_fit::build_harness [file join $folder harness_bad.vvp] {GAIN_MV 10.0} $root
+} -returnCodes error -match glob -result {*GAIN_MV*not found*}
+
 cleanupTests

@@ -182,22 +182,12 @@ proc noise_parameters {tp_code} {
 # the model that they are compared with is silent too; the noise figure stays
 # in model_params.txt.
 proc build_harness {parameters} {
-    set options {}
-    dict for {name value} $parameters {
-        if {$name eq "NOISE_MV_RMS"} {
-            set value 0.0
-        }
-        lappend options -P despik_channel_tb.$name=$value
-    }
-    set program [folder_path model_tb.vvp]
+    dict set parameters NOISE_MV_RMS 0.0
     puts "model bench: compiling the model harness"
-    if {[catch {
-        exec -ignorestderr iverilog -g2012 -o $program {*}$options \
-            [file join $::root model despik_channel.sv] [file join $::root verif despik_channel_tb.sv] 2>@1
-    } message]} {
+    if {[catch {model_fit::build_harness [folder_path model_tb.vvp] $parameters $::root} message]} {
         error "the model harness does not compile: $message"
     }
-    return $program
+    return [folder_path model_tb.vvp]
 }
 
 proc run_harness {program arguments} {

@@ -249,3 +249,22 @@ proc model_fit::half_times {times values step_time {window 300e-9}} {
     }
     return [list [expr {$rise - $step_time}] [expr {$fall - $step_time}]]
 }
+
+# Compile the model's harness with its parameters, set by defparam from a second top module
+proc model_fit::build_harness {program parameters root} {
+    set lines [list "// Model parameters of one run, written by tools/model_fit.tcl" "module despik_channel_parameters;"]
+    dict for {name value} $parameters {
+        if {![regexp {^[A-Z][A-Z0-9_]*$} $name]} {
+            error "'$name' is not a parameter name"
+        }
+        lappend lines "  defparam despik_channel_tb.channel.$name = [number $name $value];"
+    }
+    lappend lines "endmodule"
+    set source [file rootname $program]_parameters.sv
+    set handle [open $source w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    exec -ignorestderr iverilog -g2012 -o $program [file join $root model despik_channel.sv] \
+        [file join $root verif despik_channel_tb.sv] $source 2>@1
+    return $program
+}

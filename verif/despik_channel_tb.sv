@@ -1,30 +1,9 @@
 // Channel model harness
 `timescale 1ns/1ps
 
-module despik_channel_tb #(
-  parameter real BASELINE_MV = 676.981,
-  parameter real GAIN_MV_FC = 17.7034,
-  parameter real Q_FIT_FC = 4.0,
-  parameter real GAIN20_RATIO = 0.984778,
-  parameter real Q_BIG_FC = 20.0,
-  parameter real TPEAK_NS = 51.766,
-  parameter real RISE50_NS = 24.2158,
-  parameter real FALL50_NS = 102.383,
-  parameter int TP_CODE = 4,
-  parameter real TAU_F_NS = 1124.14,
-  parameter real CSA_MV_FC = 17.8333,
-  parameter real TAIL_PCT = 0.0128454,
-  parameter real VOFF_MV = -0.216827,
-  parameter real LSB_MV = 2.26226,
-  parameter real HYST_MV = 2.79621,
-  parameter real HOFF_MV = 0.288351,
-  parameter real DELAY10_NS = 3.95993,
-  parameter real DELAY40_NS = 2.37538,
-  parameter real NOISE_MV_RMS = 0.0,
-  parameter real UNIT_SIGMA = 0.0,
-  parameter int SEED = 1,
-  parameter real STEP_NS = 0.5
-);
+// The model's parameters reach the channel by defparam from a second top module,
+// so the harness keeps no copy of their list
+module despik_channel_tb;
 
   // Peak window after each pulse, and the run's length after the last one
   localparam real WINDOW_NS = 300.0;
@@ -41,18 +20,11 @@ module despik_channel_tb #(
   logic       half = 1'b0;
   logic       trim_en = 1'b0;
   logic       hyst_en = 1'b0;
-  logic [2:0] tp = 3'(TP_CODE);
+  logic [2:0] tp = 3'(channel.TP_CODE);
   logic       hit;
   real        sh_mv, csa_mv;
 
-  despik_channel #(
-    .BASELINE_MV(BASELINE_MV), .GAIN_MV_FC(GAIN_MV_FC), .Q_FIT_FC(Q_FIT_FC), .GAIN20_RATIO(GAIN20_RATIO),
-    .Q_BIG_FC(Q_BIG_FC), .TPEAK_NS(TPEAK_NS), .RISE50_NS(RISE50_NS),
-    .FALL50_NS(FALL50_NS), .TP_CODE(TP_CODE), .TAU_F_NS(TAU_F_NS), .CSA_MV_FC(CSA_MV_FC),
-    .TAIL_PCT(TAIL_PCT), .VOFF_MV(VOFF_MV), .LSB_MV(LSB_MV), .HYST_MV(HYST_MV), .HOFF_MV(HOFF_MV),
-    .DELAY10_NS(DELAY10_NS), .DELAY40_NS(DELAY40_NS), .NOISE_MV_RMS(NOISE_MV_RMS), .UNIT_SIGMA(UNIT_SIGMA),
-    .SEED(SEED), .STEP_NS(STEP_NS)
-  ) channel (.*);
+  despik_channel channel (.*);
 
   real pulse_time[$];
   real pulse_charge[$];
@@ -120,9 +92,9 @@ module despik_channel_tb #(
 
   initial begin
     if ($test$plusargs("linearity")) begin
-      // Reference pulse at Q_FIT_FC, then 1 to 20 fC
+      // Reference pulse at the fitting charge, then 1 to 20 fC
       pulse_time.push_back(SPACING_NS);
-      pulse_charge.push_back(Q_FIT_FC);
+      pulse_charge.push_back(channel.Q_FIT_FC);
       for (int q = 1; q <= 20; q++) begin
         pulse_time.push_back(SPACING_NS * (q + 1));
         pulse_charge.push_back(q);
@@ -133,7 +105,7 @@ module despik_channel_tb #(
       end
       foreach (pulse_time[k]) fire(k);
       #(WINDOW_NS + 1.0);
-      reference = peak(0) / Q_FIT_FC;
+      reference = peak(0) / channel.Q_FIT_FC;
       worst = 0.0;
       for (int k = 1; k < pulse_time.size(); k++) begin
         $display("lin %0d %.6f", int'(pulse_charge[k]), peak(k));
