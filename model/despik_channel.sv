@@ -235,7 +235,11 @@ module despik_channel #(
     end
   endtask
 
+  // Height A(Q) = G0 Q (1 - kappa Q). Far beyond the 20 fC fit the parabola would turn
+  // down, so the height holds at its top from Q = 1 / (2 kappa) on, as a saturated preamplifier does.
   function automatic real amplitude(input real q);
+    if (kappa > 0.0 && q > 0.5 / kappa)
+      q = 0.5 / kappa;
     return g0 * q * (1.0 - kappa * q);
   endfunction
 

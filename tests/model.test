@@ -133,6 +133,17 @@ test model-peak-height {peaks equal G0 Q (1 - kappa Q) with no tail} -body {
     set errors
 } -result {1 1}
 
+test model-peak-saturates {beyond the top of the parabola the height holds at its top} -body {
+    set kappa [expr {0.1 / (20.0 - 0.9 * 4.0)}]
+    set top [expr {0.5 / $kappa}]
+    lassign [run_pulses {500 60.0 20500 200.0 40500 1000.0} GAIN20_RATIO 0.9 TAIL_PCT 0.0] peaks
+    set errors {}
+    foreach row $peaks expected [list [height 60.0 0.9] [height $top 0.9] [height $top 0.9]] {
+        lappend errors [expr {[relative [lindex $row 3] $expected] < 1e-5}]
+    }
+    set errors
+} -result {1 1 1}
+
 test model-peak-time {an isolated pulse peaks TPEAK_NS after it} -body {
     lassign [run_pulses {500 4.0} TAIL_PCT 0.0] peaks rows
     set delay [expr {[lowest_time $rows 500 800] - 500.0}]
