@@ -203,8 +203,8 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
 Channel model
 -------------
 
-The real-number model and its testbench were read against the specification and run against the
-transistors. Each row is a fault shown by a run, with its fix and the run that covers it.
+Each row is a fault of the real-number model, its testbench or the test runner, shown by a run
+against the transistors or by a test, with its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
