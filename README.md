@@ -39,14 +39,14 @@ discriminator's offset through a 5-bit current-steering DAC.
 | csa_phase_margin | at least 45 deg | 78.71 | 76.61 | 80.71 | schematic, disc and trimdac extracted | met on the schematic |
 | shaper_phase_margin | at least 45 deg | 85.08 | 88.34 | 81.46 | schematic, disc and trimdac extracted | met on the schematic |
 | bias_startup | at most 10 us | 0.2131 | 0.482 | 0.1557 | schematic | met on the schematic |
-| model_agreement | at most 5 % | not run | not run | not run | none | pending: not measured |
+| model_agreement | at most 5 % | 0.2207 | 0.6066 | 0.1545 | schematic, disc and trimdac extracted | met on the schematic |
 | logic_bench | at most 0 failures | 0 | not run | not run | configured | met |
 | logic_reset | at most 0 outputs | 0 | not run | not run | configured | met |
 | flow_violations | at most 0 violations | 0 | not run | not run | configured | met |
 | slack_slow | at least 0 ns | 0.245 | not run | not run | configured | met |
 | slack_fast | at least 0 ns | 0.136 | not run | not run | configured | met |
 | double_pulse | at least 2 hits | 2 | 2 | 2 | schematic, disc and trimdac extracted | met on the schematic (stretch) |
-| linearity | at most 2 % | not run | not run | not run | none | not measured (stretch) |
+| linearity | at most 2 % | 1.522 | 3.219 | 1.051 | schematic, disc and trimdac extracted | missed on the schematic (stretch) |
 | tail | at most 1 % | 0.1912 | 0.06676 | 0.369 | schematic, disc and trimdac extracted | met on the schematic |
 | trim_lsb | at least 1.8, at most 2.8 mV | 2.263 | 2.28 | 2.289 | schematic, disc and trimdac extracted | met on the schematic |
 | trim_span | at least 28 mV | 35.05 | 35.24 | 35.38 | schematic, disc and trimdac extracted | met on the schematic |
@@ -61,7 +61,7 @@ discriminator's offset through a 5-bit current-steering DAC.
 | reset_ripple | at most 1000 uV | 3.495 | 13.27 | 0.2261 | schematic, disc and trimdac extracted | met on the schematic |
 | release_jump | at most 10 mV | 3.209 | 2.25 | 4.46 | schematic, disc and trimdac extracted | met on the schematic |
 
-Every figure above is from "signoff run signoff/despik.toml".
+Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit 4f7a02b).
 <!-- end of results -->
 
 The netlist column says where each figure comes from. The sign-off words a figure "on the schematic"
