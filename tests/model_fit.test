@@ -274,12 +274,12 @@ test error-zero {a zero transistor peak fails} -body {
 } -returnCodes error -match glob -result {*cannot be compared*}
 
 test resample-line {a line resampled every 1 ns keeps its values} -body {
-    set values [model_fit::resample {0 3e-9 10e-9} {0.0 3.0 10.0} 0 10e-9 1e-9]
+    set values [measure::resample {0 3e-9 10e-9} {0.0 3.0 10.0} 0 10e-9 1e-9]
     list [llength $values] [near [lindex $values 2] 2.0 1e-9] [near [lindex $values 7] 7.0 1e-9]
 } -result {11 1 1}
 
 test resample-outside {resampling past the waveform fails} -body {
-    model_fit::resample {0 3e-9 10e-9} {0.0 3.0 10.0} 0 11e-9 1e-9
+    measure::resample {0 3e-9 10e-9} {0.0 3.0 10.0} 0 11e-9 1e-9
 } -returnCodes error -match glob -result {*outside the waveform*}
 
 test harness-peaks {the harness's pulse lines give their peaks in order} -body {
@@ -295,19 +295,19 @@ test harness-garbled {a garbled peak fails} -body {
 } -returnCodes error -match glob -result {*has no number*}
 
 test printed-figure {a printed figure is read} -body {
-    model_fit::printed "lin 20 344.9\nlin_err_pct = 1.52\n" lin_err_pct
+    measure::printed "lin 20 344.9\nlin_err_pct = 1.52\n" lin_err_pct
 } -result 1.52
 
 test printed-missing {a figure not printed fails} -body {
-    model_fit::printed "lin 20 344.9\n" lin_err_pct
+    measure::printed "lin 20 344.9\n" lin_err_pct
 } -returnCodes error -match glob -result {no single line*}
 
 test printed-twice {a figure printed twice fails} -body {
-    model_fit::printed "tp_code = 4\ntp_code = 5\n" tp_code
+    measure::printed "tp_code = 4\ntp_code = 5\n" tp_code
 } -returnCodes error -match glob -result {no single line*}
 
 test printed-garbled {a figure that is not a number fails} -body {
-    model_fit::printed "noise_sh_mv = nan\n" noise_sh_mv
+    measure::printed "noise_sh_mv = nan\n" noise_sh_mv
 } -returnCodes error -match glob -result {*has no number*}
 
 test rows-table {a trace's rows are read below its header} -body {

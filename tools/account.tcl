@@ -124,30 +124,6 @@ proc account::fit_decay {times values from to} {
     return [list [expr {exp($intercept)}] [expr {-1.0 / $slope}]]
 }
 
-# Resample a waveform onto the uniform grid from 'from', values less 'base'
-proc account::resample {times values from span base} {
-    variable step
-    set samples {}
-    set count [expr {int(round($span / $step))}]
-    set index 0
-    set last [expr {[llength $times] - 1}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set t [expr {$from + $k * $step}]
-        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $t} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        if {$t < $t0 || $t > $t1} {
-            error "time $t lies outside the preamplifier waveform"
-        }
-        lappend samples [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) - $base}]
-    }
-    return $samples
-}
-
 # Kit values: one deck per corner with the run's own model lines
 proc account::kit_deck {header} {
     set lines $header
@@ -288,7 +264,9 @@ proc account::corner {pulse_folder kit_folder} {
     set shape [measure::shaped_pulse $t $sh $start down 5e-6]
     set measured [dict get $shape depth]
     set base [measure::mean $t $csa [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    set csa_step [resample $t $csa $start 1e-6 $base]
+    set csa_step [lmap value [measure::resample $t $csa $start [expr {$start + 1e-6}] $step] {
+        expr {$value - $base}
+    }]
     set fit_times {}
     set fit_values {}
     foreach time $t value $csa {

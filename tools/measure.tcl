@@ -355,6 +355,41 @@ proc measure::enc_electrons {noise_v gain_mv_fc} {
     return [expr {$noise_v * 1e3 / ($gain_mv_fc * $electron_fc)}]
 }
 
+# Values every 'step' from 'from' to 'to' by linear interpolation, in one pass
+proc measure::resample {times values from to step} {
+    check_pair $times $values
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || !($step > 0)} {
+        error "resampling from $from to $to lies outside the waveform"
+    }
+    set result {}
+    set index 1
+    set count [llength $times]
+    for {set n 0} {$from + $n * $step <= $to * (1 + 1e-12)} {incr n} {
+        set t [expr {min($from + $n * $step, $to)}]
+        while {$index < $count - 1 && [lindex $times $index] < $t} {
+            incr index
+        }
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# The single "NAME = VALUE" line of a log, which must hold a number
+proc measure::printed {text name} {
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] != 2} {
+        error "no single line '$name = number' was printed"
+    }
+    if {![finite [lindex $values 1]]} {
+        error "$name has no number: '[lindex $values 1]'"
+    }
+    return [lindex $values 1]
+}
+
 # Print a figure as the sign-off tool reads it
 proc measure::report {name value} {
     if {![finite $value]} {

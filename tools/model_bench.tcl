@@ -106,7 +106,7 @@ proc pulse_table {times step current sh} {
 # Pulse run: tp search, then the four pulses
 proc pulse_parameters {} {
     set text [simulate model_pulse.sp]
-    set tp_code [model_fit::printed $text tp_code]
+    set tp_code [measure::printed $text tp_code]
     set table [measure::read_table [folder_path model_pulse.txt]]
     foreach name {time v(step) i(vcharge) v(xfront.sh) v(xfront.csa_out)} {
         lappend columns [measure::column $table $name]
@@ -175,7 +175,7 @@ proc disc_parameters {} {
 # Noise run at SH with the pulse run's tp code
 proc noise_parameters {tp_code} {
     set text [simulate model_noise.sp [list ".param tp=$tp_code"]]
-    return [dict create NOISE_MV_RMS [model_fit::printed $text noise_sh_mv]]
+    return [dict create NOISE_MV_RMS [measure::printed $text noise_sh_mv]]
 }
 
 # Compile the harness with every parameter. The transistor runs are silent, so
@@ -235,7 +235,7 @@ proc write_peaks {pulses model_peaks} {
 proc write_wave {times sh baseline model_baseline} {
     set rows [model_fit::read_rows [folder_path model_trace.txt] 3]
     set end [expr {floor(min([lindex $times end] * 1e9, [lindex $rows end 0]))}]
-    set transistor [model_fit::resample $times $sh 0.0 [expr {$end * 1e-9}] 1e-9]
+    set transistor [measure::resample $times $sh 0.0 [expr {$end * 1e-9}] 1e-9]
     set lines [list "time_ns transistor_mv model_mv"]
     foreach row [lrange $rows 0 [expr {int($end)}]] level $transistor {
         lassign $row time model
@@ -269,7 +269,7 @@ proc main {} {
     set compared [write_peaks $pulses [model_fit::harness_peaks $text [llength $pulses]]]
     write_wave $times $sh $baseline [dict get $parameters BASELINE_MV]
     puts "model bench: running the model's linearity sweep"
-    set linearity [model_fit::printed [run_harness $program +linearity] lin_err_pct]
+    set linearity [measure::printed [run_harness $program +linearity] lin_err_pct]
 
     # figures
     puts "peak_err_pct = [format %.4g [model_fit::peak_error_pct $compared]] % model against transistors at 1 and 10 fC"

@@ -154,29 +154,6 @@ proc model_fit::peak_error_pct {pairs} {
     return $worst
 }
 
-# Values every 'step' from 'from' to 'to' by linear interpolation, in one pass
-proc model_fit::resample {times values from to step} {
-    measure::check_pair $times $values
-    if {$from < [lindex $times 0] || $to > [lindex $times end] || !($step > 0)} {
-        error "resampling from $from to $to lies outside the waveform"
-    }
-    set result {}
-    set index 1
-    set count [llength $times]
-    for {set n 0} {$from + $n * $step <= $to * (1 + 1e-12)} {incr n} {
-        set t [expr {min($from + $n * $step, $to)}]
-        while {$index < $count - 1 && [lindex $times $index] < $t} {
-            incr index
-        }
-        set t0 [lindex $times [expr {$index - 1}]]
-        set t1 [lindex $times $index]
-        set v0 [lindex $values [expr {$index - 1}]]
-        set v1 [lindex $values $index]
-        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-    }
-    return $result
-}
-
 # Lines "pulse INDEX TIME_NS CHARGE_FC PEAK_MV" of the harness, as a list of peaks
 proc model_fit::harness_peaks {text count} {
     set peaks {}
@@ -187,15 +164,6 @@ proc model_fit::harness_peaks {text count} {
         error "the harness printed [llength $peaks] pulse lines for $count pulses"
     }
     return $peaks
-}
-
-# The single "NAME = VALUE" line of a log
-proc model_fit::printed {text name} {
-    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $values] != 2} {
-        error "no single line '$name = number' was printed"
-    }
-    return [number $name [lindex $values 1]]
 }
 
 # Rows of a whitespace table with a header line, as a list of number lists

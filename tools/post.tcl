@@ -311,11 +311,7 @@ proc printed_figure {name} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "the log holds no single number for $name"
-    }
-    return [lindex $values 1]
+    return [measure::printed $text $name]
 }
 
 # Run as a post script; sourced by the tests, it only defines the procedures
