@@ -61,7 +61,7 @@ discriminator's offset through a 5-bit current-steering DAC.
 | reset_ripple | at most 1000 uV | 3.495 | 13.27 | 0.2261 | schematic, disc and trimdac extracted | met on the schematic |
 | release_jump | at most 10 mV | 3.209 | 2.25 | 4.46 | schematic, disc and trimdac extracted | met on the schematic |
 
-Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit 4f7a02b).
+Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit 563b7f3).
 <!-- end of results -->
 
 The netlist column says where each figure comes from. The sign-off words a figure "on the schematic"
