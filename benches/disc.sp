@@ -1,7 +1,7 @@
 Despik discriminator trip point, hysteresis and delay at 10 mV overdrive
 
 * The first run ramps INP slowly down and up, with HYST low and then high, for the trip points.
-* The second run steps INP from 50 mV above the trip point to 10 mV below it, with HYST high.
+* The second run steps INP from 100 mV above the trip point to 10 mV below it, with HYST high.
 .param vref=0.675 ramp=1 step_high=0 step_low=0 hyst_start=0
 .csparam hit_level = {vdd / 2}
 .csparam vdd_level = {vdd}
@@ -91,7 +91,7 @@ echo "disc_ua = $&disc_ua"
 echo "dac_ua = $&dac_ua"
 
 * step to 10 mV past the trip point with HYST high
-let high = trip_on + 0.05
+let high = trip_on + 0.1
 let low = trip_on - 0.01
 set trip_level = $&trip_on
 alterparam ramp = 0
