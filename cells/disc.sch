@@ -127,13 +127,15 @@ N 1000 480 1120 480 {lab=TRIMN}
 C {sky130_fd_pr/nfet_01v8.sym} 640 840 0 1 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 960 840 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 480 620 600 {lab=TRIMP}
-N 620 600 620 790 {lab=TRIMP}
+N 620 600 620 670 {lab=TRIMP}
+N 620 670 620 790 {lab=TRIMP}
 N 620 790 620 810 {lab=TRIMP}
 N 660 840 680 840 {lab=TRIMP}
 N 680 840 680 790 {lab=TRIMP}
 N 680 790 620 790 {lab=TRIMP}
 N 980 480 980 600 {lab=TRIMN}
-N 980 600 980 790 {lab=TRIMN}
+N 980 600 980 670 {lab=TRIMN}
+N 980 670 980 790 {lab=TRIMN}
 N 980 790 980 810 {lab=TRIMN}
 N 940 840 920 840 {lab=TRIMN}
 N 920 840 920 790 {lab=TRIMN}
@@ -153,9 +155,9 @@ N 980 890 980 900 {lab=VSS}
 T {diode loads, trim currents sunk here;
 W/L=8 holds Vgs near 0.8 V at ff_hot,
 so the pair keeps Vsd above Vdsat;
-2 um2 of gate keeps this pole fast} 660 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 80 0 1 {name=M7 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 80 0 0 {name=M8 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+2 um2 of gate keeps this pole fast} 335 625 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 80 0 1 {name=M7 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 80 0 0 {name=M8 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 840 0 0 {name=M5 L=0.5 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 840 0 0 {name=M6 L=0.5 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1320 80 1300 80 {lab=VDD}
@@ -193,7 +195,9 @@ C {devices/lab_pin.sym} 1460 840 0 0 {name=l10 sig_type=std_logic lab=TRIMN}
 T {3x mirrors, same L as the loads
 so the ratio holds} 1330 700 0 0 0.25 0.25 {}
 T {lvt mirror keeps the stage 2
-NMOS in saturation at 1.71 V} 1260 200 0 0 0.25 0.25 {}
+NMOS in saturation at 1.71 V;
+short, with 3 um2 of gate a side,
+so p3 turns within a nanosecond} 1160 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1400 300 1320 300 {lab=p3}
 C {devices/lab_pin.sym} 1440 270 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -297,7 +301,7 @@ N 2380 300 2380 370 {lab=hyst_on}
 T {HYST and HIT} 2040 520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 560 0 0 {name=MH8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 560 0 0 {name=MH9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2870 720 0 0 {name=MH7 L=3.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2870 720 0 0 {name=MH7 L=7 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2380 300 2460 300 {lab=hyst_on}
 N 2460 300 2460 560 {lab=hyst_on}
 N 2460 560 2780 560 {lab=hyst_on}
@@ -321,7 +325,7 @@ N 2320 260 2900 260 {lab=hyst_b}
 N 2900 260 2900 560 {lab=hyst_b}
 N 2900 560 2920 560 {lab=hyst_b}
 C {devices/lab_pin.sym} 2820 530 0 1 {name=l17 sig_type=std_logic lab=TRIMN}
-C {devices/lab_pin.sym} 2960 530 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2960 530 0 1 {name=l18 sig_type=std_logic lab=TRIMP}
 N 2820 590 2820 640 {lab=hyst_src}
 N 2820 640 2890 640 {lab=hyst_src}
 N 2890 640 2960 640 {lab=hyst_src}
@@ -335,8 +339,11 @@ N 2890 750 2890 770 {lab=VSS}
 N 2890 770 2890 900 {lab=VSS}
 C {devices/lab_pin.sym} 2820 560 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2960 560 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {about 0.7 uA, a 15th of nbias,
-for 2 to 4 mV on the release only} 2770 780 0 0 0.25 0.25 {}
+T {about 0.35 uA, steered from TRIMP to
+TRIMN while HIT is high: 2 to 3.5 mV on
+the release only. hyst_src sits at the
+level of both loads, so the switch-over
+kicks neither} 2770 780 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 800 330 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_wire.sym} 1320 300 0 0 {name=l23 sig_type=std_logic lab=p3}
 C {devices/lab_wire.sym} 1500 360 0 0 {name=l24 sig_type=std_logic lab=x}
@@ -345,3 +352,47 @@ C {devices/lab_wire.sym} 2160 260 0 0 {name=l26 sig_type=std_logic lab=hyst_b}
 C {devices/lab_wire.sym} 2160 390 0 0 {name=l27 sig_type=std_logic lab=hyst_mid}
 C {devices/lab_wire.sym} 2380 300 0 0 {name=l28 sig_type=std_logic lab=hyst_on}
 C {devices/lab_wire.sym} 2890 640 0 0 {name=l29 sig_type=std_logic lab=hyst_src}
+C {sky130_fd_pr/pfet_01v8.sym} 780 560 0 0 {name=M14 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 680 0 0 {name=M15 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 760 0 0 {name=M16 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 620 0 1 {name=M17 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 620 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 510 0 1 {name=l30 sig_type=std_logic lab=VDD}
+N 800 510 800 530 {lab=VDD}
+N 800 560 820 560 {lab=VDD}
+N 820 560 820 510 {lab=VDD}
+N 820 510 800 510 {lab=VDD}
+C {devices/lab_pin.sym} 760 560 0 0 {name=l31 sig_type=std_logic lab=IB}
+N 800 590 800 620 {lab=g}
+N 800 620 800 650 {lab=g}
+N 720 620 760 620 {lab=g}
+N 760 620 800 620 {lab=g}
+N 800 620 880 620 {lab=g}
+N 760 620 760 680 {lab=g}
+C {devices/lab_pin.sym} 800 680 0 1 {name=l32 sig_type=std_logic lab=VSS}
+N 800 710 800 720 {lab=gm}
+N 800 720 800 730 {lab=gm}
+N 760 760 760 720 {lab=gm}
+N 760 720 800 720 {lab=gm}
+N 800 760 820 760 {lab=VSS}
+N 820 760 820 810 {lab=VSS}
+N 820 810 800 810 {lab=VSS}
+N 800 790 800 810 {lab=VSS}
+N 800 810 800 900 {lab=VSS}
+C {devices/lab_pin.sym} 680 590 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 620 0 0 {name=l34 sig_type=std_logic lab=VSS}
+N 680 650 680 670 {lab=TRIMP}
+N 680 670 620 670 {lab=TRIMP}
+C {devices/lab_pin.sym} 920 590 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 620 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 920 650 920 670 {lab=TRIMN}
+N 920 670 980 670 {lab=TRIMN}
+C {devices/lab_wire.sym} 840 620 0 0 {name=l37 sig_type=std_logic lab=g}
+C {devices/lab_wire.sym} 800 720 0 0 {name=l38 sig_type=std_logic lab=gm}
+T {2.5 uA} 700 510 0 0 0.25 0.25 {}
+T {a load twice as wide at 1/8 of
+its current, under half a clamp,
+sets g} 1000 760 0 0 0.25 0.25 {}
+T {floor clamps, under 1 uA at balance: a far input
+cannot starve a load, so p3 stays near its
+trip level and the delay holds at any overdrive} 1000 630 0 0 0.25 0.25 {}

@@ -8,13 +8,14 @@ set bias_rows {
         XMB  pfet_01v8     4    1    IB     VDD IB      b a b
         XMS3 pfet_01v8     4    1    IB     VDD nbias   b a b
         XMT  pfet_01v8     24   1    IB     VDD tail    b a b
+        XM14 pfet_01v8     1    1    IB     VDD g       b a b
     }
 }
 
 set pmos_rows {
     {
-        XM7  pfet_01v8_lvt 12   1    p3     VDD p3      a b a
-        XM8  pfet_01v8_lvt 12   1    p3     VDD x       a b a
+        XM7  pfet_01v8_lvt 6    0.5  p3     VDD p3      a b a
+        XM8  pfet_01v8_lvt 6    0.5  p3     VDD x       a b a
         XM9  pfet_01v8_lvt 1.4  0.5  x      VDD y       a b a
         XM11 pfet_01v8     2    0.15 y      VDD OUT     a b a
         XMH4 pfet_01v8     0.42 0.15 OUT    VDD hyst_b  a b b
@@ -23,9 +24,9 @@ set pmos_rows {
     }
 }
 
-# The diode loads sit with their mirrors outside, mirrored about the axis between XM3 and XM4. XMH8, XMH9
-# and XMH7 sit together because charge left on hyst_src kicks TRIMN the wrong way when the hysteresis
-# switches, and the output then chatters at the trip point. For the same reason XMH10, a gate capacitor,
+# The diode loads sit with their floor clamps and then their mirrors outside, mirrored about the axis
+# between XM3 and XM4. XMH8, XMH9 and XMH7 sit together to keep hyst_src short, because charge on it
+# reaches TRIMP or TRIMN when the hysteresis switches. For the same reason XMH10, a gate capacitor,
 # slows the edge on hyst_on.
 # The row's channel b is the PMOS row's channel a: the second stage is wired in one short channel between
 # them, with y kept off OUT's neighbouring track because the inverter's gain would multiply their coupling.
@@ -34,9 +35,13 @@ set pmos_rows {
 set nmos_rows {
     {
         XMS4 nfet_01v8     2    1    nbias   VSS      nbias    a a a
+        XM16 nfet_01v8     8    0.5  gm      VSS      gm       a a a
+        XM15 nfet_01v8_lvt 0.5  0.5  g       gm       g        a a a
         XM5  nfet_01v8     12   0.5  TRIMP   VSS      p3       a a b
+        XM17 nfet_01v8_lvt 2    0.5  g       TRIMP    VDD      a a a
         XM3  nfet_01v8     4    0.5  TRIMP   VSS      TRIMP    a a a
         XM4  nfet_01v8     4    0.5  TRIMN   TRIMN    VSS      a a a
+        XM18 nfet_01v8_lvt 2    0.5  g       VDD      TRIMN    a a a
         XM6  nfet_01v8     12   0.5  TRIMN   x        VSS      a b a
         XM13 nfet_01v8_lvt 1    0.15 p3      x        VDD      b b a
         XM12 nfet_01v8     4    1    nbias   VSS      y        a a b
@@ -46,8 +51,8 @@ set nmos_rows {
         XMH5 nfet_01v8     0.42 1    hyst_b  VSS      hyst_on  a a a
         XMH10 nfet_01v8    12   1    hyst_on VSS      VSS      a a a
         XMH8 nfet_01v8     0.42 0.15 hyst_on TRIMN    hyst_src a a a
-        XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src VDD      a a a
-        XMH7 nfet_01v8     0.42 3.6  nbias   hyst_src VSS      a a a
+        XMH9 nfet_01v8     0.42 0.15 hyst_b  hyst_src TRIMP    a a a
+        XMH7 nfet_01v8     0.42 7    nbias   hyst_src VSS      a a a
     }
 }
 array set shared {nmos0,b pmos0,a}

@@ -7,38 +7,38 @@ module despik_channel #(
   // Defaults are the model testbench's figures at tt, the noise excepted
 
   // pulse run, mean of SH before the first step
-  parameter real BASELINE_MV = 676.981,
+  parameter real BASELINE_MV = 676.97,
   // pulse run, 4 fC step
-  parameter real GAIN_MV_FC = 17.7034,
+  parameter real GAIN_MV_FC = 17.5206,
   parameter real Q_FIT_FC = 4.0,
   // pulse run, 20 fC step
-  parameter real GAIN20_RATIO = 0.984778,
+  parameter real GAIN20_RATIO = 0.985095,
   parameter real Q_BIG_FC = 20.0,
   // pulse run, 4 fC step
-  parameter real TPEAK_NS = 51.766,
+  parameter real TPEAK_NS = 48.1312,
   // pulse run, half height of the 4 fC step on the rise and on the fall
-  parameter real RISE50_NS = 24.2158,
-  parameter real FALL50_NS = 102.383,
+  parameter real RISE50_NS = 22.4941,
+  parameter real FALL50_NS = 94.5929,
   // pulse run, tp search
-  parameter int TP_CODE = 4,
+  parameter int TP_CODE = 3,
   // pulse run, csa_out after the 4 fC step
-  parameter real TAU_F_NS = 1124.14,
+  parameter real TAU_F_NS = 1123.2,
   // pulse run, csa_out at 4 fC
-  parameter real CSA_MV_FC = 17.8333,
+  parameter real CSA_MV_FC = 17.8475,
   // pulse run, SH from 1.0 to 2.0 us after the 4 fC step
-  parameter real TAIL_PCT = 0.0128454,
+  parameter real TAIL_PCT = 0.0250883,
   // disc run, trim_en low
-  parameter real VOFF_MV = -0.216827,
+  parameter real VOFF_MV = -0.308419,
   // disc run, codes 0 and 31
-  parameter real LSB_MV = 2.26226,
+  parameter real LSB_MV = 2.26258,
   // disc run, hysteresis on
-  parameter real HYST_MV = 2.79621,
+  parameter real HYST_MV = 2.81893,
   // disc run, hysteresis off
-  parameter real HOFF_MV = 0.288351,
+  parameter real HOFF_MV = 0.251795,
   // disc run, 10 mV overdrive
-  parameter real DELAY10_NS = 3.95993,
+  parameter real DELAY10_NS = 3.32384,
   // disc run, 40 mV overdrive
-  parameter real DELAY40_NS = 2.37538,
+  parameter real DELAY40_NS = 2.06843,
   // noise run (.noise at SH)
   parameter real NOISE_MV_RMS = 0.0,
   // set by the testbench

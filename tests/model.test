@@ -13,7 +13,7 @@ array set default {
     BASELINE_MV 676.981 GAIN_MV_FC 17.7105 Q_FIT_FC 4.0 GAIN20_RATIO 0.985842 Q_BIG_FC 20.0
     TPEAK_NS 51.0543 RISE50_NS 24.2145 FALL50_NS 102.402 TAU_F_NS 1061.0 TAIL_PCT 0.191249
     VOFF_MV -0.113069 LSB_MV 2.26267 HYST_MV 2.64084 HOFF_MV 0.150675 DELAY10_NS 3.9767 DELAY40_NS 2.5
-    CSA_MV_FC 18.85
+    CSA_MV_FC 18.85 TP_CODE 4
 }
 
 # Compile the harness with some parameters overridden; one image per parameter set

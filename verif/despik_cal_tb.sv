@@ -4,12 +4,12 @@
 // Searches of one corner's channel from drawn offsets, each checked against the search's known answer
 module calibration_corner #(
   parameter int KIND = 0,
-  parameter real BASELINE_MV = 676.981,
-  parameter real VOFF_MV = -0.113069,
-  parameter real LSB_MV = 2.26267,
-  parameter real HYST_MV = 2.64084,
-  parameter real HOFF_MV = 0.150675,
-  parameter real DELAY10_NS = 3.9767,
+  parameter real BASELINE_MV = 676.97,
+  parameter real VOFF_MV = -0.250396,
+  parameter real LSB_MV = 2.26285,
+  parameter real HYST_MV = 2.6687,
+  parameter real HOFF_MV = 0.131394,
+  parameter real DELAY10_NS = 3.6104,
   parameter real NOISE_MV_RMS = 0.0,
   parameter real UNIT_SIGMA = 0.0,
   parameter int SEED = 1,
@@ -41,7 +41,7 @@ module calibration_corner #(
   real        q_fc = 0.0;
   logic       q_strobe = 1'b0;
   logic       trim_en = 1'b1;
-  logic [2:0] tp = 3'd4;
+  logic [2:0] tp = 3'd3;
   real        sh_mv, csa_mv;
   bit         watch_x = 1'b0;
   int         seed = SEED;
@@ -168,10 +168,10 @@ module despik_cal_tb;
   localparam int ENABLE_START_CYCLES = 19;
 
   // Channel of the sequence checks: tt figures, exact units, no noise
-  localparam real BASELINE_MV = 676.981;
-  localparam real VOFF_MV = -0.113069;
-  localparam real LSB_MV = 2.26267;
-  localparam real HOFF_MV = 0.150675;
+  localparam real BASELINE_MV = 676.97;
+  localparam real VOFF_MV = -0.250396;
+  localparam real LSB_MV = 2.26285;
+  localparam real HOFF_MV = 0.131394;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -188,7 +188,7 @@ module despik_cal_tb;
   logic       q_strobe = 1'b0;
   logic       trim_en = 1'b1;
   logic       hyst_pin = 1'b1;
-  logic [2:0] tp = 3'd4;
+  logic [2:0] tp = 3'd3;
   real        sh_mv, csa_mv;
 
   bit  glitch_on = 1'b0;
@@ -213,19 +213,19 @@ module despik_cal_tb;
   localparam int CORNERS = 12;
 
   function automatic real lsb_of(input int kind);
-    case (kind) 0: return 2.26267; 1: return 2.27958; 2: return 2.28852; default: return 2.8; endcase
+    case (kind) 0: return 2.26285; 1: return 2.27985; 2: return 2.28899; default: return 2.8; endcase
   endfunction
 
   function automatic real hyst_of(input int kind);
-    case (kind) 0: return 2.64084; 1: return 2.08232; 2: return 3.456; default: return 2.64084; endcase
+    case (kind) 0: return 2.6687; 1: return 2.07453; 2: return 3.51187; default: return 2.6687; endcase
   endfunction
 
   function automatic real hoff_of(input int kind);
-    case (kind) 0: return 0.150675; 1: return 0.198011; 2: return 0.104939; default: return 0.2; endcase
+    case (kind) 0: return 0.131394; 1: return 0.181631; 2: return 0.0914372; default: return 0.2; endcase
   endfunction
 
   function automatic real delay_of(input int kind);
-    case (kind) 0: return 3.9767; 1: return 4.5102; 2: return 3.3203; default: return 5.0; endcase
+    case (kind) 0: return 3.6104; 1: return 4.1213; 2: return 3.0268; default: return 5.0; endcase
   endfunction
 
   function automatic real noise_of(input int variant);
