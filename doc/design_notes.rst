@@ -263,6 +263,21 @@ same run then gave one clean HIT pulse (``signoff sim signoff/despik.toml chan -
 ``signoff run signoff/core.toml`` reads 3.98, 4.51 and 3.32 ns of delay and 2.64, 2.08 and 3.46 mV
 of hysteresis at tt, ss_cold and ff_hot.
 
+Discriminator delay from far above the trip point
+-------------------------------------------------
+
+From 100 mV above the trip point, where SH idles once the threshold passes about 6.6 fC at ss_cold,
+a step to 10 mV overdrive took 5.07 ns at ss_cold on the drawn core (``signoff sim
+signoff/despik.toml disc --corner ss_cold``), over the 5 ns limit, and 20.5 ns from 200 mV in a copy
+of its step run. The starved load's mirror XM5 let p3 rise towards VDD, and 24 um2 of gate on p3 had
+to discharge before XM8 could lift x. From 200 mV one side of the pair cut off and the trim DAC pulled
+its load to 0.05 V. XM7 and XM8 now carry a quarter of that gate, and the floor clamps XM17 and XM18
+hold each load within about 0.15 V of its balance level. With the faster second stage, the charge
+that hyst_src dumped into TRIMN when the hysteresis switched on dipped HIT by 40 mV at the slow
+ramp's trip (schematic, ss_cold), so the hysteresis current is now steered between the two loads.
+The disc testbench steps from 100 mV above the trip point, and ``signoff run signoff/core.toml``
+reads 3.61, 4.12 and 3.03 ns at tt, ss_cold and ff_hot, with 2.67, 2.07 and 3.51 mV of hysteresis.
+
 Model pulse wider than the transistors'
 ---------------------------------------
 

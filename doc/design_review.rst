@@ -199,6 +199,11 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
      - ``signoff/core.toml``: DRC, LVS and one row on each block alone (delay; step and span);
        ``chan.err_fc`` at every corner and sample on the extracted core; the planted layout fault
        (one pair part's drain on the wrong load) must fail LVS.
+   * - From 100 mV above the trip point a 10 mV overdrive took 5.07 ns at ss_cold, and about 20 ns
+       from 200 mV.
+     - moderate
+     - Floor clamps on both loads, a lighter p3 mirror, hysteresis steered between the loads.
+     - ``disc_delay``, step from 100 mV above.
 
 Channel model
 -------------
