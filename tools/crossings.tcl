@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config benches/crossings.toml
 set output doc/crossings.rst
-set corners {ss_cold ff_hot_low_supply ff_passives_high ss_passives_low}
+set corners {ss_cold ff_hot_low_supply ss_hot_low_supply ff_passives_high ss_passives_low}
 set benches {
     headroom {every block's operating point}
     startup {bias}
@@ -37,9 +37,9 @@ proc run_bench {config bench corner} {
 set lines {}
 lappend lines "Crossings" "=========" ""
 lappend lines "Each block's shortest testbench was run once at the corners beyond the sign-off's three," \
-    "as the specification's ranges allow them: slow and cold, fast and hot at 1.71 V, and the" \
-    "resistors and capacitors at one extreme against the transistors at the other. Every figure" \
-    "below, failures too, was typed by tools/crossings.tcl from" \
+    "as the specification's ranges allow them: slow and cold, fast and hot at 1.71 V, slow and hot" \
+    "at 1.71 V, and the resistors and capacitors at one extreme against the transistors at the other." \
+    "Every figure below, failures too, was typed by tools/crossings.tcl from" \
     "\"signoff sim $config BENCH --corner CORNER --samples 0\"; do not edit it." ""
 lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 15 20 65" "" \
     "   * - Testbench" "     - Corner" "     - Figures and rows"
