@@ -389,9 +389,9 @@ N 920 650 920 670 {lab=TRIMN}
 N 920 670 980 670 {lab=TRIMN}
 C {devices/lab_wire.sym} 840 620 0 0 {name=l37 sig_type=std_logic lab=g}
 C {devices/lab_wire.sym} 800 720 0 0 {name=l38 sig_type=std_logic lab=gm}
-T {2.5 uA} 700 510 0 0 0.25 0.25 {}
-T {a load twice as wide at 1/8 of
-its current, under half a clamp,
+T {about 4 uA} 690 510 0 0 0.25 0.25 {}
+T {a load twice as wide at about 1/6
+of its current, under half a clamp,
 sets g} 1000 760 0 0 0.25 0.25 {}
 T {floor clamps, under 1 uA at balance: a far input
 cannot starve a load, so p3 stays near its
