@@ -197,7 +197,7 @@ so the ratio holds} 1330 700 0 0 0.25 0.25 {}
 T {lvt mirror keeps the stage 2
 NMOS in saturation at 1.71 V;
 short, with 3 um2 of gate a side,
-so p3 turns within a nanosecond} 1160 160 0 0 0.25 0.25 {}
+so p3 moves fast} 1160 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1400 300 1320 300 {lab=p3}
 C {devices/lab_pin.sym} 1440 270 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -339,7 +339,7 @@ N 2890 750 2890 770 {lab=VSS}
 N 2890 770 2890 900 {lab=VSS}
 C {devices/lab_pin.sym} 2820 560 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2960 560 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {about 0.35 uA, steered from TRIMP to
+T {about 0.4 uA, steered from TRIMP to
 TRIMN while HIT is high: 2 to 3.5 mV on
 the release only. hyst_src sits at the
 level of both loads, so the switch-over
@@ -395,4 +395,5 @@ of its current, under half a clamp,
 sets g} 1000 760 0 0 0.25 0.25 {}
 T {floor clamps, under 1 uA at balance: a far input
 cannot starve a load, so p3 stays near its
-trip level and the delay holds at any overdrive} 1000 630 0 0 0.25 0.25 {}
+trip level and the delay barely grows
+with the overdrive} 1000 630 0 0 0.25 0.25 {}
