@@ -13,7 +13,7 @@ C {devices/ipin.sym} 1200 -560 0 0 {name=p_IB lab=IB}
 C {devices/ipin.sym} 100 1110 0 0 {name=p_TP0 lab=TP0}
 C {devices/ipin.sym} 450 1110 0 0 {name=p_TP1 lab=TP1}
 C {devices/ipin.sym} 800 1110 0 0 {name=p_TP2 lab=TP2}
-T {Despik CR-RC shaper} -200 -1250 0 0 0.6 0.6 {}
+T {Despik CR-RC shaper} -200 -1100 0 0 0.6 0.6 {}
 N 1230 -700 2400 -700 {}
 N -100 900 2500 900 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -640 0 0 {name=MB L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -383,10 +383,10 @@ N 1150 760 1150 -140 {}
 N 1150 -140 1150 -400 {}
 N 1150 -400 1580 -400 {}
 N 1150 -400 1150 -1000 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -1000 1 0 {name=R7 L=126.17 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -1000 1 0 {name=R7 L=139.347 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -1020 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 1150 -1000 1270 -1000 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -1000 1 0 {name=R7S0 L=15.908 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -1000 1 0 {name=R7S0 L=17.660 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1080 1 0 {name=MS70 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1330 -1000 1470 -1000 {}
 N 1470 -1060 1470 -1000 {}
@@ -394,7 +394,7 @@ N 1530 -1060 1530 -1000 {}
 N 1500 -1060 1500 -1020 {}
 C {devices/lab_pin.sym} 1500 -1020 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l12 sig_type=std_logic lab=tpn0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1000 1 0 {name=R7S1 L=32.783 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -1000 1 0 {name=R7S1 L=36.280 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -1080 1 0 {name=MS71 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1530 -1000 1670 -1000 {}
 N 1670 -1060 1670 -1000 {}
@@ -402,7 +402,7 @@ N 1730 -1060 1730 -1000 {}
 N 1700 -1060 1700 -1020 {}
 C {devices/lab_pin.sym} 1700 -1020 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 -1100 0 0 {name=l14 sig_type=std_logic lab=tpn1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -1000 1 0 {name=R7S2 L=66.534 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -1000 1 0 {name=R7S2 L=73.529 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -1080 1 0 {name=MS72 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1730 -1000 1870 -1000 {}
 N 1870 -1060 1870 -1000 {}
@@ -412,7 +412,9 @@ C {devices/lab_pin.sym} 1900 -1020 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 -1100 0 0 {name=l16 sig_type=std_logic lab=tpn2}
 N 1930 -1000 2600 -1000 {}
 N 2600 -1000 2600 400 {}
-T {R7 126.5 kOhm + 16.8, 33.6, 67.2 kOhm segments, 2.9 R3a} 1250 -1220 0 0 0.25 0.25 {}
+T {R7 139.6 kOhm + 18.5, 37.1, 74.1 kOhm segments, 3.2 R3a:
+the peak falls about 20 % short of (Q/Cf) G_sh/e, so G_sh is sized
+to hold 15 mV/fC with slow transistors, high passives, 85 C, 1.71 V} 1980 -1095 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -920 3 0 {name=C7A model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 N 2220 -920 2200 -920 {}
 N 2280 -920 2300 -920 {}

@@ -7,26 +7,26 @@ module despik_channel #(
   // Defaults are the model testbench's figures at tt, the noise excepted
 
   // pulse run, mean of SH before the first step
-  parameter real BASELINE_MV = 676.97,
+  parameter real BASELINE_MV = 676.982,
   // pulse run, 4 fC step
-  parameter real GAIN_MV_FC = 17.5206,
+  parameter real GAIN_MV_FC = 18.3793,
   parameter real Q_FIT_FC = 4.0,
   // pulse run, 20 fC step
-  parameter real GAIN20_RATIO = 0.985095,
+  parameter real GAIN20_RATIO = 0.985182,
   parameter real Q_BIG_FC = 20.0,
   // pulse run, 4 fC step
-  parameter real TPEAK_NS = 48.1312,
+  parameter real TPEAK_NS = 49.697,
   // pulse run, half height of the 4 fC step on the rise and on the fall
-  parameter real RISE50_NS = 22.4941,
-  parameter real FALL50_NS = 94.5929,
+  parameter real RISE50_NS = 22.947,
+  parameter real FALL50_NS = 98.7224,
   // pulse run, tp search
   parameter int TP_CODE = 3,
   // pulse run, csa_out after the 4 fC step
-  parameter real TAU_F_NS = 1123.2,
+  parameter real TAU_F_NS = 1123.21,
   // pulse run, csa_out at 4 fC
-  parameter real CSA_MV_FC = 17.8475,
+  parameter real CSA_MV_FC = 17.8474,
   // pulse run, SH from 1.0 to 2.0 us after the 4 fC step
-  parameter real TAIL_PCT = 0.0250883,
+  parameter real TAIL_PCT = 0.0263809,
   // disc run, trim_en low
   parameter real VOFF_MV = -0.308419,
   // disc run, codes 0 and 31

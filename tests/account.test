@@ -65,6 +65,35 @@ test missing-run-deck {a deck without its supply line fails} -setup {
     removeFile run.sp
 } -returnCodes error -match glob -result {*no .param vdd line}
 
+test lengths-from-shaper {each length comes from its own cell, not a same-named resistor elsewhere} -setup {
+    set lines {}
+    lappend lines ".subckt trimdac A B" "XR7 a b VSS sky130_fd_pr__res_high_po_0p35 L=24 mult=1 m=1" ".ends"
+    lappend lines ".subckt csa A B" "XRF1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=339 mult=1 m=1" ".ends"
+    lappend lines ".subckt shaper A B"
+    foreach {name length} {XR2A1 355 XR3 40 XR3S0 4 XR3S1 8 XR3S2 16 XR7 128 XR7S0 12.8 XR7S1 25.6 XR7S2 51.2} {
+        set kind [expr {$name eq "XR2A1" ? "xhigh" : "high"}]
+        lappend lines "$name a b VSS sky130_fd_pr__res_${kind}_po_0p35 L=$length mult=1 m=1"
+    }
+    lappend lines ".ends"
+    set path [makeFile [join $lines \n] cells.spice]
+} -body {
+    set lengths {}
+    foreach {name kind length} [account::netlist_lengths $path] {
+        lappend lengths $name $length
+    }
+    list [dict get $lengths rf_unit] [dict get $lengths r7] [dict get $lengths r7s2]
+} -cleanup {
+    removeFile cells.spice
+} -result {339 128 51.2}
+
+test lengths-missing-segment {a netlist without one of the trim segments fails} -setup {
+    set path [makeFile ".subckt csa A B\nXRF1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 m=1\n.ends\n.subckt shaper A B\n.ends\n" cells.spice]
+} -body {
+    account::netlist_lengths $path
+} -cleanup {
+    removeFile cells.spice
+} -returnCodes error -match glob -result {shaper in * holds 0 lines of XR2A1*}
+
 # Datasheet inputs from the model bench
 source [file join $root tools datasheet.tcl]
 

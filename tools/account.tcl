@@ -7,6 +7,10 @@ namespace eval account {
     # Magic's sky130A extraction rules for poly over field: aF/um2 and aF/um of edge
     variable poly_area_af 106.13
     variable poly_edge_af 55.27
+    # Each passive's length as the run's own netlist draws it: name, cell, instance, kind
+    variable instances {rf_unit csa XRF1 xhigh r2_unit shaper XR2A1 xhigh r3 shaper XR3 high
+        r3s0 shaper XR3S0 high r3s1 shaper XR3S1 high r3s2 shaper XR3S2 high r7 shaper XR7 high
+        r7s0 shaper XR7S0 high r7s1 shaper XR7S1 high r7s2 shaper XR7S2 high}
 }
 
 # Ideal shaper on a uniform grid: C2 and R3a in series into the virtual ground,
@@ -124,14 +128,34 @@ proc account::fit_decay {times values from to} {
     return [list [expr {exp($intercept)}] [expr {-1.0 / $slope}]]
 }
 
-# Kit values: one deck per corner with the run's own model lines
-proc account::kit_deck {header} {
+proc account::netlist_lengths {path} {
+    variable instances
+    if {![file readable $path]} {
+        error "no run netlist at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set resistors {}
+    foreach {name cell instance kind} $instances {
+        if {![regexp -nocase "(?:^|\n)\\.subckt $cell \[^\n\]*(.*?)\n\\.ends" $text - body]} {
+            error "$path holds no subcircuit $cell"
+        }
+        set pattern "^$instance \\S+ \\S+ \\S+ sky130_fd_pr__res_${kind}_po_0p35 \[lL\]=(\\S+) "
+        set found [regexp -all -line -inline $pattern $body]
+        if {[llength $found] != 2} {
+            error "$cell in $path holds [expr {[llength $found] / 2}] lines of $instance as res_${kind}_po, not one"
+        }
+        lappend resistors $name $kind [lindex $found 1]
+    }
+    return $resistors
+}
+
+# Kit values: one deck per corner with the run's own model lines and lengths
+proc account::kit_deck {header resistors} {
     set lines $header
     lappend lines "vb b 0 dc 0.675"
     set index 0
-    set resistors [list rf_unit xhigh 339 r2_unit xhigh 355 r3 high 42.88 \
-                       r3s0 high 4.853 r3s1 high 10.672 r3s2 high 22.312 \
-                       r7 high 126.17 r7s0 high 15.908 r7s1 high 32.783 r7s2 high 66.534]
     foreach {name kind length} $resistors {
         incr index
         lappend lines "va$index a$index 0 dc 0.685" \
@@ -178,11 +202,12 @@ proc account::run_header {path} {
     error "$path has no .param vdd line"
 }
 
-proc account::kit_values {run_deck folder} {
+proc account::kit_values {run_deck netlist folder} {
     file mkdir $folder
     set deck [file join $folder kit.sp]
+    set resistors [netlist_lengths $netlist]
     set handle [open $deck w]
-    puts $handle [kit_deck [run_header $run_deck]]
+    puts $handle [kit_deck [run_header $run_deck] $resistors]
     close $handle
     set here [pwd]
     cd $folder
@@ -243,7 +268,7 @@ proc account::corner {pulse_folder kit_folder} {
     if {![regexp -line {^tp_code = (\d+)$} $text - tp]} {
         error "$log names no tp code"
     }
-    set kit [kit_values [file join $pulse_folder run.sp] $kit_folder]
+    set kit [kit_values [file join $pulse_folder run.sp] [file join $pulse_folder cells.spice] $kit_folder]
     set net [network $kit $tp]
     set r2_string [expr {8 * [dict get $kit r2_unit]}]
     dict set net r2 [expr {$r2_string / 8.0}]
