@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 1900 -1100 0 0 {name=l16 sig_type=std_logic lab=tpn2}
 N 1930 -1000 2600 -1000 {}
 N 2600 -1000 2600 400 {}
 T {R7 139.6 kOhm + 18.5, 37.1, 74.1 kOhm segments, 3.2 R3a:
-the peak falls about 20 % short of (Q/Cf) G_sh/e, so G_sh is sized
+G_sh sized on the transistor peak, 22 to 27 % under (Q/Cf) G_sh/e,
 to hold 15 mV/fC with slow transistors, high passives, 85 C, 1.71 V} 1980 -1095 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -920 3 0 {name=C7A model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 N 2220 -920 2200 -920 {}

@@ -16,79 +16,79 @@ Every figure below, failures too, was typed by tools/crossings.tcl from
      - Figures and rows
    * - headroom (every block's operating point)
      - ss_cold
-     - csa_tail_vsd=0.45787, shaper_tail_vsd=0.4512, disc_tail_vsd=0.30799, csa_pair_vsd=0.5314, shaper_pair_vsd=0.51431, csa_pair_margin_mv=450.43, shaper_pair_margin_mv=458.73, disc_pair_margin_mv=489.94, csa_fold_v=0.72073, csa_out_v=0.67446, sh_v=0.67666
+     - csa_tail_vsd=0.45787, shaper_tail_vsd=0.4512, disc_tail_vsd=0.30798, csa_pair_vsd=0.5314, shaper_pair_vsd=0.51431, csa_pair_margin_mv=450.43, shaper_pair_margin_mv=458.73, disc_pair_margin_mv=489.93, csa_fold_v=0.72073, csa_out_v=0.67446, sh_v=0.67667
 
        csa_tail_headroom: met on the schematic: 0.457872 V (at least 0.1)
 
        shaper_tail_headroom: met on the schematic: 0.451199 V (at least 0.1)
 
-       disc_tail_headroom: met on the schematic: 0.307985 V (at least 0.1)
+       disc_tail_headroom: met on the schematic: 0.307979 V (at least 0.1)
 
        csa_pair_saturation: met on the schematic: 450.43 mV (at least 50)
 
        shaper_pair_saturation: met on the schematic: 458.733 mV (at least 50)
 
-       disc_pair_saturation: met on the schematic: 489.936 mV (at least 50)
+       disc_pair_saturation: met on the schematic: 489.931 mV (at least 50)
    * - headroom (every block's operating point)
      - ff_hot_low_supply
-     - csa_tail_vsd=0.77524, shaper_tail_vsd=0.78169, disc_tail_vsd=0.57466, csa_pair_vsd=0.36882, shaper_pair_vsd=0.20909, csa_pair_margin_mv=192.85, shaper_pair_margin_mv=95.797, disc_pair_margin_mv=141.55, csa_fold_v=0.56594, csa_out_v=0.67565, sh_v=0.67839
+     - csa_tail_vsd=0.77524, shaper_tail_vsd=0.78169, disc_tail_vsd=0.57465, csa_pair_vsd=0.36882, shaper_pair_vsd=0.20909, csa_pair_margin_mv=192.85, shaper_pair_margin_mv=95.797, disc_pair_margin_mv=141.55, csa_fold_v=0.56594, csa_out_v=0.67565, sh_v=0.67841
 
        csa_tail_headroom: met on the schematic: 0.775243 V (at least 0.1)
 
        shaper_tail_headroom: met on the schematic: 0.781687 V (at least 0.1)
 
-       disc_tail_headroom: met on the schematic: 0.574656 V (at least 0.1)
+       disc_tail_headroom: met on the schematic: 0.574647 V (at least 0.1)
 
        csa_pair_saturation: met on the schematic: 192.849 mV (at least 50)
 
-       shaper_pair_saturation: met on the schematic: 95.7969 mV (at least 50)
+       shaper_pair_saturation: met on the schematic: 95.7971 mV (at least 50)
 
-       disc_pair_saturation: met on the schematic: 141.553 mV (at least 50)
+       disc_pair_saturation: met on the schematic: 141.546 mV (at least 50)
    * - headroom (every block's operating point)
      - ss_hot_low_supply
-     - csa_tail_vsd=0.61085, shaper_tail_vsd=0.63027, disc_tail_vsd=0.44615, csa_pair_vsd=0.42336, shaper_pair_vsd=0.35593, csa_pair_margin_mv=286.61, shaper_pair_margin_mv=266.16, disc_pair_margin_mv=303.47, csa_fold_v=0.67578, csa_out_v=0.67506, sh_v=0.67719
+     - csa_tail_vsd=0.61085, shaper_tail_vsd=0.63027, disc_tail_vsd=0.44614, csa_pair_vsd=0.42336, shaper_pair_vsd=0.35593, csa_pair_margin_mv=286.61, shaper_pair_margin_mv=266.16, disc_pair_margin_mv=303.46, csa_fold_v=0.67578, csa_out_v=0.67506, sh_v=0.6772
 
        csa_tail_headroom: met on the schematic: 0.61085 V (at least 0.1)
 
        shaper_tail_headroom: met on the schematic: 0.630266 V (at least 0.1)
 
-       disc_tail_headroom: met on the schematic: 0.446146 V (at least 0.1)
+       disc_tail_headroom: met on the schematic: 0.44614 V (at least 0.1)
 
        csa_pair_saturation: met on the schematic: 286.605 mV (at least 50)
 
        shaper_pair_saturation: met on the schematic: 266.158 mV (at least 50)
 
-       disc_pair_saturation: met on the schematic: 303.466 mV (at least 50)
+       disc_pair_saturation: met on the schematic: 303.46 mV (at least 50)
    * - headroom (every block's operating point)
      - ff_passives_high
-     - csa_tail_vsd=0.99563, shaper_tail_vsd=0.99147, disc_tail_vsd=0.79948, csa_pair_vsd=0.36619, shaper_pair_vsd=0.21676, csa_pair_margin_mv=214.25, shaper_pair_margin_mv=118.63, disc_pair_margin_mv=172.49, csa_fold_v=0.52818, csa_out_v=0.67639, sh_v=0.67793
+     - csa_tail_vsd=0.99563, shaper_tail_vsd=0.99147, disc_tail_vsd=0.79948, csa_pair_vsd=0.36619, shaper_pair_vsd=0.21676, csa_pair_margin_mv=214.25, shaper_pair_margin_mv=118.63, disc_pair_margin_mv=172.48, csa_fold_v=0.52818, csa_out_v=0.67639, sh_v=0.67794
 
        csa_tail_headroom: met on the schematic: 0.995631 V (at least 0.1)
 
-       shaper_tail_headroom: met on the schematic: 0.991468 V (at least 0.1)
+       shaper_tail_headroom: met on the schematic: 0.991469 V (at least 0.1)
 
-       disc_tail_headroom: met on the schematic: 0.79948 V (at least 0.1)
+       disc_tail_headroom: met on the schematic: 0.799475 V (at least 0.1)
 
        csa_pair_saturation: met on the schematic: 214.248 mV (at least 50)
 
        shaper_pair_saturation: met on the schematic: 118.629 mV (at least 50)
 
-       disc_pair_saturation: met on the schematic: 172.488 mV (at least 50)
+       disc_pair_saturation: met on the schematic: 172.484 mV (at least 50)
    * - headroom (every block's operating point)
      - ss_passives_low
-     - csa_tail_vsd=0.42516, shaper_tail_vsd=0.42615, disc_tail_vsd=0.27361, csa_pair_vsd=0.5258, shaper_pair_vsd=0.50768, csa_pair_margin_mv=427.02, shaper_pair_margin_mv=443.95, disc_pair_margin_mv=464.72, csa_fold_v=0.75904, csa_out_v=0.67437, sh_v=0.67674
+     - csa_tail_vsd=0.42516, shaper_tail_vsd=0.42615, disc_tail_vsd=0.2736, csa_pair_vsd=0.5258, shaper_pair_vsd=0.50768, csa_pair_margin_mv=427.02, shaper_pair_margin_mv=443.95, disc_pair_margin_mv=464.71, csa_fold_v=0.75904, csa_out_v=0.67437, sh_v=0.67676
 
        csa_tail_headroom: met on the schematic: 0.425162 V (at least 0.1)
 
        shaper_tail_headroom: met on the schematic: 0.426148 V (at least 0.1)
 
-       disc_tail_headroom: met on the schematic: 0.27361 V (at least 0.1)
+       disc_tail_headroom: met on the schematic: 0.273604 V (at least 0.1)
 
        csa_pair_saturation: met on the schematic: 427.019 mV (at least 50)
 
        shaper_pair_saturation: met on the schematic: 443.949 mV (at least 50)
 
-       disc_pair_saturation: met on the schematic: 464.717 mV (at least 50)
+       disc_pair_saturation: met on the schematic: 464.712 mV (at least 50)
    * - startup (bias)
      - ss_cold
      - final=4.4417e-06..8.9013e-06, settle_us=0.48195
@@ -116,135 +116,135 @@ Every figure below, failures too, was typed by tools/crossings.tcl from
        bias_startup: met on the schematic: 0.468705 us (at most 10)
    * - reset (preamplifier)
      - ss_cold
-     - ripple=1.3264e-05, sh_before=0.67664, sh_low=0.67439, sh_high=0.67666, ripple_uv=13.264, release_jump_mv=2.2501
+     - ripple=1.3265e-05, sh_before=0.67665, sh_low=0.6743, sh_high=0.67668, ripple_uv=13.265, release_jump_mv=2.3561
 
-       reset_ripple: met on the schematic: 13.2642 uV (at most 1000)
+       reset_ripple: met on the schematic: 13.2653 uV (at most 1000)
 
-       release_jump: met on the schematic: 2.2501 mV (at most 10)
+       release_jump: met on the schematic: 2.3561 mV (at most 10)
    * - reset (preamplifier)
      - ff_hot_low_supply
-     - ripple=2.2675e-07, sh_before=0.67839, sh_low=0.6749, sh_high=0.67839, ripple_uv=0.22675, release_jump_mv=3.4854
+     - ripple=2.2655e-07, sh_before=0.67841, sh_low=0.67475, sh_high=0.67841, ripple_uv=0.22655, release_jump_mv=3.6593
 
-       release_jump: met on the schematic: 3.4854 mV (at most 10)
+       release_jump: met on the schematic: 3.6593 mV (at most 10)
    * - reset (preamplifier)
      - ss_hot_low_supply
-     - ripple=1.824e-05, sh_before=0.67717, sh_low=0.67475, sh_high=0.67719, ripple_uv=18.24, release_jump_mv=2.4205
+     - ripple=1.8231e-05, sh_before=0.67718, sh_low=0.67465, sh_high=0.6772, ripple_uv=18.231, release_jump_mv=2.5349
 
-       reset_ripple: met on the schematic: 18.2396 uV (at most 1000)
+       reset_ripple: met on the schematic: 18.2306 uV (at most 1000)
 
-       release_jump: met on the schematic: 2.4205 mV (at most 10)
+       release_jump: met on the schematic: 2.5349 mV (at most 10)
    * - reset (preamplifier)
      - ff_passives_high
-     - ripple=1.7426e-05, sh_before=0.67792, sh_low=0.67446, sh_high=0.67794, ripple_uv=17.426, release_jump_mv=3.4615
+     - ripple=1.7449e-05, sh_before=0.67793, sh_low=0.67405, sh_high=0.67795, ripple_uv=17.449, release_jump_mv=3.8795
 
-       reset_ripple: met on the schematic: 17.426 uV (at most 1000)
+       reset_ripple: met on the schematic: 17.4493 uV (at most 1000)
 
-       release_jump: met on the schematic: 3.4615 mV (at most 10)
+       release_jump: met on the schematic: 3.8795 mV (at most 10)
    * - reset (preamplifier)
      - ss_passives_low
-     - ripple=2.0579e-07, sh_before=0.67674, sh_low=0.674, sh_high=0.67675, ripple_uv=0.20579, release_jump_mv=2.7428
+     - ripple=2.0616e-07, sh_before=0.67676, sh_low=0.67388, sh_high=0.67676, ripple_uv=0.20616, release_jump_mv=2.8755
 
-       release_jump: met on the schematic: 2.7428 mV (at most 10)
+       release_jump: met on the schematic: 2.8755 mV (at most 10)
    * - stab (preamplifier and shaper loops)
      - ss_cold
-     - first_hz=1.6479e+07..2.1977e+07, first_deg=-103.39..-90.414, last_hz=1.6479e+07..2.1977e+07, last_deg=-103.39..-90.414, csa_pm0_deg=76.843, csa_pm7_deg=76.614, csa_unity0_mhz=16.479, csa_unity7_mhz=16.981, csa_dc0_db=50.766, shaper_pm0_deg=88.358, shaper_pm7_deg=89.586, shaper_unity0_mhz=17.298, shaper_unity7_mhz=21.977, shaper_dc0_db=67.373, csa_pm_deg=76.614, shaper_pm_deg=88.358
+     - first_hz=1.648e+07..2.1942e+07, first_deg=-103.39..-89.85, last_hz=1.648e+07..2.1942e+07, last_deg=-103.39..-89.85, csa_pm0_deg=76.809, csa_pm7_deg=76.609, csa_unity0_mhz=16.48, csa_unity7_mhz=16.98, csa_dc0_db=50.766, shaper_pm0_deg=89.547, shaper_pm7_deg=90.15, shaper_unity0_mhz=17.171, shaper_unity7_mhz=21.942, shaper_dc0_db=67.335, csa_pm_deg=76.609, shaper_pm_deg=89.547
 
-       csa_phase_margin: met on the schematic: 76.6141 deg (at least 45)
+       csa_phase_margin: met on the schematic: 76.609 deg (at least 45)
 
-       shaper_phase_margin: met on the schematic: 88.3581 deg (at least 45)
+       shaper_phase_margin: met on the schematic: 89.5471 deg (at least 45)
    * - stab (preamplifier and shaper loops)
      - ff_hot_low_supply
-     - first_hz=1.492e+07..2.8097e+07, first_deg=-98.869..-94.196, last_hz=1.492e+07..2.8097e+07, last_deg=-98.869..-94.196, csa_pm0_deg=81.131, csa_pm7_deg=81.472, csa_unity0_mhz=14.92, csa_unity7_mhz=15.337, csa_dc0_db=49, shaper_pm0_deg=81.397, shaper_pm7_deg=85.804, shaper_unity0_mhz=22.724, shaper_unity7_mhz=28.097, shaper_dc0_db=59.867, csa_pm_deg=81.131, shaper_pm_deg=81.397
+     - first_hz=1.4933e+07..2.8028e+07, first_deg=-98.905..-93.43, last_hz=1.4933e+07..2.8028e+07, last_deg=-98.905..-93.43, csa_pm0_deg=81.095, csa_pm7_deg=81.458, csa_unity0_mhz=14.933, csa_unity7_mhz=15.338, csa_dc0_db=49, shaper_pm0_deg=82.863, shaper_pm7_deg=86.57, shaper_unity0_mhz=22.451, shaper_unity7_mhz=28.028, shaper_dc0_db=59.825, csa_pm_deg=81.095, shaper_pm_deg=82.863
 
-       csa_phase_margin: met on the schematic: 81.1312 deg (at least 45)
+       csa_phase_margin: met on the schematic: 81.0947 deg (at least 45)
 
-       shaper_phase_margin: met on the schematic: 81.3972 deg (at least 45)
+       shaper_phase_margin: met on the schematic: 82.8629 deg (at least 45)
    * - stab (preamplifier and shaper loops)
      - ss_hot_low_supply
-     - first_hz=1.4941e+07..2.2511e+07, first_deg=-102.47..-92.279, last_hz=1.4941e+07..2.2511e+07, last_deg=-102.47..-92.279, csa_pm0_deg=77.692, csa_pm7_deg=77.53, csa_unity0_mhz=14.941, csa_unity7_mhz=15.377, csa_dc0_db=50.251, shaper_pm0_deg=86.841, shaper_pm7_deg=87.721, shaper_unity0_mhz=18.225, shaper_unity7_mhz=22.511, shaper_dc0_db=65.413, csa_pm_deg=77.53, shaper_pm_deg=86.841
+     - first_hz=1.4943e+07..2.2478e+07, first_deg=-102.48..-91.733, last_hz=1.4943e+07..2.2478e+07, last_deg=-102.48..-91.733, csa_pm0_deg=77.659, csa_pm7_deg=77.525, csa_unity0_mhz=14.943, csa_unity7_mhz=15.377, csa_dc0_db=50.251, shaper_pm0_deg=87.944, shaper_pm7_deg=88.267, shaper_unity0_mhz=18.118, shaper_unity7_mhz=22.478, shaper_dc0_db=65.373, csa_pm_deg=77.525, shaper_pm_deg=87.944
 
-       csa_phase_margin: met on the schematic: 77.5301 deg (at least 45)
+       csa_phase_margin: met on the schematic: 77.5248 deg (at least 45)
 
-       shaper_phase_margin: met on the schematic: 86.8405 deg (at least 45)
+       shaper_phase_margin: met on the schematic: 87.9443 deg (at least 45)
    * - stab (preamplifier and shaper loops)
      - ff_passives_high
-     - first_hz=1.31e+07..1.9478e+07, first_deg=-101.57..-90.614, last_hz=1.31e+07..1.9478e+07, last_deg=-101.57..-90.614, csa_pm0_deg=78.444, csa_pm7_deg=78.427, csa_unity0_mhz=13.1, csa_unity7_mhz=13.48, csa_dc0_db=50, shaper_pm0_deg=88.009, shaper_pm7_deg=89.386, shaper_unity0_mhz=15.57, shaper_unity7_mhz=19.478, shaper_dc0_db=61.988, csa_pm_deg=78.427, shaper_pm_deg=88.009
+     - first_hz=1.3102e+07..1.9444e+07, first_deg=-101.59..-90.051, last_hz=1.3102e+07..1.9444e+07, last_deg=-101.59..-90.051, csa_pm0_deg=78.408, csa_pm7_deg=78.42, csa_unity0_mhz=13.102, csa_unity7_mhz=13.479, csa_dc0_db=50, shaper_pm0_deg=89.215, shaper_pm7_deg=89.949, shaper_unity0_mhz=15.451, shaper_unity7_mhz=19.444, shaper_dc0_db=61.946, csa_pm_deg=78.408, shaper_pm_deg=89.215
 
-       csa_phase_margin: met on the schematic: 78.4268 deg (at least 45)
+       csa_phase_margin: met on the schematic: 78.4076 deg (at least 45)
 
-       shaper_phase_margin: met on the schematic: 88.0094 deg (at least 45)
+       shaper_phase_margin: met on the schematic: 89.2149 deg (at least 45)
    * - stab (preamplifier and shaper loops)
      - ss_passives_low
-     - first_hz=1.9602e+07..3.5095e+07, first_deg=-101.9..-94.575, last_hz=1.9602e+07..3.5095e+07, last_deg=-101.9..-94.575, csa_pm0_deg=78.102, csa_pm7_deg=78.136, csa_unity0_mhz=19.602, csa_unity7_mhz=20.215, csa_dc0_db=51.261, shaper_pm0_deg=82.007, shaper_pm7_deg=85.425, shaper_unity0_mhz=27.852, shaper_unity7_mhz=35.095, shaper_dc0_db=66.952, csa_pm_deg=78.102, shaper_pm_deg=82.007
+     - first_hz=1.9615e+07..3.5036e+07, first_deg=-101.95..-93.874, last_hz=1.9615e+07..3.5036e+07, last_deg=-101.95..-93.874, csa_pm0_deg=78.054, csa_pm7_deg=78.124, csa_unity0_mhz=19.615, csa_unity7_mhz=20.215, csa_dc0_db=51.261, shaper_pm0_deg=83.384, shaper_pm7_deg=86.126, shaper_unity0_mhz=27.581, shaper_unity7_mhz=35.035, shaper_dc0_db=66.914, csa_pm_deg=78.054, shaper_pm_deg=83.384
 
-       csa_phase_margin: met on the schematic: 78.1018 deg (at least 45)
+       csa_phase_margin: met on the schematic: 78.0537 deg (at least 45)
 
-       shaper_phase_margin: met on the schematic: 82.0072 deg (at least 45)
+       shaper_phase_margin: met on the schematic: 83.3843 deg (at least 45)
    * - pulse (preamplifier and shaper)
      - ss_cold
-     - search_step=5.005e-07, search_peak=5.4765e-07..5.5661e-07, tp_code=1, q4_fc=-4.6219, q1_fc=-1.1555, q20_fc=-23.077, tpeak4_ns=50.184, tpeak1_ns=50.151, tpeak20_ns=50.567, gain_mv_fc=15.059, gain1_mv_fc=15.1, gain20_mv_fc=14.551, gain20_ratio=0.96624, under_pct=0.91771, tail_pct=0.066753, tail_size_pct=0.066753, baseline_mv=676.63
+     - search_step=5.005e-07..5.005e-07, search_peak=5.1525e-07..5.5872e-07, tp_code=1, q4_fc=-4.6219, q1_fc=-1.1638, q20_fc=-23.076, tpeak4_ns=51.84, tpeak1_ns=51.805, tpeak20_ns=52.256, gain_mv_fc=15.782, gain1_mv_fc=15.709, gain20_mv_fc=15.254, gain20_ratio=0.96653, under_pct=0.84895, tail_pct=-0.052867, tail_size_pct=0.052867, baseline_mv=676.64
 
-       peaking_1fc: met on the schematic: 50.1515 ns (at least 42.5, at most 57.5)
+       peaking_1fc: met on the schematic: 51.8054 ns (at least 42.5, at most 57.5)
 
-       peaking_4fc: met on the schematic: 50.1842 ns (at least 42.5, at most 57.5)
+       peaking_4fc: met on the schematic: 51.8397 ns (at least 42.5, at most 57.5)
 
-       gain: met on the schematic: 15.0595 mV/fC (at least 15, at most 25)
+       gain: met on the schematic: 15.7816 mV/fC (at least 15, at most 25)
 
-       undershoot: met on the schematic: 0.917709 % (at most 3)
+       undershoot: met on the schematic: 0.848947 % (at most 3)
 
-       tail: met on the schematic: 0.0667534 % (at most 1)
+       tail: met on the schematic: 0.052867 % (at most 1)
    * - pulse (preamplifier and shaper)
      - ff_hot_low_supply
-     - search_step=5.005e-07, search_peak=5.4166e-07..5.4971e-07, tp_code=7, q4_fc=-3.425, q1_fc=-0.8563, q20_fc=-17.102, tpeak4_ns=49.326, tpeak1_ns=49.33, tpeak20_ns=48.986, gain_mv_fc=20.077, gain1_mv_fc=20.112, gain20_mv_fc=19.37, gain20_ratio=0.96479, under_pct=0, tail_pct=0.42994, tail_size_pct=0.42994, baseline_mv=678.46
+     - search_step=5.005e-07, search_peak=5.4313e-07..5.5165e-07, tp_code=6, q4_fc=-3.4251, q1_fc=-0.85631, q20_fc=-17.102, tpeak4_ns=49.492, tpeak1_ns=49.496, tpeak20_ns=49.178, gain_mv_fc=21.011, gain1_mv_fc=21.049, gain20_mv_fc=20.26, gain20_ratio=0.96425, under_pct=0, tail_pct=0.40068, tail_size_pct=0.40068, baseline_mv=678.47
 
-       peaking_1fc: met on the schematic: 49.3303 ns (at least 42.5, at most 57.5)
+       peaking_1fc: met on the schematic: 49.4964 ns (at least 42.5, at most 57.5)
 
-       peaking_4fc: met on the schematic: 49.3263 ns (at least 42.5, at most 57.5)
+       peaking_4fc: met on the schematic: 49.4915 ns (at least 42.5, at most 57.5)
 
-       gain: met on the schematic: 20.077 mV/fC (at least 15, at most 25)
+       gain: met on the schematic: 21.0111 mV/fC (at least 15, at most 25)
 
        undershoot: met on the schematic: 0 % (at most 3)
 
-       tail: met on the schematic: 0.429944 % (at most 1)
+       tail: met on the schematic: 0.400677 % (at most 1)
    * - pulse (preamplifier and shaper)
      - ss_hot_low_supply
-     - search_step=5.005e-07, search_peak=5.4965e-07..5.5925e-07, tp_code=0, q4_fc=-4.6215, q1_fc=-1.1554, q20_fc=-23.077, tpeak4_ns=49.384, tpeak1_ns=49.385, tpeak20_ns=49.502, gain_mv_fc=14.951, gain1_mv_fc=14.99, gain20_mv_fc=14.477, gain20_ratio=0.9683, under_pct=1.0538, tail_pct=0.083001, tail_size_pct=0.083001, baseline_mv=677.15
+     - search_step=5.005e-07, search_peak=5.5123e-07..5.6124e-07, tp_code=0, q4_fc=-4.6215, q1_fc=-1.1554, q20_fc=-23.077, tpeak4_ns=50.938, tpeak1_ns=50.934, tpeak20_ns=51.093, gain_mv_fc=15.67, gain1_mv_fc=15.709, gain20_mv_fc=15.177, gain20_ratio=0.96851, under_pct=0.9721, tail_pct=0.070597, tail_size_pct=0.070597, baseline_mv=677.16
 
-       peaking_1fc: met on the schematic: 49.385 ns (at least 42.5, at most 57.5)
+       peaking_1fc: met on the schematic: 50.9339 ns (at least 42.5, at most 57.5)
 
-       peaking_4fc: met on the schematic: 49.384 ns (at least 42.5, at most 57.5)
+       peaking_4fc: met on the schematic: 50.9378 ns (at least 42.5, at most 57.5)
 
-       gain: missed on the schematic: 14.9508 mV/fC (at least 15, at most 25)
+       gain: met on the schematic: 15.67 mV/fC (at least 15, at most 25)
 
-       undershoot: met on the schematic: 1.05382 % (at most 3)
+       undershoot: met on the schematic: 0.972096 % (at most 3)
 
-       tail: met on the schematic: 0.0830007 % (at most 1)
+       tail: met on the schematic: 0.0705967 % (at most 1)
    * - pulse (preamplifier and shaper)
      - ff_passives_high
-     - search_step=5.005e-07, search_peak=5.5474e-07..5.6525e-07, tp_code=0, q4_fc=-4.6216, q1_fc=-1.1554, q20_fc=-23.102, tpeak4_ns=54.477, tpeak1_ns=54.459, tpeak20_ns=54.954, gain_mv_fc=14.728, gain1_mv_fc=14.746, gain20_mv_fc=14.583, gain20_ratio=0.9902, under_pct=1.2903, tail_pct=0.10998, tail_size_pct=0.10998, baseline_mv=677.9
+     - search_step=5.005e-07, search_peak=5.5666e-07..5.6725e-07, tp_code=0, q4_fc=-4.6215, q1_fc=-1.1554, q20_fc=-23.102, tpeak4_ns=56.176, tpeak1_ns=56.156, tpeak20_ns=56.687, gain_mv_fc=15.451, gain1_mv_fc=15.469, gain20_mv_fc=15.303, gain20_ratio=0.99045, under_pct=1.192, tail_pct=0.095004, tail_size_pct=0.095004, baseline_mv=677.91
 
-       peaking_1fc: met on the schematic: 54.4586 ns (at least 42.5, at most 57.5)
+       peaking_1fc: met on the schematic: 56.1555 ns (at least 42.5, at most 57.5)
 
-       peaking_4fc: met on the schematic: 54.4766 ns (at least 42.5, at most 57.5)
+       peaking_4fc: met on the schematic: 56.1765 ns (at least 42.5, at most 57.5)
 
-       gain: missed on the schematic: 14.7277 mV/fC (at least 15, at most 25)
+       gain: met on the schematic: 15.4508 mV/fC (at least 15, at most 25)
 
-       undershoot: met on the schematic: 1.29034 % (at most 3)
+       undershoot: met on the schematic: 1.19202 % (at most 3)
 
-       tail: met on the schematic: 0.109982 % (at most 1)
+       tail: met on the schematic: 0.0950042 % (at most 1)
    * - pulse (preamplifier and shaper)
      - ss_passives_low
-     - search_step=5.005e-07, search_peak=5.354e-07..5.4214e-07, tp_code=7, q4_fc=-3.4273, q1_fc=-0.85687, q20_fc=-17.111, tpeak4_ns=41.852, tpeak1_ns=41.828, tpeak20_ns=41.739, gain_mv_fc=20.706, gain1_mv_fc=20.738, gain20_mv_fc=19.892, gain20_ratio=0.96069, under_pct=0.0065975, tail_pct=0.19781, tail_size_pct=0.19781, baseline_mv=676.8
+     - search_step=5.005e-07, search_peak=5.3649e-07..5.4404e-07, tp_code=7, q4_fc=-3.4273, q1_fc=-0.85687, q20_fc=-17.111, tpeak4_ns=43.323, tpeak1_ns=43.298, tpeak20_ns=43.228, gain_mv_fc=21.73, gain1_mv_fc=21.762, gain20_mv_fc=20.873, gain20_ratio=0.96058, under_pct=0.0070358, tail_pct=0.19971, tail_size_pct=0.19971, baseline_mv=676.82
 
-       peaking_1fc: missed on the schematic: 41.8279 ns (at least 42.5, at most 57.5)
+       peaking_1fc: met on the schematic: 43.2981 ns (at least 42.5, at most 57.5)
 
-       peaking_4fc: missed on the schematic: 41.8524 ns (at least 42.5, at most 57.5)
+       peaking_4fc: met on the schematic: 43.3228 ns (at least 42.5, at most 57.5)
 
-       gain: met on the schematic: 20.7059 mV/fC (at least 15, at most 25)
+       gain: met on the schematic: 21.7299 mV/fC (at least 15, at most 25)
 
-       undershoot: met on the schematic: 0.00659745 % (at most 3)
+       undershoot: met on the schematic: 0.00703584 % (at most 3)
 
-       tail: met on the schematic: 0.197807 % (at most 1)
+       tail: met on the schematic: 0.199711 % (at most 1)
    * - disc (discriminator)
      - ss_cold
      - t_assert_off=5.9836e-06, t_release_off=1.6035e-05, t_assert_on=2.6984e-05, t_release_on=3.7224e-05, trip_off=0.00016563, release_off=0.00034726, trip_on=0.00016277, release_on=0.0022373, trip_mv=0.16563, h_off_mv=0.18163, h_mv=2.0745, assert_move_mv=-0.0028628, disc_tail_vsd=0.27725..0.27725, disc_pair_vsd=0.68131..0.68131, i_disc=0.0001802, i_dac=1.5959e-05, disc_ua=180.2, dac_ua=15.959, t_cross=1.0111e-07, t_hit=1.0523e-07, delay_ns=4.1213

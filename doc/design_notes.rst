@@ -228,10 +228,10 @@ The crossings run (``make crossings``, doc/crossings.rst) found the tp range too
 passives move against the transistors. With high resistors and capacitors and fast transistors at
 85 C, code 0 still peaked at 54.5 ns and the gain read 14.73 mV/fC, under the 15 mV/fC row. With
 low passives and slow transistors at -20 C, code 7 peaked at only 41.9 ns, under 42.5 ns. The three
-sign-off corners move passives and transistors together, so there the codes needed are 1, 4 and 7.
+sign-off corners move passives and transistors together, so there the codes needed are 1, 3 and 7.
 A wider range (about 0.64 to 1.6 of the base R3a and R7, from larger trim segments) would cover
-both cases; the gain case needs about 2 % more shaper gain as well. Neither is built, and both
-cases stand on the pending list.
+both cases, and is not built. Both cases are met since R7 was raised to 3.2 R3a for the gain at slow
+transistors and 85 C (below), which adds shaper gain and lengthens the peaking.
 
 Discriminator delay with the drawn trim DAC
 -------------------------------------------
@@ -277,6 +277,22 @@ that hyst_src dumped into TRIMN when the hysteresis switched on dipped HIT by 40
 ramp's trip (schematic, ss_cold), so the hysteresis current is now steered between the two loads.
 The disc testbench steps from 100 mV above the trip point, and ``signoff run signoff/core.toml``
 reads 3.61, 4.12 and 3.03 ns at tt, ss_cold and ff_hot, with 2.67, 2.07 and 3.51 mV of hysteresis.
+
+Gain with slow transistors at 85 C and 1.71 V
+---------------------------------------------
+
+With slow transistors, high resistors and capacitors, 85 C and 1.71 V the pulse testbench read
+14.95 mV/fC at tp code 0 (49.38 ns), under the 15 mV/fC row (``signoff sim benches/crossings.toml
+pulse --corner ss_hot_low_supply``). R7 at 2.9 R3a had been sized for a peak about 5 % under
+(Q/Cf) G_sh/e, but the datasheet's account of the gain put the transistor peak 18 to 23 % under it,
+so the gain sat at 17.71 mV/fC at tt and 15.06 at ss_cold. Hot, the slow corner also needs the
+shortest tp code, and fell under the row. R7 and its trim segments are now 3.2 times R3a and its
+segments; C2, C7, R2a and R3a are as they were, so the pole-zero match is unchanged. The crossings
+run (``make crossings``) reads 15.67 mV/fC there at code 0, 50.94 ns, and the sign-off run 18.39,
+15.78 and 21.25 mV/fC at tt, ss_cold and ff_hot, with ENC 251.7, 234.5 and 275.1 electrons and the
+linearity at ss_cold at 3.195 % (3.215 % before). The longer R7 C7 also met the crossings' two
+other cases: 15.45 mV/fC with high passives and fast transistors at 85 C (code 0, 56.18 ns) and
+43.32 ns at code 7 with low passives and slow transistors at -20 C.
 
 Model pulse wider than the transistors'
 ---------------------------------------

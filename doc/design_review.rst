@@ -177,7 +177,7 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
        ``table-nan``.
    * - R7 at about 2.1 R3a gives 16 mV/fC at tt and 13.2 to 13.9 mV/fC at ss_cold.
      - serious
-     - R7 is 2.9 R3a at every code.
+     - R7 is 3.2 R3a at every code.
      - ``pulse.gain_mv_fc`` at every corner.
    * - The leaves were grids of symbols tied by labels, which no designer can read.
      - moderate
@@ -204,6 +204,10 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
      - moderate
      - Floor clamps on both loads, a lighter p3 mirror, hysteresis steered between the loads.
      - ``disc_delay``, step from 100 mV above.
+   * - With slow transistors, high passives, 85 C and 1.71 V the gain read 14.95 mV/fC at tp code 0.
+     - moderate
+     - R7 is 3.2 R3a instead of 2.9.
+     - ``pulse.gain_mv_fc`` at that corner in the crossings run.
 
 Channel model
 -------------

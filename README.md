@@ -24,30 +24,30 @@ discriminator's offset through a 5-bit current-steering DAC.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| peaking_1fc | at least 42.5, at most 57.5 ns | 51.03 | 50.15 | 48.91 | schematic, disc and trimdac extracted | met on the schematic |
-| peaking_4fc | at least 42.5, at most 57.5 ns | 51.05 | 50.18 | 48.92 | schematic, disc and trimdac extracted | met on the schematic |
-| gain | at least 15, at most 25 mV/fC | 17.71 | 15.06 | 20.24 | schematic, disc and trimdac extracted | met on the schematic |
-| undershoot | at most 3 % | 0.09816 | 0.9177 | 0 | schematic, disc and trimdac extracted | met on the schematic |
-| enc | at most 300 e- | 252.3 | 233.9 | 280.9 | schematic, disc and trimdac extracted | met on the schematic |
-| threshold_error | at least -0.25, at most 0.25 fC | -0.1205 to 0.1271 (10 seeds) | -0.05825 to 0.08867 (10 seeds) | -0.04722 to 0.07351 (10 seeds) | schematic, disc and trimdac extracted | met on the schematic |
-| threshold_error_untrimmed | no limit fC | -0.3962 to 0.5663 (10 seeds) | -0.483 to 0.6095 (10 seeds) | -0.3012 to 0.5468 (10 seeds) | schematic, disc and trimdac extracted | measured on the schematic (stretch) |
+| peaking_1fc | at least 42.5, at most 57.5 ns | 48.97 | 51.81 | 50.58 | schematic, disc and trimdac extracted | met on the schematic |
+| peaking_4fc | at least 42.5, at most 57.5 ns | 48.99 | 51.84 | 50.59 | schematic, disc and trimdac extracted | met on the schematic |
+| gain | at least 15, at most 25 mV/fC | 18.39 | 15.78 | 21.25 | schematic, disc and trimdac extracted | met on the schematic |
+| undershoot | at most 3 % | 0.1965 | 0.8489 | 0 | schematic, disc and trimdac extracted | met on the schematic |
+| enc | at most 300 e- | 251.7 | 234.5 | 275.1 | schematic, disc and trimdac extracted | met on the schematic |
+| threshold_error | at least -0.25, at most 0.25 fC | -0.1145 to 0.1218 (10 seeds) | -0.05519 to 0.08527 (10 seeds) | -0.04525 to 0.07024 (10 seeds) | schematic, disc and trimdac extracted | met on the schematic |
+| threshold_error_untrimmed | no limit fC | -0.3773 to 0.5398 (10 seeds) | -0.4661 to 0.5888 (10 seeds) | -0.287 to 0.521 (10 seeds) | schematic, disc and trimdac extracted | measured on the schematic (stretch) |
 | calibration_cycles | at most 100 cycles | 90.42 | 90.42 | 90.42 | schematic, disc and trimdac extracted | met on the schematic |
 | function_typical | at most 0 pulses | 0 | not run | not run | schematic, disc and trimdac extracted | met on the schematic |
 | function | at most 0 pulses | 0 | 0 | 0 | schematic, disc and trimdac extracted | met on the schematic |
 | disc_delay | at most 5 ns | 3.61 | 4.121 | 3.027 | schematic, disc and trimdac extracted | met on the schematic |
 | power | at most 1.6 mW | 1.468 | not run | not run | schematic, disc and trimdac extracted | met on the schematic |
-| csa_phase_margin | at least 45 deg | 78.71 | 76.61 | 80.71 | schematic, disc and trimdac extracted | met on the schematic |
-| shaper_phase_margin | at least 45 deg | 85.11 | 88.36 | 81.49 | schematic, disc and trimdac extracted | met on the schematic |
+| csa_phase_margin | at least 45 deg | 78.69 | 76.61 | 80.67 | schematic, disc and trimdac extracted | met on the schematic |
+| shaper_phase_margin | at least 45 deg | 86.39 | 89.55 | 82.95 | schematic, disc and trimdac extracted | met on the schematic |
 | bias_startup | at most 10 us | 0.2131 | 0.482 | 0.1557 | schematic | met on the schematic |
-| model_agreement | at most 5 % | 0.2041 | 0.6077 | 0.1557 | schematic, disc and trimdac extracted | met on the schematic |
+| model_agreement | at most 5 % | 0.214 | 0.7286 | 0.357 | schematic, disc and trimdac extracted | met on the schematic |
 | logic_bench | at most 0 failures | 0 | not run | not run | configured | met |
 | logic_reset | at most 0 outputs | 0 | not run | not run | configured | met |
 | flow_violations | at most 0 violations | 0 | not run | not run | configured | met |
 | slack_slow | at least 0 ns | 0.245 | not run | not run | configured | met |
 | slack_fast | at least 0 ns | 0.136 | not run | not run | configured | met |
 | double_pulse | at least 2 hits | 2 | 2 | 2 | schematic, disc and trimdac extracted | met on the schematic (stretch) |
-| linearity | at most 2 % | 1.491 | 3.215 | 1.052 | schematic, disc and trimdac extracted | missed on the schematic (stretch) |
-| tail | at most 1 % | 0.1912 | 0.06675 | 0.3686 | schematic, disc and trimdac extracted | met on the schematic |
+| linearity | at most 2 % | 1.482 | 3.195 | 1.312 | schematic, disc and trimdac extracted | missed on the schematic (stretch) |
+| tail | at most 1 % | 0.1378 | 0.05287 | 0.3693 | schematic, disc and trimdac extracted | met on the schematic |
 | trim_lsb | at least 1.8, at most 2.8 mV | 2.263 | 2.28 | 2.289 | schematic, disc and trimdac extracted | met on the schematic |
 | trim_span | at least 28 mV | 35.06 | 35.24 | 35.38 | schematic, disc and trimdac extracted | met on the schematic |
 | trim_dnl | at most 0.25 LSB | 0.02339 to 0.08555 (10 seeds) | not run | not run | schematic, disc and trimdac extracted | met on the schematic |
@@ -57,11 +57,11 @@ discriminator's offset through a 5-bit current-steering DAC.
 | disc_tail_headroom | at least 0.1 V | 0.5299 | 0.308 | 0.7507 | schematic, disc and trimdac extracted | met on the schematic |
 | csa_pair_saturation | at least 50 mV | 335.1 | 450.4 | 185.8 | schematic, disc and trimdac extracted | met on the schematic |
 | shaper_pair_saturation | at least 50 mV | 290.5 | 458.7 | 93.99 | schematic, disc and trimdac extracted | met on the schematic |
-| disc_pair_saturation | at least 50 mV | 327.9 | 489.9 | 138.1 | schematic, disc and trimdac extracted | met on the schematic |
-| reset_ripple | at most 1000 uV | 3.492 | 13.26 | 0.2261 | schematic, disc and trimdac extracted | met on the schematic |
-| release_jump | at most 10 mV | 3.209 | 2.25 | 4.46 | schematic, disc and trimdac extracted | met on the schematic |
+| disc_pair_saturation | at least 50 mV | 327.8 | 489.9 | 138.1 | schematic, disc and trimdac extracted | met on the schematic |
+| reset_ripple | at most 1000 uV | 3.493 | 13.27 | 0.2263 | schematic, disc and trimdac extracted | met on the schematic |
+| release_jump | at most 10 mV | 3.364 | 2.356 | 4.683 | schematic, disc and trimdac extracted | met on the schematic |
 
-Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit c8e6da8).
+Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit a0536e5).
 <!-- end of results -->
 
 The netlist column says where each figure comes from. The sign-off words a figure "on the schematic"
