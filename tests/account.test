@@ -86,13 +86,19 @@ test lengths-from-shaper {each length comes from its own cell, not a same-named 
     removeFile cells.spice
 } -result {339 128 51.2}
 
-test lengths-missing-segment {a netlist without one of the trim segments fails} -setup {
-    set path [makeFile ".subckt csa A B\nXRF1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 m=1\n.ends\n.subckt shaper A B\n.ends\n" cells.spice]
+test lengths-missing-segment {a shaper without one of its trim segments fails} -setup {
+    set lines [list ".subckt csa A B" "XRF1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=339 m=1" ".ends"]
+    lappend lines ".subckt shaper A B" "XR2A1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 L=355 m=1"
+    foreach {name length} {XR3 40 XR3S0 4 XR3S1 8 XR3S2 16 XR7 128 XR7S0 12.8 XR7S2 51.2} {
+        lappend lines "$name a b VSS sky130_fd_pr__res_high_po_0p35 L=$length m=1"
+    }
+    lappend lines ".ends"
+    set path [makeFile [join $lines \n] cells.spice]
 } -body {
     account::netlist_lengths $path
 } -cleanup {
     removeFile cells.spice
-} -returnCodes error -match glob -result {shaper in * holds 0 lines of XR2A1*}
+} -returnCodes error -match glob -result {shaper in * holds 0 instances XR7S1, not one}
 
 # Datasheet inputs from the model bench
 source [file join $root tools datasheet.tcl]

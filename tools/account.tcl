@@ -1,6 +1,7 @@
 # Analytic account of the shaper peak
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval account {
     variable step 0.1e-9
@@ -130,23 +131,27 @@ proc account::fit_decay {times values from to} {
 
 proc account::netlist_lengths {path} {
     variable instances
-    if {![file readable $path]} {
-        error "no run netlist at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set cells [netlist::read_subckts $path]
     set resistors {}
     foreach {name cell instance kind} $instances {
-        if {![regexp -nocase "(?:^|\n)\\.subckt $cell \[^\n\]*(.*?)\n\\.ends" $text - body]} {
+        if {![dict exists $cells $cell]} {
             error "$path holds no subcircuit $cell"
         }
-        set pattern "^$instance \\S+ \\S+ \\S+ sky130_fd_pr__res_${kind}_po_0p35 \[lL\]=(\\S+) "
-        set found [regexp -all -line -inline $pattern $body]
-        if {[llength $found] != 2} {
-            error "$cell in $path holds [expr {[llength $found] / 2}] lines of $instance as res_${kind}_po, not one"
+        set found {}
+        foreach entry [dict get $cells $cell instances] {
+            lassign $entry entry_name nodes model parameters
+            if {$entry_name eq [string tolower $instance]} {
+                lappend found [list $model $parameters]
+            }
         }
-        lappend resistors $name $kind [lindex $found 1]
+        if {[llength $found] != 1} {
+            error "$cell in $path holds [llength $found] instances $instance, not one"
+        }
+        lassign [lindex $found 0] model parameters
+        if {$model ne "sky130_fd_pr__res_${kind}_po_0p35" || ![dict exists $parameters l]} {
+            error "$instance in $cell is not a res_${kind}_po_0p35 with a length"
+        }
+        lappend resistors $name $kind [dict get $parameters l]
     }
     return $resistors
 }
