@@ -335,3 +335,13 @@ The injection capacitor follows the MIM corner, so the pulses meant as 4 and 20 
 compression at the wrong charges, and the model missed the transistors by 0.94 % at ss_cold. The
 gain and the 20 fC ratio are now interpolated to 4.0 and 20.0 fC with the model's own gain law, and
 the same run gave 0.58 % (``signoff sim signoff/despik.toml model --corner ss_cold --samples 0``).
+
+Threshold set from SH's baseline
+--------------------------------
+
+The datasheet's rule was VTH = SH baseline - Qth x gain. The calibration trims the trip point to VREF
+with SH at rest, so SH's baseline, 1.6 to 3.5 mV above VREF, is already inside the trim, and the rule
+raised every threshold by 0.10 to 0.16 fC (pulse testbench baselines and gains of
+``signoff run signoff/despik.toml`` on a0536e5). With that run's largest error after trim, 0.122 fC,
+the sum reached 0.23 fC of the 0.25 fC allowed. The rule is now VTH = VREF - Qth x gain, which is how
+the chan testbench sets its counting threshold, and the datasheet's VTH rows are worked from VREF.

@@ -54,13 +54,13 @@ that covers it. A covering run marked *pending* is not built yet and is listed i
      - The noise bench adds every res_xhigh_po segment's 4kT/R as a noise-only twin; the reference
        filter capacitor is at least 5 pF.
      - ``noise.enc_e``; the one-resistor test compares the twin with a plain resistor and with 4kTR.
-   * - Standard-Vt PMOS pairs (|Vt| 1.05 V, 1.14 V cold) leave no tail headroom with inputs near
+   * - Standard-Vt PMOS pairs (\|Vt\| 1.05 V, 1.14 V cold) leave no tail headroom with inputs near
        0.7 V at 1.71 V.
      - serious
      - Every input pair is pfet_01v8_lvt with its well tied to its source; VREF is 0.65 to 0.70 V.
      - The project's rows ``csa_tail_headroom``, ``shaper_tail_headroom`` and
        ``disc_tail_headroom`` (tail Vsd at least 0.1 V at every corner, 0.31 V or more at ss_cold
-       and 1.71 V); the crossings run (*pending*).
+       and 1.71 V); the crossings run.
    * - The untrimmed offset reaches 20 mV but the plan ramped VTH by only 15 mV, so the 50 % point
        is undefined and ``err_pre_fc`` is empty.
      - moderate
@@ -208,6 +208,12 @@ fault shown by a worked case or a run, with its fix and the run that covers it.
      - moderate
      - R7 is 3.2 R3a instead of 2.9.
      - ``pulse.gain_mv_fc`` at that corner in the crossings run.
+   * - The datasheet set VTH from SH's baseline, which the trim already takes up, so each threshold
+       stood 0.10 to 0.16 fC high.
+     - moderate
+     - VTH = VREF - Qth x gain; the datasheet's VTH rows from the pulse testbench's VREF.
+     - The chan testbench counts with VTH = VREF - 1 fC x gain (row ``function``); the datasheet
+       tests in ``make test``.
 
 Channel model
 -------------
@@ -238,6 +244,7 @@ against the transistors or by a test, with its fix and the run that covers it.
        model testbench met the mirror slip within 2.1 % at ss_cold; for the others only the pulse
        testbench ran, and their 1 fC gains lay within 0.9 % of their 4 fC gains. The agreement row
        cannot see such slips.
+     - moderate
      - Agreement is judged at 1 and 10 fC, away from both fitting charges, and the linearity of the
        model is printed beside it.
      - ``model.peak_err_pct`` (row ``model_agreement``) and ``model.lin_err_pct`` (stretch row

@@ -116,11 +116,89 @@ proc span {found {digits 3}} {
     return "[number [lindex $sorted 0] $digits] to [number [lindex $sorted end] $digits]"
 }
 
+# A number that a testbench's deck, as the run ran it, sets in a line matching pattern
+proc deck_number {path pattern} {
+    set found {}
+    foreach line [read_lines [need $path]] {
+        if {[regexp $pattern $line - value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1 || ![string is double -strict [lindex $found 0]]} {
+        error "$path does not set one number by \"$pattern\""
+    }
+    return [lindex $found 0]
+}
+
+# VREF of the pulse testbench, in V, the same at every corner
+proc pulse_vref {folder corners} {
+    set found [lsort -unique [lmap corner $corners {
+        deck_number [file join $folder spec pulse $corner run.sp] {^\.param\s.*\mvref=(\S+)}
+    }]]
+    if {[llength $found] != 1} {
+        error "the pulse testbench's VREF differs over the corners: $found"
+    }
+    return [lindex $found 0]
+}
+
+# VTH for a threshold charge from VREF at each corner: the calibration trims the trip
+# point to VREF with SH at rest, so SH's baseline is taken up by the trim
+proc threshold_rows {folder corners} {
+    set vref [expr {1e3 * [pulse_vref $folder $corners]}]
+    set rows {}
+    foreach {label what} {"tp code" tp "VREF (mV)" vref "SH baseline, taken up by the trim (mV)" baseline
+        "Gain at 4 fC (mV/fC)" gain "VTH for Qth = 1 fC (mV)" 1.0 "VTH for Qth = 2.5 fC (mV)" 2.5} {
+        set row [list $label]
+        foreach corner $corners {
+            set pulse [file join $folder spec pulse $corner]
+            set post [printed [file join $pulse post.log]]
+            foreach name {baseline_mv gain_mv_fc} {
+                if {![dict exists $post $name]} {
+                    error "[file join $pulse post.log] has no $name"
+                }
+            }
+            set base [dict get $post baseline_mv]
+            set gain [dict get $post gain_mv_fc]
+            switch -- $what {
+                tp {lappend row [tp_code $pulse]}
+                vref {lappend row [format %.1f $vref]}
+                baseline {lappend row [format %.1f $base]}
+                gain {lappend row [format %.2f $gain]}
+                default {lappend row [format %.1f [expr {$vref - $what * $gain}]]}
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The delay testbench's input step in both runs: mV above and below the trip point
+proc delay_step {folders corners} {
+    set steps {}
+    foreach folder $folders {
+        foreach corner $corners {
+            set deck [file join $folder spec disc $corner run.sp]
+            lappend steps [list [expr {1e3 * [deck_number $deck {^let high = trip_on \+ (\S+)$}]}] \
+                               [expr {1e3 * [deck_number $deck {^let low = trip_on - (\S+)$}]}]]
+        }
+    }
+    set steps [lsort -unique $steps]
+    if {[llength $steps] != 1} {
+        error "the delay testbench's step differs over the runs and corners: $steps"
+    }
+    lassign [lindex $steps 0] above below
+    return "from [number $above] mV above the trip point to [number $below] mV below it"
+}
+
 # Results: least, typical (tt, or the mean of its samples) and greatest over every corner
-proc results_rows {folder values table corners} {
+# notes: row name to the conditions that the row's words leave out
+proc results_rows {folder values table corners notes} {
     set rows {}
     foreach summary [row_summaries $folder $table $values [pending_rows signoff/pending]] {
         dict with summary {}
+        if {[dict exists $notes $name]} {
+            append about "; [dict get $notes $name]"
+        }
         set all {}
         foreach corner $corners {
             lappend all {*}[row_values $values $name $corner]
@@ -346,6 +424,7 @@ proc main {folder core {output doc}} {
         foreach name {post.log noise_spectrum.txt} {
             lappend paths [file join $folder spec noise $corner $name]
         }
+        lappend paths [file join $folder spec disc $corner run.sp] [file join $core spec disc $corner run.sp]
         foreach name {model_peaks.txt model_wave.txt} {
             lappend paths [file join $folder spec model $corner $name]
         }
@@ -365,41 +444,30 @@ proc main {folder core {output doc}} {
                   @CORE_RUN@ "``$core_name`` (run folder ``$core``, [dict get $core_run commit], verdict [dict get $core_run verdict])" \
                   @CORNERS@ [join $corners ", "]]
 
-    # work out VTH at each corner
-    set rows {}
-    foreach {label what} {"tp code" tp "SH baseline (mV)" baseline "Gain at 4 fC (mV/fC)" gain
-        "VTH for Qth = 1 fC (mV)" 1.0 "VTH for Qth = 2.5 fC (mV)" 2.5} {
-        set row [list $label]
-        foreach corner $corners {
-            set pulse [file join $folder spec pulse $corner]
-            set post [printed [file join $pulse post.log]]
-            foreach name {baseline_mv gain_mv_fc} {
-                if {![dict exists $post $name]} {
-                    error "[file join $pulse post.log] has no $name"
-                }
-            }
-            set base [dict get $post baseline_mv]
-            set gain [dict get $post gain_mv_fc]
-            switch -- $what {
-                tp {lappend row [tp_code $pulse]}
-                baseline {lappend row [format %.1f $base]}
-                gain {lappend row [format %.2f $gain]}
-                default {lappend row [format %.1f [expr {$base - $what * $gain}]]}
-            }
-        }
-        lappend rows $row
+    dict set keys @THRESHOLD_TABLE@ [table [concat {Figure} $corners] [threshold_rows $folder $corners]]
+
+    # the largest step that the model's compression is fitted at, which the corner's injection MIM sets
+    set largest {}
+    foreach corner $corners {
+        set fitted [lmap peak [model_table $folder $corner model_peaks.txt {charge_fc transistor_mv model_mv error_pct role}] {
+            expr {[lindex $peak 4] eq "fit" ? [lindex $peak 0] : [continue]}
+        }]
+        lappend largest [format %.1f [tcl::mathfunc::max {*}$fitted]]
     }
-    dict set keys @THRESHOLD_TABLE@ [table [concat {Figure} $corners] $rows]
+    set step [delay_step [list $folder $core] $corners]
+    set notes [dict create disc_delay "the discriminator's input stepped $step" linearity \
+        "the model's compression is fitted at the model testbench's largest step, which the corner's injection\
+         MIM makes [join $largest { / }] fC at [join $corners { / }], and the model's law carries it to 20 fC"]
 
     # sum up each row over the corners
     dict set keys @RESULTS_TABLE@ [table {Row Least Typical Greatest Unit Limit Netlist Status} \
-        [results_rows $folder $values $table $corners] {28 8 8 8 7 14 14 13}]
+        [results_rows $folder $values $table $corners $notes] {28 8 8 8 7 14 14 13}]
 
     # set the sources of one figure side by side
     set summaries [row_summaries $folder $table $values [pending_rows signoff/pending]]
     set rows {}
-    foreach {label row drawn} {"Discriminator delay at 10 mV overdrive (ns)" disc_delay disc_delay_drawn
-        "Trim DAC step (mV)" trim_lsb trim_lsb_drawn "Trim span, the smaller side (mV)" trim_span trim_span_drawn} {
+    foreach {label row drawn} [list "Discriminator delay, input step $step (ns)" disc_delay disc_delay_drawn \
+        "Trim DAC step (mV)" trim_lsb trim_lsb_drawn "Trim span, the smaller side (mV)" trim_span trim_span_drawn] {
         set netlist "not run"
         foreach summary $summaries {
             if {[dict get $summary name] eq $row} {

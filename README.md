@@ -61,7 +61,7 @@ discriminator's offset through a 5-bit current-steering DAC.
 | reset_ripple | at most 1000 uV | 3.493 | 13.27 | 0.2263 | schematic, disc and trimdac extracted | met on the schematic |
 | release_jump | at most 10 mV | 3.364 | 2.356 | 4.683 | schematic, disc and trimdac extracted | met on the schematic |
 
-Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit a0536e5).
+Every figure above is from "signoff run signoff/despik.toml" (run folder build/signoff/despik, commit 3a9527e).
 <!-- end of results -->
 
 The netlist column says where each figure comes from. The sign-off words a figure "on the schematic"
