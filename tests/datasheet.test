@@ -12,9 +12,9 @@ proc pulse_run {name corners vrefs} {
     foreach corner $corners vref $vrefs {
         set pulse [file join $folder spec pulse $corner]
         file mkdir $pulse
-        write_file [file join $pulse run.sp] "* pulse\n.param vref=$vref vth_shift=-0.02 tp=3\n.end\n"
-        write_file [file join $pulse run.log] "tp_code = 3\n"
-        write_file [file join $pulse post.log] "gain_mv_fc = 18\nbaseline_mv = 677\n"
+        makeFile "* pulse\n.param vref=$vref vth_shift=-0.02 tp=3\n.end\n" run.sp $pulse
+        makeFile "tp_code = 3\n" run.log $pulse
+        makeFile "gain_mv_fc = 18\nbaseline_mv = 677\n" post.log $pulse
     }
     return $folder
 }
@@ -25,15 +25,9 @@ proc disc_run {name corners high low} {
     foreach corner $corners {
         set disc [file join $folder spec disc $corner]
         file mkdir $disc
-        write_file [file join $disc run.sp] "* disc\nlet high = trip_on + $high\nlet low = trip_on - $low\n"
+        makeFile "* disc\nlet high = trip_on + $high\nlet low = trip_on - $low\n" run.sp $disc
     }
     return $folder
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 test threshold-from-vref {VTH is VREF less the charge times the gain, not SH's baseline} -setup {
@@ -56,7 +50,7 @@ test vref-differs {a VREF that differs over the corners fails} -setup {
 
 test vref-missing {a pulse deck that sets no VREF fails} -setup {
     set folder [pulse_run run {tt} {0.675}]
-    write_file [file join $folder spec pulse tt run.sp] "* pulse\n.param tp=3\n"
+    makeFile "* pulse\n.param tp=3\n" run.sp [file join $folder spec pulse tt]
 } -body {
     threshold_rows $folder {tt}
 } -cleanup {
@@ -83,7 +77,7 @@ test delay-step-differs {runs whose steps differ fail} -setup {
 
 test delay-step-missing {a disc deck without the step's lines fails} -setup {
     set folder [disc_run run {tt} 0.1 0.01]
-    write_file [file join $folder spec disc tt run.sp] "* disc\nlet high = trip_on + 0.1\n"
+    makeFile "* disc\nlet high = trip_on + 0.1\n" run.sp [file join $folder spec disc tt]
 } -body {
     delay_step [list $folder] {tt}
 } -cleanup {
