@@ -145,29 +145,15 @@ proc pulse_vref {folder corners} {
 # point to VREF with SH at rest, so SH's baseline is taken up by the trim
 proc threshold_rows {folder corners} {
     set vref [expr {1e3 * [pulse_vref $folder $corners]}]
-    set rows {}
-    foreach {label what} {"tp code" tp "VREF (mV)" vref "SH baseline, taken up by the trim (mV)" baseline
-        "Gain at 4 fC (mV/fC)" gain "VTH for Qth = 1 fC (mV)" 1.0 "VTH for Qth = 2.5 fC (mV)" 2.5} {
-        set row [list $label]
-        foreach corner $corners {
-            set pulse [file join $folder spec pulse $corner]
-            set post [printed [file join $pulse post.log]]
-            foreach name {baseline_mv gain_mv_fc} {
-                if {![dict exists $post $name]} {
-                    error "[file join $pulse post.log] has no $name"
-                }
-            }
-            set base [dict get $post baseline_mv]
-            set gain [dict get $post gain_mv_fc]
-            switch -- $what {
-                tp {lappend row [tp_code $pulse]}
-                vref {lappend row [format %.1f $vref]}
-                baseline {lappend row [format %.1f $base]}
-                gain {lappend row [format %.2f $gain]}
-                default {lappend row [format %.1f [expr {$vref - $what * $gain}]]}
-            }
-        }
-        lappend rows $row
+    set rows [list [list "tp code"] [list "VREF (mV)"] [list "SH baseline, taken up by the trim (mV)"] \
+                  [list "Gain at 4 fC (mV/fC)"] [list "VTH for Qth = 1 fC (mV)"] [list "VTH for Qth = 2.5 fC (mV)"]]
+    foreach corner $corners {
+        set pulse [file join $folder spec pulse $corner]
+        set base [printed_one [file join $pulse post.log] baseline_mv]
+        set gain [printed_one [file join $pulse post.log] gain_mv_fc]
+        set column [list [tp_code $pulse] [format %.1f $vref] [format %.1f $base] [format %.2f $gain] \
+                        [format %.1f [expr {$vref - 1.0 * $gain}]] [format %.1f [expr {$vref - 2.5 * $gain}]]]
+        set rows [lmap row $rows value $column {concat $row [list $value]}]
     }
     return $rows
 }
